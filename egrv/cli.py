@@ -1,0 +1,36 @@
+"""The egrv command."""
+
+import argparse
+import sys
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="egrv", description="egrv cell library for IHP SG13G2")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    template = commands.add_parser("template", help="read the kit's row template into template/sg13g2_row.toml")
+    template.add_argument("--kit", default="ihp-sg13g2")
+    template.add_argument("--out", default="template/sg13g2_row.toml")
+
+    build = commands.add_parser("build", help="draw cells and write GDS, LEF and Verilog under build/")
+    build.add_argument("--cells", default="all", help="comma-separated cell names, or all")
+
+    check = commands.add_parser("check", help="run signoff's drawn and logic checks for one cell")
+    check.add_argument("cell")
+
+    args = parser.parse_args(argv)
+
+    if args.command == "template":
+        from egrv.template import write_template
+        return write_template(args.out, kit=args.kit)
+    if args.command == "build":
+        from egrv.build import build
+        return build(args.cells)
+    if args.command == "check":
+        from egrv.check import check
+        return check(args.cell)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
