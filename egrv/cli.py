@@ -1,10 +1,25 @@
 """The egrv command."""
 
 import argparse
+import os
 import sys
+from pathlib import Path
+
+
+def use_local_project():
+    """Run the egrv package of the project in the current folder when it is not the one imported.
+
+    signoff plants each fault in a copy of the project and runs its build step there, so the
+    command must draw with the copy's plans, not with the checkout that the venv points to.
+    """
+    local = Path.cwd() / "egrv" / "cli.py"
+    if local.is_file() and local.resolve() != Path(__file__).resolve():
+        os.execv(sys.executable, [sys.executable, "-m", "egrv.cli", *sys.argv[1:]])
 
 
 def main(argv=None):
+    if argv is None:
+        use_local_project()
     parser = argparse.ArgumentParser(prog="egrv", description="egrv cell library for IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
 

@@ -1,0 +1,163 @@
+Design review findings
+======================
+
+This table lists the faults that the review of the egrv plan found, serious
+(R1 to R10) and minor (m1 to m9), with the fix taken into the design and the
+state of each in this repository. A row that is not built yet names the part
+of the plan that builds it and the rows of signoff/pending that stand for it
+until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 27 20 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - R1
+     - serious
+     - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, so Yosys does not know our cells, and its whitebox read fails on the statetable.
+     - Our Liberty goes in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the hand netlist skips synthesis through SYNTH_NETLIST_FILES.
+     - Planned: a unit test of ``make print-LIB_FILES`` and the block run in CI.
+     - Not built yet (routed block). Pending egrv:routed.
+   * - R2
+     - serious
+     - Timing-driven placement removes buffer chains and the resizer may swap C-elements of the same function, so the routed block is no longer the hand netlist.
+     - Every hand instance is dont_touch, GPL_TIMING_DRIVEN = 0, SKIP_INCREMENTAL_REPAIR = 1, and each cell has its own cell_footprint. Our check requires 6_final.odb to hold the hand netlist with only fill and port buffers beside it.
+     - Planned: the netlist check, with tests of a removed instance and a swapped master.
+     - Not built yet (routed block). Pending unbuilt:block:netlist_check and egrv:routed.
+   * - R3
+     - serious
+     - Build commands that write over the committed views make [[rebuilt]] compare a file with itself, and the Verilog would take its delays from a Liberty that is written later.
+     - Every command writes under build/, ``egrv views`` runs after ``egrv char``, ``make views`` copies the views, and [[rebuilt]] pairs each committed view with the one just built.
+     - signoff rebuilt, with the lef/ and verilog/ pairs in signoff/egrv.toml.
+     - Partly built. Liberty is not built yet (characterisation), pending egrv:liberty.
+   * - R4
+     - serious
+     - With pSD under both rails the cell has no NWell tie and fails LU.a, and the edge keep-out leaves a pSD gap beside a kit cell that is narrower than pSD.b allows.
+     - The template has separate entries for the VSS tie, VDD tie, NWell, P-half pSD and implant overhang, all read from the kit. Ties and implant bands run full width with the kit's overhang.
+     - tests/test_template.py, and the drc and abutment items of ``signoff run signoff/egrv.toml``.
+     - Built.
+   * - R5
+     - serious
+     - With the starting keeper (1.2/0.13 um) the weak-feedback element never switches at dim 0.75 and 1, and a selector that fails on a missing delay would stop ``egrv sweep`` in CI.
+     - dim leaves the keeper alone, and "does not switch in the window" is a result of its own. A missing or garbled number still fails.
+     - reports/keeper_c2wk_1.md, the schematic-level keeper trial for eg_c2wk_1. Planned: a sweep test deck in which Y never switches.
+     - Not built yet (sweep). Pending unbuilt:sweep:c2.
+   * - R6
+     - serious
+     - On two cores the CI run would take 63 to 115 minutes against its 60-minute bound.
+     - The budget is set for two cores, with one ngspice session per cell and corner, windows from slew and load, grids of at most 7 points a side, the sweep at two dims, and a table of times measured under ``taskset -c 0,1``.
+     - Planned: the README's table from a two-core CI run.
+     - Not built yet (characterisation). Pending egrv:liberty and egrv:arcs. No pending row names the time table.
+   * - R7
+     - serious
+     - At 1 ps request skew the arbiter sits at its metastability limit, and 0.3 fF of layout imbalance on one latch node reverses the winner.
+     - Binding rows at 10 ps skew are timed on the named grant, and the 1 ps figure is a printed stretch row. The halves are mirror images with a balance test on the extracted netlist, and an arb_balance row bounds the offset.
+     - Planned: rows arb_resolve_r1, arb_resolve_r2 and arb_balance, and the extracted balance test.
+     - Not built yet (arbiter). Pending unbuilt:cell:eg_arb_1, egrv:spec:arb_resolve_r1, egrv:spec:arb_resolve_r2 and egrv:spec:arb_balance.
+   * - R8
+     - serious
+     - Comparing Liberty's internal energy with C V squared of the load is 11 times off on a correct cell, and a halved energy still passes at three inv_1 loads.
+     - Rise-plus-fall internal energy at the lightest load is compared with the extracted internal node capacitance times vdd squared, and the table may grow with load by less than 0.3 of the added C V squared.
+     - Planned: the two energy unit tests.
+     - Not built yet (characterisation). Pending egrv:liberty.
+   * - R9
+     - serious
+     - Timed on Q, which is already low while EN=0, a bit that settles low after a long hang reads about 0 ps, and a fast low bit finds no crossing.
+     - Q and QB are both low while EN=0, settle runs from EN to v(Q)+v(QB) at 90% of vdd, a loser row bounds the other output, and near-balanced .ic cases run in both senses.
+     - Planned: rows rbit_settle and rbit_loser and the bench's unit test.
+     - Not built yet (random-bit cell). Pending unbuilt:cell:eg_rbit_1, egrv:spec:rbit_settle and egrv:spec:rbit_loser.
+   * - R10
+     - serious
+     - A measure that fails inside a .control loop keeps the previous value and ngspice exits 0, so a grid point is written wrong without notice.
+     - Tables start as NaN, and the runner fails on a failed measure, an "Error" line or a NaN left in a table.
+     - Planned: a characterisation test whose middle grid point cannot be met.
+     - Not built yet (characterisation). Pending egrv:liberty and egrv:arcs.
+   * - m1
+     - minor
+     - The asymmetric element taken from the conventional one keeps NB in the N feedback pair, so a falling A fights NB and NY.
+     - Both networks are derived from ``Y = A&(B|Y)``.
+     - Planned: signoff logic and arcs for eg_c2asym_1, and the datasheet.
+     - Not built yet (eg_c2sym_1 and eg_c2asym_1). Pending unbuilt:cell:eg_c2asym_1.
+   * - m2
+     - minor
+     - A latch-form Liberty draws OpenSTA warning 1121 on every arc, and signoff allows no warning.
+     - The Liberty uses the statetable form, confirmed on eg_c2wk_1 first.
+     - Planned: signoff liberty.
+     - Not built yet (characterisation). Pending egrv:liberty.
+   * - m3
+     - minor
+     - A layout fault that names no build step leaves the old GDS in place, so the fault is never caught.
+     - Each [[fault]] names the build step that remakes what it touches.
+     - signoff faults, for keeper_cut with build = "egrv build --cells eg_c2wk_1".
+     - Built for keeper_cut. The other three faults come with the hold benches, eg_c2asym_1 and the sweep, pending unbuilt:fault:keeper_cut_design, unbuilt:fault:c2asym_ab_swapped and unbuilt:fault:worst_order_reversed.
+   * - m4
+     - minor
+     - Pin text alone on 8/2 gives the LEF no pin shapes, since the kit draws shapes on 8/2 and labels on 8/25.
+     - Pins are Metal1 shapes on 8/2 with their labels on 8/25.
+     - signoff lef and lvs.
+     - Built.
+   * - m5
+     - minor
+     - The hold rows had no hold state for eg_rbit_1, eg_arb_1 and eg_c2asym_1.
+     - Each cell has its own hold-state inputs.
+     - Planned: the hold rows.
+     - Not built yet (contention and hold benches). Pending egrv:spec:hold_CELL_high and egrv:spec:hold_CELL_low for each cell.
+   * - m6
+     - minor
+     - At dim 0.75 a scaled keeper would be 0.11 um wide, below the kit minimum and the model's range, and ngspice does not warn.
+     - The keeper is not scaled. Any device below 0.15 um is held at 0.15 um and its point is marked.
+     - reports/keeper_c2wk_1.md, the keeper trial for eg_c2wk_1. Planned: a sweep unit test.
+     - Not built yet (sweep). Pending unbuilt:sweep:c2.
+   * - m7
+     - minor
+     - Near a tie the skewed corners are worse than ss for the keeper fight, and a keeper that flips at ss never flips at fs.
+     - The sf and fs corners are added, and the contention rows run at slow, sf and fs.
+     - reports/keeper_c2wk_1.md, which runs slow, sf and fs. Planned: the contention rows.
+     - Partly built. The contention bench is not built yet (contention and hold benches), pending egrv:spec:contention_c2wk_1_rise and egrv:spec:contention_c2wk_1_fall.
+   * - m8
+     - minor
+     - A micropipeline whose stages lack reset cannot start empty, because each stage sees (0, 1) after reset and holds its power-up value.
+     - The stage C-elements are eg_c2rst_1, and the UDPs have no initial value.
+     - Planned: the block testbench.
+     - Not built yet (eg_c2rst_1 with characterisation, then the routed block). Pending unbuilt:cell:eg_c2rst_1, unbuilt:block:pipeline_control and unbuilt:block:testbench.
+   * - m9
+     - minor
+     - No bench showed that a short (1,1) glitch sets the alarm, and RESET_B low with T=F=1 was undefined.
+     - A drchk_glitch row bounds the shortest glitch that sets the alarm, and set wins over reset.
+     - Planned: the drchk_glitch row.
+     - Not built yet (checker). Pending unbuilt:cell:eg_drchk_1 and egrv:spec:drchk_glitch.
+
+Cases from the second review
+----------------------------
+
+A second review of the plan raised two further cases. Their fixes are taken
+into the descriptions of eg_rbit_1 and eg_arb_1, and both rows are open until
+a ruling on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 27 20 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - s1
+     - serious
+     - Before the latch of eg_rbit_1 decides, both latch nodes sit near vdd/2, where the plain output inverters switch, so Q and QB both rise part-way, v(Q)+v(QB) reaches 90% of vdd on an undecided bit, and rbit_loser, read only after settling, misses it.
+     - A metastability filter on Q and QB, as in eg_arb_1. The locked rbit_settle row times v(Q)+v(QB) and cannot be timed to the winner at 90% of vdd instead, so the design adds the rule that the filter keeps each output below 10% of vdd until the latch has decided. Our bench reads rbit_loser from the rise of EN.
+     - Planned: rows rbit_settle and rbit_loser, with rbit_loser read from the rise of EN.
+     - Not built yet (eg_rbit_1). Pending unbuilt:cell:eg_rbit_1, egrv:spec:rbit_settle and egrv:spec:rbit_loser.
+   * - s2
+     - serious
+     - With R1=R2=1 and G1 driving a heavy load, a falling R1 lets G2 rise after two light gate delays while the loaded G1 pin stays above 50% for about 100 ps, and arb_overlap, which sweeps only arrivals, misses it.
+     - Each filtered grant is gated by the other grant pin, a NOR-like interlock, so it rises only once that pin is low. The arbiter bench adds a release handover with unequal loads, in both orders, to the arb_overlap sweep.
+     - Planned: row arb_overlap with the release handover.
+     - Not built yet (eg_arb_1). Pending unbuilt:cell:eg_arb_1 and egrv:spec:arb_overlap.

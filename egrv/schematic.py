@@ -1,0 +1,75 @@
+"""Read device sizes from a hand-written cell schematic."""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+
+
+class SchematicError(ValueError):
+    """A schematic that cannot be read."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+
+
+@dataclass(frozen=True)
+class Schematic:
+    cell: str
+    ports: tuple
+    devices: dict
+
+    def __getitem__(self, name):
+        return self.devices[name]
+
+
+def _length_um(text, where):
+    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([unm]?)", text.strip().lower())
+    if not match:
+        raise SchematicError(f"{where}: cannot read length {text!r}")
+    return round(float(match.group(1)) * SCALE[match.group(2)], 4)
+
+
+def read_schematic(path, cell=None):
+    path = Path(path)
+    if not path.is_file():
+        raise SchematicError(f"schematic missing: {path}")
+    cell = cell or path.stem
+    lines, ports, devices, inside = path.read_text().splitlines(), None, {}, False
+
+    for number, line in enumerate(lines, 1):
+        where = f"{path}:{number}"
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = tuple(words[2:]), True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            fields = [word for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            if len(fields) != 5 or "w" not in params or "l" not in params:
+                raise SchematicError(f"{where}: a device needs four nodes, a model, w and l")
+            drain, gate, source, bulk, model = fields
+            devices[words[0]] = Device(words[0], drain, gate, source, bulk, model,
+                                       _length_um(params["w"], where), _length_um(params["l"], where))
+        elif inside:
+            raise SchematicError(f"{where}: unexpected line {line.strip()!r}")
+
+    if ports is None:
+        raise SchematicError(f"{path}: no .subckt {cell}")
+    if not devices:
+        raise SchematicError(f"{path}: {cell} has no devices")
+    return Schematic(cell, ports, devices)

@@ -1,0 +1,558 @@
+"""Keeper trial of eg_c2wk_1: contention and hold droop for each candidate keeper."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from egrv.kit import KIT, kit_file
+
+ROOT = Path(__file__).resolve().parents[2]
+TRIALS = ROOT / "schematics" / "trials"
+SCHEMATIC = ROOT / "schematics" / "eg_c2wk_1.spice"
+LIMITS = ROOT / "signoff" / "egrv.limits.toml"
+REPORT = ROOT / "reports" / "keeper_c2wk_1.md"
+RUN_ROOT = ROOT / "build" / "keeper_c2wk_1"
+COMMAND = ".venv/bin/python schematics/trials/run_keeper.py"
+
+CONTENTION_DECK = "keeper_c2wk_1.sp"
+HOLD_DECK = "keeper_hold_c2wk_1.sp"
+CONTENTION_WINDOW_NS = 10
+
+# "Well under" the hold limit means at most half of it.
+HOLD_SHARE_OF_LIMIT = 0.5
+
+# A W = 0.30 um keeper is preferred when its contention margin is within
+# this many ps of the best, because its contact needs no dog-bone.
+PREFERRED_WIDTH_UM = 0.30
+PREFERENCE_TOLERANCE_PS = 20.0
+
+STARTING_KEEPER = (1.20, 0.13)
+CANDIDATES = [
+    STARTING_KEEPER,
+    (0.15, 0.30), (0.15, 0.40), (0.15, 0.50),
+    (0.30, 0.40), (0.30, 0.50), (0.30, 0.60), (0.30, 0.70),
+    (0.30, 0.80), (0.30, 0.90), (0.30, 1.00),
+]
+
+CONTENTION_MEASURES = ("contention_rise", "contention_fall")
+CONTENTION_CHECKS = ("y_start_rise", "y_start_fall", "y_end_rise", "y_end_fall")
+HOLD_STATES = ("high_ab", "high_ba", "low_ab", "low_ba")
+HOLD_MEASURES = tuple(
+    f"{kind}_{state}"
+    for state in HOLD_STATES
+    for kind in ("y_set", "y_end", "y_min" if state.startswith("high") else "y_max")
+)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
+FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+tran\s+(\w+)\s.*failed!\s*$", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
+
+
+class TrialError(RuntimeError):
+    """A trial run could not be made or its log cannot be read."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass
+class Spec:
+    contention_limit_ps: float
+    contention_corners: list
+    hold_limit_pct: float
+    hold_corners: list
+
+
+@dataclass
+class Result:
+    """Figures of one keeper. None in a contention entry means no switch."""
+
+    width: float
+    length: float
+    contention: dict = field(default_factory=dict)
+    y_end: dict = field(default_factory=dict)
+    hold: dict = field(default_factory=dict)
+    hold_end: dict = field(default_factory=dict)
+
+
+def keeper_label(width, length):
+    return f"W={width:.2f}u L={length:.2f}u"
+
+
+# Specification
+
+def load_spec(path=LIMITS):
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TrialError(f"cannot read {path}: {error}") from error
+
+    corners = {}
+    for entry in data.get("corner", []):
+        try:
+            corners[entry["name"]] = (entry["process"], float(entry["vdd"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise TrialError(f"garbled corner in {path}: {entry!r}") from error
+    rows = {row.get("name"): row for row in data.get("spec", [])}
+
+    def row(name):
+        if name not in rows:
+            raise TrialError(f"spec row {name} missing from {path}")
+        return rows[name]
+
+    def single_temp(entry):
+        temps = entry.get("at", {}).get("temp")
+        if not isinstance(temps, list) or len(temps) != 1:
+            raise TrialError(f"spec row {entry['name']} needs one temperature")
+        return float(temps[0])
+
+    def corner_list(names, temp):
+        missing = [name for name in names if name not in corners]
+        if missing or not names:
+            raise TrialError(f"corners {missing or names} not defined in {path}")
+        return [Corner(name, *corners[name], temp) for name in names]
+
+    rise, fall = row("contention_c2wk_1_rise"), row("contention_c2wk_1_fall")
+    high, low = row("hold_c2wk_1_high"), row("hold_c2wk_1_low")
+    for first, second in ((rise, fall), (high, low)):
+        for key in ("max", "corners", "at"):
+            if first.get(key) != second.get(key):
+                raise TrialError(f"{first['name']} and {second['name']} differ in {key}")
+
+    return Spec(
+        contention_limit_ps=float(rise["max"]),
+        contention_corners=corner_list(rise.get("corners", []), single_temp(rise)),
+        hold_limit_pct=float(high["max"]),
+        hold_corners=corner_list(high.get("corners", list(corners)), single_temp(high)),
+    )
+
+
+# Deck preparation
+
+def set_keeper(schematic_text, width, length):
+    """Return the schematic with W and L of XKN and XKP replaced."""
+    lines = schematic_text.splitlines()
+    found = set()
+    for index, line in enumerate(lines):
+        name = line.split()[0] if line.split() else ""
+        if name in ("XKN", "XKP"):
+            new, count = re.subn(
+                r"\bw=\S+\s+l=\S+", f"w={width:.2f}u l={length:.2f}u", line
+            )
+            if count != 1 or name in found:
+                raise TrialError(f"cannot set the keeper on line: {line}")
+            lines[index] = new
+            found.add(name)
+    if found != {"XKN", "XKP"}:
+        raise TrialError("XKN or XKP missing from the schematic")
+    return "\n".join(lines) + "\n"
+
+
+def set_corner(deck_text, corner):
+    """Return the deck with its model section, temperature and vdd replaced."""
+    replacements = (
+        (r"^\.lib cornerMOSlv\.lib mos_\w+$", f".lib cornerMOSlv.lib mos_{corner.process}"),
+        (r"^\.temp \S+$", f".temp {corner.temp:g}"),
+        (r"^\.param vdd=\S+$", f".param vdd={corner.vdd:.2f}"),
+    )
+    for pattern, line in replacements:
+        deck_text, count = re.subn(pattern, line, deck_text, flags=re.MULTILINE)
+        if count != 1:
+            raise TrialError(f"deck line {pattern!r} found {count} times")
+    return deck_text
+
+
+def read_keeper(schematic_text):
+    """Return (W, L) in um of XKN and XKP, which must agree."""
+    sizes = {}
+    for line in schematic_text.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("XKN", "XKP"):
+            match = re.search(r"\bw=([\d.]+)u\s+l=([\d.]+)u", line)
+            if not match:
+                raise TrialError(f"cannot read the keeper on line: {line}")
+            sizes[fields[0]] = (float(match.group(1)), float(match.group(2)))
+    if set(sizes) != {"XKN", "XKP"}:
+        raise TrialError("XKN or XKP missing from the schematic")
+    return sizes["XKN"], sizes["XKP"]
+
+
+# Log parsing
+
+def parse_log(text, names, may_fail=()):
+    """Return {name: value or None}. Only names in may_fail may fail."""
+    values, failed = {}, set()
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in values:
+                raise TrialError(f"measure {match.group(1)} printed twice")
+            values[match.group(1)] = float(match.group(2))
+            continue
+        match = FAILED_LINE.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+            continue
+        match = MEASURE_ERROR.match(line)
+        if match and match.group(1).lower() in {name.lower() for name in names}:
+            continue
+        if "error" in line.lower():
+            raise TrialError(f"ngspice error: {line.strip()}")
+
+    if "Measurements for Transient Analysis" not in text:
+        raise TrialError("no transient measurements in the log")
+    result = {}
+    for name in names:
+        if name in values and name.lower() in failed:
+            raise TrialError(f"measure {name} both printed and failed")
+        if name in values:
+            if not math.isfinite(values[name]):
+                raise TrialError(f"measure {name} is not a number")
+            result[name] = values[name]
+        elif name.lower() in failed and name in may_fail:
+            result[name] = None
+        elif name.lower() in failed:
+            raise TrialError(f"measure {name} failed")
+        else:
+            raise TrialError(f"measure {name} missing from the log")
+    return result
+
+
+# Figures
+
+def contention_figures(values, vdd):
+    """Return ({edge: ps or None}, {edge: Y at the window end})."""
+    if values["y_start_rise"] > 0.1 * vdd:
+        raise TrialError("Y was not low before the later input rose")
+    if values["y_start_fall"] < 0.9 * vdd:
+        raise TrialError("Y was not high before the later input fell")
+    delays, ends = {}, {}
+    for edge in ("rise", "fall"):
+        delay = values[f"contention_{edge}"]
+        if delay is not None and delay <= 0:
+            raise TrialError(f"contention_{edge} is not positive: {delay}")
+        delays[edge] = None if delay is None else delay * 1e12
+        ends[edge] = values[f"y_end_{edge}"]
+    return delays, ends
+
+
+def hold_figures(values, vdd):
+    """Return ({state: worst droop %}, {state: droop % at the end}).
+
+    None means the state could not be set through the inputs.
+    """
+    worst, end = {}, {}
+    for state in HOLD_STATES:
+        level = values[f"y_set_{state}"]
+        if state.startswith("high"):
+            set_ok = level >= 0.9 * vdd
+            excursion = vdd - values[f"y_min_{state}"]
+            final = vdd - values[f"y_end_{state}"]
+        else:
+            set_ok = level <= 0.1 * vdd
+            excursion = values[f"y_max_{state}"]
+            final = values[f"y_end_{state}"]
+        worst[state] = 100 * excursion / vdd if set_ok else None
+        end[state] = 100 * final / vdd if set_ok else None
+    return worst, end
+
+
+def worst_of(figures):
+    """Return (label, value) of the largest figure. None ranks above every number."""
+    if not figures:
+        raise TrialError("no figures to pick the worst from")
+    worst_label, worst_value = None, None
+    for label, value in figures.items():
+        if value is not None and (not isinstance(value, float) or not math.isfinite(value)):
+            raise TrialError(f"figure {label} is not a number: {value!r}")
+        if worst_label is None:
+            worst_label, worst_value = label, value
+        elif worst_value is None:
+            continue
+        elif value is None or value > worst_value:
+            worst_label, worst_value = label, value
+    return worst_label, worst_value
+
+
+def choose(results, spec):
+    """Return the chosen Result and the rule's notes for each keeper."""
+    hold_bound = HOLD_SHARE_OF_LIMIT * spec.hold_limit_pct
+    eligible, notes = [], {}
+    for result in results:
+        _, contention = worst_of(result.contention)
+        _, droop = worst_of(result.hold)
+        if contention is None:
+            notes[(result.width, result.length)] = "does not switch"
+        elif contention > spec.contention_limit_ps:
+            notes[(result.width, result.length)] = "over the contention limit"
+        elif droop is None:
+            notes[(result.width, result.length)] = "hold state not set"
+        elif droop > hold_bound:
+            notes[(result.width, result.length)] = f"droop over {hold_bound:g}%"
+        else:
+            notes[(result.width, result.length)] = "eligible"
+            eligible.append((spec.contention_limit_ps - contention, result))
+    if not eligible:
+        raise TrialError("no candidate keeper meets both the contention and hold bounds")
+
+    best_margin = max(margin for margin, _ in eligible)
+    preferred = [
+        (margin, result) for margin, result in eligible
+        if math.isclose(result.width, PREFERRED_WIDTH_UM)
+        and margin >= best_margin - PREFERENCE_TOLERANCE_PS
+    ]
+    pool = preferred or eligible
+    chosen = max(pool, key=lambda item: item[0])[1]
+    return chosen, notes
+
+
+# Runs
+
+def prepare(folder, deck_name, corner, width, length, spiceinit):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    (folder / "eg_c2wk_1.spice").write_text(
+        set_keeper(SCHEMATIC.read_text(), width, length)
+    )
+    (folder / deck_name).write_text(set_corner((TRIALS / deck_name).read_text(), corner))
+
+
+def run_ngspice(folder, deck_name):
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    log = folder / "run.log"
+    with open(log, "w") as output:
+        try:
+            completed = subprocess.run(
+                ["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                stdout=output, stderr=subprocess.STDOUT,
+            )
+        except OSError as error:
+            raise TrialError(f"cannot start ngspice: {error}") from error
+    if completed.returncode != 0:
+        raise TrialError(f"ngspice exited with {completed.returncode}, see {log}")
+    return log.read_text(errors="replace")
+
+
+def run_job(job, spiceinit):
+    kind, corner, width, length = job
+    folder = RUN_ROOT / f"{kind}_{corner.name}_w{width:.2f}_l{length:.2f}".replace(".", "p")
+    deck = CONTENTION_DECK if kind == "contention" else HOLD_DECK
+    prepare(folder, deck, corner, width, length, spiceinit)
+    text = run_ngspice(folder, deck)
+    try:
+        if kind == "contention":
+            values = parse_log(
+                text, CONTENTION_MEASURES + CONTENTION_CHECKS, may_fail=CONTENTION_MEASURES
+            )
+            return job, contention_figures(values, corner.vdd)
+        return job, hold_figures(parse_log(text, HOLD_MEASURES), corner.vdd)
+    except TrialError as error:
+        raise TrialError(f"{folder}: {error}") from error
+
+
+def run_all(spec, jobs_count):
+    spiceinit = kit_file("libs.tech/ngspice/.spiceinit")
+    if shutil.which("ngspice") is None:
+        raise TrialError("ngspice not found on PATH")
+    jobs = [
+        (kind, corner, width, length)
+        for width, length in CANDIDATES
+        for kind, corners in (
+            ("contention", spec.contention_corners), ("hold", spec.hold_corners)
+        )
+        for corner in corners
+    ]
+    results = {keeper: Result(*keeper) for keeper in CANDIDATES}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_count) as pool:
+        futures = [pool.submit(run_job, job, spiceinit) for job in jobs]
+        for future in concurrent.futures.as_completed(futures):
+            (kind, corner, width, length), (first, second) = future.result()
+            result = results[(width, length)]
+            if kind == "contention":
+                for edge in first:
+                    result.contention[(corner.name, edge)] = first[edge]
+                    result.y_end[(corner.name, edge)] = second[edge]
+            else:
+                for state in first:
+                    result.hold[(corner.name, state)] = first[state]
+                    result.hold_end[(corner.name, state)] = second[state]
+    return [results[keeper] for keeper in CANDIDATES]
+
+
+# Report
+
+def ps(value):
+    return "does not switch" if value is None else f"{value:.0f}"
+
+
+def pct(value):
+    return "not set" if value is None else f"{value:.2f}"
+
+
+def state_label(state):
+    level, order = state.split("_")
+    return f"{level}, A={int(order == 'ab')} B={int(order == 'ba')}"
+
+
+def write_report(results, spec, chosen, notes, path=REPORT):
+    contention_temp = spec.contention_corners[0].temp
+    hold_temp = spec.hold_corners[0].temp
+    hold_bound = HOLD_SHARE_OF_LIMIT * spec.hold_limit_pct
+    kn, kp = read_keeper(SCHEMATIC.read_text())
+    starting = next(result for result in results if (result.width, result.length) == STARTING_KEEPER)
+    chosen_edge, chosen_delay = worst_of(chosen.contention)
+    chosen_state, chosen_droop = worst_of(chosen.hold)
+    contention_names = {corner.name for corner in spec.contention_corners}
+
+    lines = [
+        f"Generated by `{COMMAND}`. Edit the runner or the decks, not this file.",
+        "",
+        "# Keeper of eg_c2wk_1",
+        "",
+        "These are schematic-level ngspice trials of schematics/eg_c2wk_1.spice with "
+        "only the keeper (XKN, XKP) changed. They include no layout parasitics, so the "
+        "extracted cell will be somewhat slower and its margins smaller.",
+        "",
+        "## Benches",
+        "",
+        f"Contention ({CONTENTION_DECK}) is the time from the later input B at 50% to Y "
+        "at 50%, with sg13g2_inv_1 drivers on A and B, three sg13g2_inv_1 loads on Y and "
+        f"a 50 ps ramp into each driver. It runs at the corners "
+        f"{', '.join(f'{c.name} ({c.process}, {c.vdd:.2f} V)' for c in spec.contention_corners)}, "
+        f"all at {contention_temp:g} C. Y rises from A=B=0 with A raised 1 ns before B, and "
+        "Y falls from A=B=1 with Y=1 (forced in the operating point only) with A lowered "
+        f"1 ns before B. The window ends {CONTENTION_WINDOW_NS} ns after the later edge, "
+        "and a Y that does not cross 50% inside it makes the measure fail in ngspice, which "
+        "the table lists as does not switch.",
+        "",
+        f"Hold ({HOLD_DECK}) sets Y through the inputs (Y high from A=B=1, Y low after "
+        "A=B=1 and back to A=B=0), then parts the inputs (A=1 B=0 and A=0 B=1) and holds "
+        f"for 10 us at {hold_temp:g} C at every corner "
+        f"({', '.join(f'{c.name} {c.process} {c.vdd:.2f} V' for c in spec.hold_corners)}). "
+        "The droop is the furthest excursion of Y from its rail from the parting edge to "
+        "the end of the hold, as a share of vdd, and the worst of the four states is listed. "
+        "The excursion at the parting edge (charge sharing in the stacks) dominates.",
+        "",
+        f"Every run is one single-threaded ngspice session with steps of at most 1 ps "
+        f"(contention) or 1 ns (hold). The spec limits are {spec.contention_limit_ps:g} ps "
+        f"and {spec.hold_limit_pct:g}% of vdd, read from signoff/egrv.limits.toml.",
+        "",
+        "## Results",
+        "",
+        "| keeper | corner | rise ps | fall ps | worst hold droop % |",
+        "|---|---|---|---|---|",
+    ]
+    for result in results:
+        for corner in spec.hold_corners:
+            if corner.name in contention_names:
+                rise = ps(result.contention[(corner.name, "rise")])
+                fall = ps(result.contention[(corner.name, "fall")])
+            else:
+                rise = fall = "not run"
+            droop = worst_of({k: v for k, v in result.hold.items() if k[0] == corner.name})[1]
+            lines.append(
+                f"| {keeper_label(result.width, result.length)} | {corner.name} "
+                f"| {rise} | {fall} | {pct(droop)} |"
+            )
+
+    lines += [
+        "",
+        "## Worst case of each keeper",
+        "",
+        f"Margin is {spec.contention_limit_ps:g} ps less the worst contention time. A keeper "
+        f"is eligible when it switches everywhere within the limit and its worst droop is at "
+        f"most {hold_bound:g}% of vdd. Among the eligible keepers a W={PREFERRED_WIDTH_UM:.2f}u "
+        f"keeper is taken when its margin is within {PREFERENCE_TOLERANCE_PS:g} ps of the best, "
+        "and otherwise the keeper with the best margin.",
+        "",
+        "| keeper | worst contention ps | at | margin ps | worst droop % | at | droop at 10 us % | status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        edge, delay = worst_of(result.contention)
+        state, droop = worst_of(result.hold)
+        _, end = worst_of(result.hold_end)
+        margin = "none" if delay is None else f"{spec.contention_limit_ps - delay:.0f}"
+        lines.append(
+            f"| {keeper_label(result.width, result.length)} | {ps(delay)} "
+            f"| {edge[0]} {edge[1]} | {margin} | {pct(droop)} | {state[0]}, {state_label(state[1])} "
+            f"| {pct(end)} | {notes[(result.width, result.length)]} |"
+        )
+
+    failed = sorted(key for key, value in starting.contention.items() if value is None)
+    if failed:
+        failed_text = ", ".join(f"{corner} {edge}" for corner, edge in failed)
+        stuck = ", ".join(
+            f"{starting.y_end[key] / next(c.vdd for c in spec.contention_corners if c.name == key[0]) * 100:.0f}%"
+            for key in failed
+        )
+        starting_text = (
+            f"The starting keeper {keeper_label(*STARTING_KEEPER)} does not switch Y at "
+            f"{failed_text}. Y stays at {stuck} of vdd at the window end. "
+        )
+    else:
+        starting_text = (
+            f"The starting keeper {keeper_label(*STARTING_KEEPER)} switched Y everywhere in "
+            f"this run, with a worst time of {ps(worst_of(starting.contention)[1])} ps. "
+        )
+    starting_text += (
+        "At L=0.13u this keeper is as strong as the stacks it has to overcome. To raise YB "
+        "for a falling Y, the two PB-PA chains (together about one 1.12/0.13 PMOS) must beat "
+        "a 1.2/0.13 NMOS, which has the higher mobility, so YB stops short of the output "
+        "inverter's threshold. The NMOS chains beat the keeper PMOS more easily, which is why "
+        "the rising edge fares better."
+    )
+
+    lines += [
+        "",
+        "## Choice",
+        "",
+        f"We choose {keeper_label(chosen.width, chosen.length)} for both XKN and XKP. Its "
+        f"worst contention time is {chosen_delay:.0f} ps ({chosen_edge[0]}, Y "
+        f"{'rising' if chosen_edge[1] == 'rise' else 'falling'}), a margin of "
+        f"{spec.contention_limit_ps - chosen_delay:.0f} ps, and its worst hold droop is "
+        f"{chosen_droop:.2f}% of vdd ({chosen_state[0]}, Y {state_label(chosen_state[1])}) "
+        f"against the {spec.hold_limit_pct:g}% limit. The keeper in "
+        f"schematics/eg_c2wk_1.spice when this report was written was XKN "
+        f"{keeper_label(*kn)} and XKP {keeper_label(*kp)}.",
+        "",
+        starting_text,
+        "",
+    ]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
+                        help="ngspice sessions at a time, each single-threaded")
+    args = parser.parse_args(argv)
+    try:
+        spec = load_spec()
+        results = run_all(spec, max(1, args.jobs))
+        chosen, notes = choose(results, spec)
+        write_report(results, spec, chosen, notes)
+    except TrialError as error:
+        print(f"keeper trial failed: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {REPORT.relative_to(ROOT)}: {keeper_label(chosen.width, chosen.length)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+# Test input for egrv template: a standard cell LEF with no SITE CoreSite.
+VERSION 5.7 ;
+
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+  PIN VDD
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+    END
+  END VDD
+  PIN VSS
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 0.22 ;
+    END
+  END VSS
+END sg13g2_inv_1
+
+END LIBRARY

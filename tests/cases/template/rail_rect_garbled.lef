@@ -1,0 +1,26 @@
+# Test input for egrv template: the VSS rail RECT of sg13g2_inv_1 has three numbers.
+VERSION 5.7 ;
+
+SITE  CoreSite
+    CLASS       CORE ;
+    SIZE        0.48 BY 3.78 ;
+END  CoreSite
+
+MACRO sg13g2_inv_1
+  CLASS CORE ;
+  SIZE 1.44 BY 3.78 ;
+  PIN VDD
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 1.44 4 ;
+    END
+  END VDD
+  PIN VSS
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 1.44 ;
+    END
+  END VSS
+END sg13g2_inv_1
+
+END LIBRARY
