@@ -5,19 +5,19 @@ XNB1 n1 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XNA1 YB A n1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XNA2 YB A n2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XNB2 n2 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-* pull-down feedback, NY in series with NA and NB in parallel
-XNY YB Y n3 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XNA3 n3 A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-XNB3 n3 B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+* pull-down feedback, NY in series with NA and NB in parallel; it only holds YB, so it is narrow
+XNY YB Y n3 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XNA3 n3 A VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
+XNB3 n3 B VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1 m=1
 * pull-up of YB, two series chains of PB and PA
 XPB1 p1 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XPA1 YB A p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XPA2 YB A p2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XPB2 p2 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-* pull-up feedback, PY in series with PA and PB in parallel
-XPY YB Y p3 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XPA3 p3 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
-XPB3 p3 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+* pull-up feedback, PY in series with PA and PB in parallel; narrow as well
+XPY YB Y p3 VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XPA3 p3 A VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XPB3 p3 B VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 * output inverter, the kit's unit size
 XNO Y YB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XPO Y YB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1

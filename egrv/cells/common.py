@@ -27,9 +27,15 @@ class Row:
         # gate contacts between the strips
         self.channel = round((self.n_top + self.p_bottom) / 2, 4)
 
-        # a Metal1 track just above the VSS rail, under the N strip
+        # A Metal1 line just above the VSS rail, under the N strip. It keeps the wide-metal space
+        # from the rail, while its gate contacts sit lower on short pads at the plain space.
         self.low_track = round(self.vss_rail[1] + r.metal1_space + r.contact / 2, 4)
+        self.low_line = (round(self.vss_rail[1] + r.metal1_wide_space, 4),
+                         round(self.vss_rail[1] + r.metal1_wide_space + r.metal1_width, 4))
         self.n_bottom_limit = round(self.low_track + r.contact / 2 + r.poly_contact_to_activ, 4)
+
+        # first Activ past the left edge: half a space, and the kit's pSD overhang must still enclose it
+        self.margin = round(max(r.activ_space / 2, r.psd_past_activ - t["implant"]["overhang"]), 4)
 
     def n_strip(self, width):
         bottom = round(self.n_top - width, 4)
@@ -44,7 +50,7 @@ class Row:
         return (self.p_bottom, top)
 
     def sites_for(self, right_edge):
-        return math.ceil((right_edge + rules().activ_space / 2) / self.site - 1e-9)
+        return math.ceil((right_edge + self.margin) / self.site - 1e-9)
 
 
 def new_cell(name, right_edge, row):
@@ -64,11 +70,11 @@ def clear_of_pad(length):
     return round(rules().metal1_space + pad_reach() - length / 2, 4)
 
 
-def strap(cell, island, name, row, down_to=None, up_to=None):
+def strap(cell, island, name, row, down_to=None, up_to=None, place="centre"):
     """Contacts of one column on one strip, with Metal1 over them, stretched to down_to or up_to."""
     r = rules()
     column = island[name]
-    low, high = island.contacts(cell, name, row)
+    low, high = island.contacts(cell, name, row, place)
     y0, y1 = low - r.metal1_endcap, high + r.metal1_endcap
     if down_to is not None:
         y0 = min(y0, down_to)
@@ -91,21 +97,57 @@ def gate_poly(cell, island, name, low=None, high=None):
     cell.box("GatPoly", column.x0, y0, column.x1, y1)
 
 
-def gate_contact(cell, x, y):
-    """A gate contact with Metal1 over it, its end caps along x; returns the Metal1 box."""
+def gate_contact(cell, x, y, reach_up=None):
+    """A gate contact with Metal1 over it, its end caps along x, stretched up to reach_up."""
     r = rules()
     cell.poly_contact(x, y)
-    box = (x - pad_reach(), y - r.contact / 2, x + pad_reach(), y + r.contact / 2)
+    top = y + r.contact / 2 if reach_up is None else max(y + r.contact / 2, reach_up)
+    box = (x - pad_reach(), y - r.contact / 2, x + pad_reach(), top)
     cell.box("Metal1", *box)
     return box
 
 
-def pin_pad(cell, name, x, y):
-    """A gate contact under a pin pad that takes a Via1 and meets the Metal1 area rule."""
+def low_line(cell, row, x0, x1, height=None):
+    """A wire on the low track from x0 to x1; height, when given, makes it a pin that takes a Via1."""
+    y0, y1 = row.low_line
+    cell.box("Metal1", x0, y0, x1, y0 + height if height else y1)
+    return (x0, y0, x1, y0 + height if height else y1)
+
+
+def pad_size():
+    """Half width and half height of Metal1 that takes a Via1 and meets the Metal1 area rule."""
     r = rules()
-    cell.poly_contact(x, y)
     half_width = round(r.via1 / 2 + r.via1_side, 4)
     half_height = max(r.metal1_area / (4 * half_width), r.via1 / 2 + r.via1_end)
-    half_height = round(math.ceil(half_height / r.grid - 1e-9) * r.grid, 4)
-    cell.pin(name, x - half_width, y - half_height, x + half_width, y + half_height)
-    return (x - half_width, y - half_height, x + half_width, y + half_height)
+    return half_width, round(math.ceil(half_height / r.grid - 1e-9) * r.grid, 4)
+
+
+def pin_pad(cell, name, x, y):
+    """A gate contact under a Metal1 pad for a Via1; a pin when name is given."""
+    cell.poly_contact(x, y)
+    half_width, half_height = pad_size()
+    box = (x - half_width, y - half_height, x + half_width, y + half_height)
+    if name:
+        cell.pin(name, *box)
+    else:
+        cell.box("Metal1", *box)
+    return box
+
+
+def via_pad(cell, x, y, vertical=True):
+    """Via1 at (x, y) with Metal1 and Metal2 around it, the end caps along y or along x."""
+    r = rules()
+    half = r.via1 / 2
+    cell.box("Via1", x - half, y - half, x + half, y + half)
+    side, end = half + 0.005, half + r.via1_end
+    if vertical:
+        cell.box("Metal2", x - side, y - end, x + side, y + end)
+    else:
+        cell.box("Metal2", x - end, y - side, x + end, y + side)
+
+
+def metal2_path(cell, points, width=0.2):
+    """A Manhattan Metal2 wire through the given points."""
+    half = width / 2
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        cell.box("Metal2", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)

@@ -82,27 +82,28 @@ class Island:
     def __getitem__(self, name):
         return next(column for column in self.columns if column.name == name)
 
-    def contact_rows(self, row):
-        """Bottoms of the contacts of one strip, spread over it at the minimum pitch."""
+    def contact_rows(self, row, place="centre"):
+        """Bottoms of the contacts of one strip at the minimum pitch, centred or pushed to one side."""
         r = rules()
         y0, y1 = self.rows[row]
         pitch = r.contact + r.contact_space
         room = (y1 - y0) - 2 * r.contact_in_activ
         count = max(1, int((room - r.contact) // pitch + 1 + 1e-9))
         used = r.contact + (count - 1) * pitch
-        bottom = y0 + r.contact_in_activ + snap((room - used) / 2)
+        slack = {"low": 0, "centre": snap((room - used) / 2), "high": room - used}[place]
+        bottom = y0 + r.contact_in_activ + slack
         return [round(bottom + index * pitch, 4) for index in range(count)]
 
-    def span(self, name, row):
-        ys = self.contact_rows(row)
+    def span(self, name, row, place="centre"):
+        ys = self.contact_rows(row, place)
         return ys[0], round(ys[-1] + rules().contact, 4)
 
-    def contacts(self, cell, name, row):
+    def contacts(self, cell, name, row, place="centre"):
         """Draw the contacts of a column on one strip; returns their span."""
         column = self[name]
-        for y in self.contact_rows(row):
+        for y in self.contact_rows(row, place):
             cell.box("Cont", column.x0, y, column.x1, y + rules().contact)
-        return self.span(name, row)
+        return self.span(name, row, place)
 
 
 class CellLayout:

@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from c4m.flexcell import activecolumnscell as _acc
@@ -553,8 +553,15 @@ def draw(parameters, devices, template, output=OUTPUT, cell=CELL):
     factory = _fab.StdCellFactory(
         lib=lib, cktfab=_pdk.cktfab, layoutfab=_pdk.layoutfab, canvas=canvas,
     )
-    drawn = factory.new_cell(name=cell, cell_class=C2wkCell, devices=devices)
-    drawn.layout
+    # flexcell reports a canvas without room as a bare ValueError or AssertionError
+    try:
+        drawn = factory.new_cell(name=cell, cell_class=C2wkCell, devices=devices)
+        drawn.layout
+    except (ValueError, AssertionError) as error:
+        raise TrialError(
+            f"flexcell could not draw {cell} on this canvas: "
+            f"{type(error).__name__} {error}".rstrip()
+        ) from error
     merge(lib)
 
     layout = export2db(

@@ -24,6 +24,8 @@ class Rules:
     metal1_space: float
     metal1_endcap: float
     metal1_area: float
+    metal1_wide_space: float
+    psd_past_activ: float
     pfet_gate_in_psd: float
     via1: float
     via1_side: float
@@ -61,6 +63,8 @@ def rules():
         metal1_space=metal1.min_space,
         metal1_endcap=metal1_enclosure.max(),
         metal1_area=metal1.min_area,
+        metal1_wide_space=metal1.space_table[0][1],
+        psd_past_activ=activ.min_implant_enclosure[0].max(),
         pfet_gate_in_psd=pmos.min_gateimplant_enclosure[0].max(),
         nwell_past_pactiv=activ.min_well_enclosure[0].max(),
         via1=via1.width,

@@ -32,9 +32,10 @@ xlf1 lf1 yf vdd 0 sg13g2_inv_1
 xlf2 lf2 yf vdd 0 sg13g2_inv_1
 xlf3 lf3 yf vdd 0 sg13g2_inv_1
 
-* The rising start is unique. The falling start is forced to Y=1 in the
-* operating point only, because a strong keeper makes A=B=1 bistable.
-.ic v(yf)={vdd}
+* Both starts are forced in the operating point only, because a strong
+* keeper makes A=B=0 and A=B=1 bistable (at fs the 1.2/0.13 keeper holds
+* Y=1 with A=B=0).
+.ic v(yr)=0 v(yf)={vdd}
 
 * Window of 10 ns after the later edge, steps at most 1 ps
 .tran 1p 12n 0 1p

@@ -433,9 +433,10 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         "at 50%, with sg13g2_inv_1 drivers on A and B, three sg13g2_inv_1 loads on Y and "
         f"a 50 ps ramp into each driver. It runs at the corners "
         f"{', '.join(f'{c.name} ({c.process}, {c.vdd:.2f} V)' for c in spec.contention_corners)}, "
-        f"all at {contention_temp:g} C. Y rises from A=B=0 with A raised 1 ns before B, and "
-        "Y falls from A=B=1 with Y=1 (forced in the operating point only) with A lowered "
-        f"1 ns before B. The window ends {CONTENTION_WINDOW_NS} ns after the later edge, "
+        f"all at {contention_temp:g} C. Y rises from A=B=0 and Y=0 with A raised 1 ns before B, "
+        "and Y falls from A=B=1 and Y=1 with A lowered 1 ns before B. The starting level "
+        "of Y is forced in the operating point only, because a strong keeper makes both "
+        "starts bistable, and Y is checked at the later edge. The window ends {CONTENTION_WINDOW_NS} ns after the later edge, "
         "and a Y that does not cross 50% inside it makes the measure fail in ngspice, which "
         "the table lists as does not switch.",
         "",

@@ -1,0 +1,58 @@
+# egrv: build the library, run the tests and sign off
+
+SHELL := /bin/bash
+PYTHON ?= python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+# The machine's default kit is sky130A, and the IHP .spiceinit reads $(PDK).
+export PDK := ihp-sg13g2
+
+# Each step prints its wall time.
+step = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+.PHONY: all lib test venv template build views check pytest signoff pending keeper-trial flexcell-trial clean
+
+all: lib
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	@$(call step,install,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --no-cache-dir -q -e ".[test]")
+	touch $@
+
+lib: venv
+	@$(call step,build,egrv build --cells all)
+
+template: venv
+	egrv template
+
+views:
+	cp build/lef/*.lef lef/
+	cp build/verilog/*.v verilog/
+
+check: venv
+	egrv check $(CELL)
+
+pytest: venv
+	@$(call step,pytest,pytest -q)
+
+signoff: venv
+	@$(call step,signoff,signoff run signoff/egrv.toml)
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: lib
+	@$(MAKE) --no-print-directory pytest
+	@$(MAKE) --no-print-directory pending
+	@$(MAKE) --no-print-directory signoff
+
+keeper-trial: venv
+	python schematics/trials/run_keeper.py
+
+flexcell-trial: venv
+	python -m egrv.layout.flexcell_trial
+
+clean:
+	rm -rf build

@@ -1,0 +1,115 @@
+"""The parts that the two-input C-elements share: the YB stack with the output inverter, and Y's return."""
+
+from egrv.cells.common import clear_of_pad, gate_contact, gate_poly, low_line, pad_reach, pin_pad, strap
+from egrv.layout.columns import Island
+from egrv.layout.rules import rules
+
+
+def stack_island(schematic, row):
+    """Columns of the YB stack (two chains, B A A B) followed by the output inverter.
+
+    The gate order B A A B puts both A gates side by side, joined by a poly bridge in the
+    channel, while the outer B gates meet on the low track under the N strip.
+    """
+    r, d = rules(), schematic.devices
+    poly_pad = r.contact / 2 + r.contact_in_poly
+    stack = Island(row.margin, {"n": row.n_strip(d["XNA1"].w), "p": row.p_strip(d["XPA1"].w)})
+    stack.contact("d0")
+    c1 = stack.gate("c1", d["XNB1"].l, "B", before=clear_of_pad(d["XNB1"].l))
+
+    # A's pin pad sits left of c2, clear of both the YB strap and B's pad
+    length_a = d["XNA1"].l
+    stack.a_offset = round(r.metal1_space + r.via1 / 2 + r.via1_side - r.contact_to_gate - length_a / 2, 4)
+    c2_centre = c1.centre + 2 * poly_pad + r.poly_space + stack.a_offset
+    stack.bare("d1", c2_centre - length_a / 2 - c1.x1)
+    stack.gate("c2", length_a, "A")
+    stack.contact("d2")
+    stack.gate("c3", d["XNA2"].l, "A")
+
+    # B's low pad at c4 keeps a poly space from c3
+    length_b = d["XNB2"].l
+    stack.bare("d3", r.poly_space + poly_pad - length_b / 2)
+    stack.gate("c4", length_b, "B")
+    stack.contact("d4", before=clear_of_pad(length_b))
+    stack.gate("c5", d["XNO"].l, "YB")
+    stack.contact("d5")
+    stack.end()
+    return stack
+
+
+def draw_stack(cell, stack, row):
+    """Supplies, YB strap, A and B gates with their pins, and the inverter gate of the stack island."""
+    r = rules()
+    poly_pad = r.contact / 2 + r.contact_in_poly
+    c1, c2, c3, c4 = stack["c1"], stack["c2"], stack["c3"], stack["c4"]
+    stack.draw(cell)
+
+    # supplies
+    for name in ("d0", "d4"):
+        supply_straps(cell, stack, name, row)
+
+    # YB drains, joined through the channel, their N contacts high to clear B's low line
+    through_channel(cell, stack, "d2", n_place="high")
+
+    # B: low track between c1 and c4, pin pad on c1 in the channel
+    for gate in (c1, c4):
+        gate_poly(cell, stack, gate.name, low=row.low_track - poly_pad)
+        gate_contact(cell, gate.centre, row.low_track, reach_up=row.low_line[1])
+    low_line(cell, row, c1.centre - pad_reach(), c4.centre + pad_reach())
+    pin_pad(cell, "B", c1.centre, row.channel)
+
+    # A: poly bridge from c2 to c3 in the channel, pin pad left of c2
+    gate_poly(cell, stack, "c2")
+    gate_poly(cell, stack, "c3")
+    cell.box("GatPoly", c2.x0, row.channel - poly_pad, c3.x1, row.channel + poly_pad)
+    pin_pad(cell, "A", round(c2.centre - stack.a_offset, 4), row.channel)
+
+    # output inverter gate, reached by the YB line
+    gate_poly(cell, stack, "c5")
+    cell.poly_contact(stack["c5"].centre, row.channel)
+
+
+def supply_straps(cell, island, name, row):
+    strap(cell, island, name, "n", down_to=row.vss_rail[1] - 0.01)
+    strap(cell, island, name, "p", up_to=row.vdd_rail[0] + 0.01)
+
+
+def through_channel(cell, island, name, n_place="centre", p_place="centre"):
+    """N and P contacts of one column joined by a strap across the channel."""
+    _, low, _, _ = strap(cell, island, name, "n", place=n_place)
+    _, _, _, high = strap(cell, island, name, "p", place=p_place)
+    column = island[name]
+    cell.box("Metal1", column.x0, low, column.x1, high)
+
+
+def yb_line(cell, stack, far, row):
+    """The YB line along the channel, from the stack's drains past the inverter gate to the far island."""
+    r = rules()
+    cell.box("Metal1", stack["d2"].x0, row.channel - r.contact / 2, far.x1, row.channel + r.contact / 2)
+
+
+def y_return(cell, stack, island, gate, upper, row):
+    """Y from the inverter drains to a gate of the far island, whose poly joins the N and P sides.
+
+    The low track carries Y from the N drain and holds the pin. The upper line carries it from
+    the P drain, so no Y strap crosses the channel where the YB line runs.
+    """
+    r = rules()
+    poly_pad = r.contact / 2 + r.contact_in_poly
+    drain = stack["d5"]
+    strap(cell, stack, "d5", "n", down_to=row.low_line[0])
+    strap(cell, stack, "d5", "p")
+    gate_poly(cell, island, gate.name, low=row.low_track - poly_pad, high=upper + poly_pad)
+    pin_height = r.via1 + 2 * r.via1_side
+    gate_contact(cell, gate.centre, row.low_track, reach_up=row.low_line[0] + pin_height)
+    gate_contact(cell, gate.centre, upper)
+    cell.box("Metal1", drain.x0, upper - r.contact / 2, gate.centre + pad_reach(), upper + r.contact / 2)
+    cell.pin("Y", *low_line(cell, row, drain.x0, gate.centre + pad_reach(), height=pin_height))
+
+
+def upper_track(island, first, row, place="centre"):
+    """Height of the upper Y line: clear of the far island's first P strap and of its P strip."""
+    r = rules()
+    above_strap = island.span(first, "p", place)[1] + r.metal1_endcap + r.metal1_space + r.contact / 2
+    above_strip = island.rows["p"][1] + r.poly_contact_to_activ + r.contact / 2
+    return round(max(above_strap, above_strip), 4)
