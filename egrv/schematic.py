@@ -4,7 +4,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
+# SPICE reads a bare number as metres
+SCALE = {"": 1e6, "u": 1.0, "n": 1e-3}
 
 
 class SchematicError(ValueError):
@@ -34,10 +35,13 @@ class Schematic:
 
 
 def _length_um(text, where):
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([unm]?)", text.strip().lower())
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?\d+)?)([un]?)", text.strip().lower())
     if not match:
         raise SchematicError(f"{where}: cannot read length {text!r}")
-    return round(float(match.group(1)) * SCALE[match.group(2)], 4)
+    value = round(float(match.group(1)) * SCALE[match.group(2)], 4)
+    if value <= 0:
+        raise SchematicError(f"{where}: length {text!r} is not positive")
+    return value
 
 
 def read_schematic(path, cell=None):

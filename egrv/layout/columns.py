@@ -132,7 +132,7 @@ class CellLayout:
     def pin(self, text, x0, y0, x1, y1):
         self.box("Metal1", x0, y0, x1, y1)
         self.box("Metal1_pin", x0, y0, x1, y1)
-        self.label("Metal1_label", text, (x0 + x1) / 2, (y0 + y1) / 2)
+        self.label("Metal1_label", text, snap((x0 + x1) / 2), snap((y0 + y1) / 2))
 
     def frame(self):
         """Boundary, rails, well and substrate ties, NWell and both pSD bands, as the template gives them."""

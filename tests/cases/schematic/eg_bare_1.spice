@@ -1,0 +1,4 @@
+* eg_bare_1: devices without the .subckt line
+XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends eg_bare_1

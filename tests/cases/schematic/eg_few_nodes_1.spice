@@ -1,0 +1,5 @@
+* eg_few_nodes_1: XN1 has no bulk node
+.subckt eg_few_nodes_1 A Y VDD VSS
+XN1 Y A VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends eg_few_nodes_1

@@ -1,0 +1,5 @@
+* eg_garbled_1: XN1 has w=abc
+.subckt eg_garbled_1 A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=abc l=0.13u ng=1 m=1
+XP1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+.ends eg_garbled_1

@@ -1,0 +1,5 @@
+* eg_no_length_1: XP1 has no l
+.subckt eg_no_length_1 A Y VDD VSS
+XN1 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
+XP1 Y A VDD VDD sg13_lv_pmos w=1.12u ng=1 m=1
+.ends eg_no_length_1
