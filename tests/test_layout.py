@@ -1,5 +1,6 @@
 """Row geometry, island placement and the frame of each drawn cell."""
 
+import re
 from pathlib import Path
 
 import klayout.db as db
@@ -218,11 +219,12 @@ def test_keeper_length_from_schematic(tmp_path):
     source = ROOT / "schematics" / "eg_c2wk_1.spice"
     text = source.read_text()
     changed = tmp_path / "eg_c2wk_1_short.spice"
-    lines = [line.replace("l=0.80u", "l=0.60u") if line.startswith(("XKN", "XKP")) else line
+    drawn = round(read_schematic(source)["XKN"].l * 1000)
+    lines = [re.sub(r"l=[0-9.]+u", "l=0.95u", line) if line.startswith(("XKN", "XKP")) else line
              for line in text.splitlines()]
     changed.write_text("\n".join(lines) + "\n")
-    assert read_schematic(changed, "eg_c2wk_1")["XKN"].l == 0.6
+    assert read_schematic(changed, "eg_c2wk_1")["XKN"].l == 0.95
 
-    assert 800 in keeper_poly_widths(source, tmp_path)
+    assert drawn in keeper_poly_widths(source, tmp_path)
     widths = keeper_poly_widths(changed, tmp_path)
-    assert 600 in widths and 800 not in widths
+    assert 950 in widths and drawn not in widths

@@ -25,7 +25,8 @@ def test_real_schematics(cell, count):
 def test_keeper_sizes_of_c2wk():
     schematic = read_schematic(ROOT / "schematics" / "eg_c2wk_1.spice")
 
-    assert (schematic["XKN"].w, schematic["XKN"].l) == (0.3, 0.8)
+    assert (schematic["XKN"].w, schematic["XKN"].l) == (schematic["XKP"].w, schematic["XKP"].l)
+    assert (schematic["XKN"].drain, schematic["XKN"].gate, schematic["XKN"].source) == ("YB", "Y", "VSS")
     assert (schematic["XNB1"].drain, schematic["XNB1"].gate, schematic["XNB1"].source,
             schematic["XNB1"].bulk) == ("n1", "B", "VSS", "VSS")
 
