@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egrv.kit import KIT, kit_file
+from egrv.kit import KIT, kit_file, kit_root
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIALS = ROOT / "schematics" / "trials"
@@ -29,10 +29,12 @@ CONTENTION_WINDOW_NS = 10
 # "Well under" the hold limit means at most half of it.
 HOLD_SHARE_OF_LIMIT = 0.5
 
-# A W = 0.30 um keeper is preferred when its contention margin is within
-# this many ps of the best, because its contact needs no dog-bone.
+# The kit draws no device narrower than 0.30 um (its bus keeper sg13g2_sighold
+# is 0.30/0.70 um), and a keeper of that width needs no dog-bone at its
+# contacts. Among those we take the shortest whose margin is within this many
+# ps of their best, since a short keeper keeps the cell narrow.
 PREFERRED_WIDTH_UM = 0.30
-PREFERENCE_TOLERANCE_PS = 20.0
+PREFERENCE_TOLERANCE_PS = 10.0
 
 STARTING_KEEPER = (1.20, 0.13)
 CANDIDATES = [
@@ -309,15 +311,13 @@ def choose(results, spec):
     if not eligible:
         raise TrialError("no candidate keeper meets both the contention and hold bounds")
 
-    best_margin = max(margin for margin, _ in eligible)
-    preferred = [
-        (margin, result) for margin, result in eligible
-        if math.isclose(result.width, PREFERRED_WIDTH_UM)
-        and margin >= best_margin - PREFERENCE_TOLERANCE_PS
-    ]
-    pool = preferred or eligible
-    chosen = max(pool, key=lambda item: item[0])[1]
-    return chosen, notes
+    wide = [(margin, result) for margin, result in eligible
+            if math.isclose(result.width, PREFERRED_WIDTH_UM)]
+    if not wide:
+        return max(eligible, key=lambda item: item[0])[1], notes
+    best_margin = max(margin for margin, _ in wide)
+    close = [result for margin, result in wide if margin >= best_margin - PREFERENCE_TOLERANCE_PS]
+    return min(close, key=lambda result: result.length), notes
 
 
 # Runs
@@ -332,7 +332,10 @@ def prepare(folder, deck_name, corner, width, length, spiceinit):
 
 
 def run_ngspice(folder, deck_name):
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    # The kit's .spiceinit finds the models through $PDK_ROOT and $PDK.
+    environment = dict(
+        os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1"
+    )
     log = folder / "run.log"
     with open(log, "w") as output:
         try:
@@ -436,7 +439,8 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         f"all at {contention_temp:g} C. Y rises from A=B=0 and Y=0 with A raised 1 ns before B, "
         "and Y falls from A=B=1 and Y=1 with A lowered 1 ns before B. The starting level "
         "of Y is forced in the operating point only, because a strong keeper makes both "
-        "starts bistable, and Y is checked at the later edge. The window ends {CONTENTION_WINDOW_NS} ns after the later edge, "
+        "starts bistable, and Y is checked at the later edge. The window ends "
+        f"{CONTENTION_WINDOW_NS} ns after the later edge, "
         "and a Y that does not cross 50% inside it makes the measure fail in ngspice, which "
         "the table lists as does not switch.",
         "",
@@ -454,7 +458,8 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         "",
         "## Results",
         "",
-        "| keeper | corner | rise ps | fall ps | worst hold droop % |",
+        f"| keeper | corner | rise ps at {contention_temp:g} C | fall ps at {contention_temp:g} C "
+        f"| worst hold droop % at {hold_temp:g} C |",
         "|---|---|---|---|---|",
     ]
     for result in results:
@@ -476,9 +481,9 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         "",
         f"Margin is {spec.contention_limit_ps:g} ps less the worst contention time. A keeper "
         f"is eligible when it switches everywhere within the limit and its worst droop is at "
-        f"most {hold_bound:g}% of vdd. Among the eligible keepers a W={PREFERRED_WIDTH_UM:.2f}u "
-        f"keeper is taken when its margin is within {PREFERENCE_TOLERANCE_PS:g} ps of the best, "
-        "and otherwise the keeper with the best margin.",
+        f"most {hold_bound:g}% of vdd. Among the eligible W={PREFERRED_WIDTH_UM:.2f}u keepers "
+        f"we take the shortest whose margin is within {PREFERENCE_TOLERANCE_PS:g} ps of their "
+        "best, and the keeper with the best margin only when no such keeper is eligible.",
         "",
         "| keeper | worst contention ps | at | margin ps | worst droop % | at | droop at 10 us % | status |",
         "|---|---|---|---|---|---|---|---|",
@@ -494,29 +499,93 @@ def write_report(results, spec, chosen, notes, path=REPORT):
             f"| {pct(end)} | {notes[(result.width, result.length)]} |"
         )
 
-    failed = sorted(key for key, value in starting.contention.items() if value is None)
-    if failed:
-        failed_text = ", ".join(f"{corner} {edge}" for corner, edge in failed)
-        stuck = ", ".join(
-            f"{starting.y_end[key] / next(c.vdd for c in spec.contention_corners if c.name == key[0]) * 100:.0f}%"
-            for key in failed
-        )
-        starting_text = (
-            f"The starting keeper {keeper_label(*STARTING_KEEPER)} does not switch Y at "
-            f"{failed_text}. Y stays at {stuck} of vdd at the window end. "
+    corner_order = [corner.name for corner in spec.contention_corners]
+    vdd_of = {corner.name: corner.vdd for corner in spec.contention_corners}
+    keys = sorted(starting.contention, key=lambda key: (corner_order.index(key[0]), key[1]))
+    stuck = [key for key in keys if starting.contention[key] is None]
+    late = [
+        key for key in keys
+        if starting.contention[key] is not None
+        and starting.contention[key] > spec.contention_limit_ps
+    ]
+    sentences = []
+    if stuck or late:
+        sentences.append(
+            f"The starting keeper {keeper_label(*STARTING_KEEPER)} fails the contention limit."
         )
     else:
-        starting_text = (
-            f"The starting keeper {keeper_label(*STARTING_KEEPER)} switched Y everywhere in "
-            f"this run, with a worst time of {ps(worst_of(starting.contention)[1])} ps. "
+        sentences.append(
+            f"The starting keeper {keeper_label(*STARTING_KEEPER)} met the contention limit "
+            "in this run."
         )
-    starting_text += (
+    if stuck:
+        moved = max(
+            abs(starting.y_end[key] - (vdd_of[key[0]] if key[1] == "fall" else 0.0))
+            / vdd_of[key[0]]
+            for key in stuck
+        )
+        sentences.append(
+            f"Y does not switch at {', '.join(f'{c} {e}' for c, e in stuck)}, and at the "
+            f"window end it has moved at most {100 * moved:.2f}% of vdd from its "
+            "starting level."
+        )
+    if late:
+        sentences.append(
+            "Y switches but later than the limit at "
+            + ", ".join(f"{c} {e} ({starting.contention[(c, e)]:.0f} ps)" for c, e in late)
+            + "."
+        )
+    unset = sorted({state for (_, state), value in starting.hold.items() if value is None})
+    if unset:
+        sentences.append(
+            "Its hold states with Y "
+            + " and ".join(state_label(state) for state in unset)
+            + f" cannot be set through the inputs at one or more corners at {hold_temp:g} C."
+        )
+    sentences.append(
         "At L=0.13u this keeper is as strong as the stacks it has to overcome. To raise YB "
         "for a falling Y, the two PB-PA chains (together about one 1.12/0.13 PMOS) must beat "
         "a 1.2/0.13 NMOS, which has the higher mobility, so YB stops short of the output "
-        "inverter's threshold. The NMOS chains beat the keeper PMOS more easily, which is why "
-        "the rising edge fares better."
+        "inverter's threshold. The NMOS chains overcome the keeper PMOS more easily, so the "
+        "rising edge fares better."
     )
+    starting_text = " ".join(sentences)
+
+    wide = [
+        result for result in results
+        if math.isclose(result.width, PREFERRED_WIDTH_UM)
+        and notes[(result.width, result.length)] == "eligible"
+    ]
+    narrow = [
+        result for result in results
+        if result.width < PREFERRED_WIDTH_UM - 1e-9
+        and notes[(result.width, result.length)] == "eligible"
+    ]
+    if math.isclose(chosen.width, PREFERRED_WIDTH_UM):
+        width_text = (
+            f"It has the kit's narrowest device width, {PREFERRED_WIDTH_UM:.2f}u, as the kit's "
+            "bus keeper sg13g2_sighold has, so its contacts need no dog-bone."
+        )
+        if narrow:
+            best_narrow = min(narrow, key=lambda result: worst_of(result.contention)[1])
+            narrow_delay = worst_of(best_narrow.contention)[1]
+            width_text += (
+                f" The best narrower keeper, {keeper_label(best_narrow.width, best_narrow.length)}, "
+                f"switches in {narrow_delay:.0f} ps, {chosen_delay - narrow_delay:.0f} ps sooner, "
+                "and would need a dog-bone at each contact."
+            )
+    elif wide:
+        best_wide = min(wide, key=lambda result: worst_of(result.contention)[1])
+        wide_delay = worst_of(best_wide.contention)[1]
+        width_text = (
+            f"The best W={PREFERRED_WIDTH_UM:.2f}u keeper, "
+            f"{keeper_label(best_wide.width, best_wide.length)}, has a worst contention time "
+            f"of {wide_delay:.0f} ps, {wide_delay - chosen_delay:.0f} ps more than the chosen "
+            f"keeper. That is beyond the {PREFERENCE_TOLERANCE_PS:g} ps tolerance, so we take "
+            "the narrower keeper and its contact needs a dog-bone."
+        )
+    else:
+        width_text = f"No W={PREFERRED_WIDTH_UM:.2f}u keeper is eligible."
 
     lines += [
         "",
@@ -530,6 +599,8 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         f"against the {spec.hold_limit_pct:g}% limit. The keeper in "
         f"schematics/eg_c2wk_1.spice when this report was written was XKN "
         f"{keeper_label(*kn)} and XKP {keeper_label(*kp)}.",
+        "",
+        width_text,
         "",
         starting_text,
         "",

@@ -1,0 +1,122 @@
+"""The keeper trial's log reader, worst-case selector and choice rule."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "keeper"
+
+spec = importlib.util.spec_from_file_location("run_keeper", ROOT / "schematics" / "trials" / "run_keeper.py")
+keeper = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(keeper)
+
+LOG = (CASES / "starting_keeper_slow.log").read_text()
+NAMES = ("contention_rise", "contention_fall", "y_start_rise", "y_start_fall")
+
+
+def test_failed_measure_reads_as_no_switch():
+    values = keeper.parse_log(LOG, NAMES, may_fail=("contention_rise", "contention_fall"))
+
+    assert values["contention_fall"] is None
+    assert values["contention_rise"] == pytest.approx(4.158543e-10)
+
+
+def test_failed_measure_that_may_not_fail():
+    with pytest.raises(keeper.TrialError):
+        keeper.parse_log(LOG, NAMES)
+
+
+def test_missing_measure_fails():
+    with pytest.raises(keeper.TrialError):
+        keeper.parse_log(LOG, NAMES + ("y_end_rise",), may_fail=NAMES)
+
+
+def test_garbled_value_fails():
+    garbled = LOG.replace("y_start_rise        =  7.371753e-07", "y_start_rise        =  garbage")
+    with pytest.raises(keeper.TrialError):
+        keeper.parse_log(garbled, NAMES, may_fail=NAMES[:2])
+
+
+def test_other_ngspice_error_fails():
+    with pytest.raises(keeper.TrialError):
+        keeper.parse_log(LOG + "\nError: timestep too small\n", NAMES, may_fail=NAMES[:2])
+
+
+def test_empty_log_fails():
+    with pytest.raises(keeper.TrialError):
+        keeper.parse_log("", NAMES, may_fail=NAMES)
+
+
+@pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
+def test_worst_is_the_larger_in_both_orders(values):
+    assert keeper.worst_of(values) == ("b", 2.0)
+
+
+@pytest.mark.parametrize("values", [{"a": None, "b": 2.0}, {"b": 2.0, "a": None}])
+def test_no_switch_is_worst_in_both_orders(values):
+    assert keeper.worst_of(values) == ("a", None)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": float("nan")}])
+def test_worst_of_nothing_or_nan_fails(values):
+    with pytest.raises(keeper.TrialError):
+        keeper.worst_of(values)
+
+
+def result(width, length, contention, droop):
+    trial = keeper.Result(width, length)
+    trial.contention = {("slow", "fall"): contention}
+    trial.hold = {("typ", "high_ab"): droop}
+    return trial
+
+
+def test_limits_just_past_each_bound():
+    limits = keeper.load_spec()
+    over_time = result(0.30, 0.5, limits.contention_limit_ps + 1, 1.0)
+    over_droop = result(0.30, 0.6, 100.0, keeper.HOLD_SHARE_OF_LIMIT * limits.hold_limit_pct + 0.01)
+    at_limits = result(0.30, 0.7, limits.contention_limit_ps, keeper.HOLD_SHARE_OF_LIMIT * limits.hold_limit_pct)
+
+    chosen, notes = keeper.choose([over_time, over_droop, at_limits], limits)
+
+    assert (chosen.width, chosen.length) == (0.30, 0.7)
+    assert notes[(0.30, 0.5)] == "over the contention limit"
+    assert notes[(0.30, 0.6)].startswith("droop over")
+
+
+def test_no_eligible_keeper_fails():
+    limits = keeper.load_spec()
+    with pytest.raises(keeper.TrialError):
+        keeper.choose([result(1.20, 0.13, None, 1.0)], limits)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortest_wide_keeper_within_tolerance(order):
+    limits = keeper.load_spec()
+    narrow = result(0.15, 0.5, 160.0, 1.0)
+    short = result(0.30, 0.4, 200.0 + keeper.PREFERENCE_TOLERANCE_PS + 1, 1.0)
+    middle = result(0.30, 0.5, 200.0 + keeper.PREFERENCE_TOLERANCE_PS, 1.0)
+    best = result(0.30, 0.8, 200.0, 1.0)
+
+    chosen, _ = keeper.choose([narrow, short, middle, best][::order], limits)
+
+    assert (chosen.width, chosen.length) == (0.30, 0.5)
+
+
+def test_narrow_keeper_only_when_no_wide_one_qualifies():
+    limits = keeper.load_spec()
+    narrow = result(0.15, 0.5, 160.0, 1.0)
+    wide = result(0.30, 0.5, limits.contention_limit_ps + 1, 1.0)
+
+    chosen, _ = keeper.choose([wide, narrow], limits)
+
+    assert (chosen.width, chosen.length) == (0.15, 0.5)
+
+
+def test_keeper_lines_are_replaced_and_missing_ones_fail():
+    text = (ROOT / "schematics" / "eg_c2wk_1.spice").read_text()
+
+    assert keeper.read_keeper(keeper.set_keeper(text, 0.15, 0.4)) == ((0.15, 0.4), (0.15, 0.4))
+    with pytest.raises(keeper.TrialError):
+        keeper.set_keeper(text.replace("XKP", "XKQ"), 0.15, 0.4)

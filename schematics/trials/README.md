@@ -1,0 +1,30 @@
+# Schematic trials
+
+These decks size devices of a schematic before its layout exists. They run on schematics/CELL.spice with the kit's models and no layout parasitics, and they are studies, not sign-off benches.
+
+## Keeper of eg_c2wk_1
+
+| file | what it does |
+|---|---|
+| keeper_c2wk_1.sp | contention, later input B at 50% to Y at 50%, Y rising and falling |
+| keeper_hold_c2wk_1.sp | hold droop over 10 us with the inputs parted, Y high and low |
+| run_keeper.py | runs both decks for every candidate keeper and writes reports/keeper_c2wk_1.md |
+
+Run the whole trial from the repository root:
+
+```
+.venv/bin/python schematics/trials/run_keeper.py
+```
+
+It reads the corners and limits from signoff/egrv.limits.toml, writes one run folder per keeper, deck and corner under build/keeper_c2wk_1/, and runs up to four single-threaded ngspice sessions at a time (`--jobs N` changes that). The full trial is 88 sessions and took about 27 CPU minutes here, 7 minutes with four at a time. It exits with an error when a run folder's log has an ngspice error, a missing or unparsed measure, or a start state that was not reached. A contention measure that fails inside its 10 ns window is the result "does not switch".
+
+To run one deck by hand, copy it beside the schematic and the kit's .spiceinit in a scratch folder. As written the contention deck runs at ss, 1.08 V, -40 C and the hold deck at tt, 1.20 V, 150 C, both with the keeper that the schematic holds.
+
+```
+mkdir -p build/keeper_hand
+cp schematics/trials/keeper_c2wk_1.sp schematics/eg_c2wk_1.spice \
+   $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/keeper_hand/
+cd build/keeper_hand && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b keeper_c2wk_1.sp
+```
+
+The hold deck limits the step to 1 ns over its 10 us. We compared that once with a 10 ps limit over the first 40 ns (typ, keeper W=0.15u L=0.50u), and the peak droops agreed within 0.05% of vdd.
