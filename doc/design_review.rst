@@ -51,8 +51,8 @@ until then.
      - serious
      - On two cores the CI run would take 63 to 115 minutes against its 60-minute bound.
      - The budget is set for two cores, with one ngspice session per cell and corner, windows from slew and load, grids of at most 7 points a side, the sweep at two dims, and a table of times measured under ``taskset -c 0,1``.
-     - Planned: the README's table from a two-core CI run.
-     - Not built yet (characterisation). Pending egrv:liberty and egrv:arcs. No pending row names the time table.
+     - The README's table of step times, measured with all cores and under ``taskset -c 0,1`` for the steps built so far. Planned: the characterisation step in that table.
+     - Partly built. Characterisation is not built yet, pending egrv:liberty and egrv:arcs.
    * - R7
      - serious
      - At 1 ps request skew the arbiter sits at its metastability limit, and 0.3 fF of layout imbalance on one latch node reverses the winner.
@@ -135,9 +135,10 @@ until then.
 Cases from the second review
 ----------------------------
 
-A second review of the plan raised two further cases. Their fixes are taken
-into the descriptions of eg_rbit_1 and eg_arb_1, and both rows are open until
-a ruling on them.
+A second reading of the plan raised two further cases. Both hold for the plan
+as written. Their fixes are taken into the descriptions of eg_rbit_1 and
+eg_arb_1 in doc/cells.md, and both cases stay open until those cells and their
+benches are built.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ def check(cell, root=ROOT):
         return build.returncode
 
     # A run of its own name, so that a whole run's report is left alone.
-    run = subprocess.run(["signoff", "run", "signoff/egrv.toml", "--only", CHECKS, "-D", "run=-check"],
+    run = subprocess.run(["signoff", "run", "signoff/egrv.toml", "--only", CHECKS, "-D", "run=-check", "-v"],
                          cwd=root, capture_output=True, text=True)
     try:
         lines, failed = cell_lines(run.stdout, cell)
