@@ -79,5 +79,9 @@ def draw(schematic, row=None):
     b_pin = (stack["c1"].centre, row.channel)
     via_pad(cell, fb.centre, b_height)
     via_pad(cell, *b_pin)
-    metal2_path(cell, [b_pin, (b_pin[0], b_height), (fb.centre, b_height)])
+
+    # The wire runs above a Via1 on Y's pin line, so that the router can still leave Y on Metal2.
+    y_via = row.low_line[0] + (r.via1 + 2 * r.via1_side) / 2
+    b_route = round(y_via + r.via1 / 2 + r.via1_end + r.metal2_space + r.metal2_width / 2, 3)
+    metal2_path(cell, [b_pin, (b_pin[0], b_route), (fb.centre, b_route), (fb.centre, b_height)])
     return cell

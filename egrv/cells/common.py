@@ -139,15 +139,15 @@ def via_pad(cell, x, y, vertical=True):
     r = rules()
     half = r.via1 / 2
     cell.box("Via1", x - half, y - half, x + half, y + half)
-    side, end = half + 0.005, half + r.via1_end
+    side, end = half + r.via1_in_metal2_side, half + r.via1_end
     if vertical:
         cell.box("Metal2", x - side, y - end, x + side, y + end)
     else:
         cell.box("Metal2", x - end, y - side, x + end, y + side)
 
 
-def metal2_path(cell, points, width=0.2):
-    """A Manhattan Metal2 wire through the given points."""
-    half = width / 2
+def metal2_path(cell, points):
+    """A Manhattan Metal2 wire of minimum width through the given points."""
+    half = rules().metal2_width / 2
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
         cell.box("Metal2", min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)

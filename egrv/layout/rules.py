@@ -30,6 +30,9 @@ class Rules:
     via1: float
     via1_side: float
     via1_end: float
+    via1_in_metal2_side: float
+    metal2_width: float
+    metal2_space: float
     nwell_past_pactiv: float
 
 
@@ -40,7 +43,7 @@ def rules():
     primitives = tech.primitives
     activ, poly, cont = primitives["Activ"], primitives["GatPoly"], primitives["Cont"]
     metal1, gate = primitives["Metal1"], primitives["lvmosgate"]
-    pmos, via1 = primitives["sg13g2_lv_pmos"], primitives["Via1"]
+    pmos, via1, metal2 = primitives["sg13g2_lv_pmos"], primitives["Via1"], primitives["Metal2"]
     via1_enclosure = via1.min_bottom_enclosure[0]
     activ_enclosure, poly_enclosure = cont.min_bottom_enclosure
     metal1_enclosure = cont.min_top_enclosure[0]
@@ -70,4 +73,7 @@ def rules():
         via1=via1.width,
         via1_side=via1_enclosure.min(),
         via1_end=via1_enclosure.max(),
+        via1_in_metal2_side=via1.min_top_enclosure[0].min(),
+        metal2_width=metal2.min_width,
+        metal2_space=metal2.min_space,
     )

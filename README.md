@@ -53,15 +53,15 @@ ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the mach
 
 ## Step times
 
-Each step prints its wall time. The table holds the times of one `make test` on this 8-core machine, with all cores and under `taskset -c 0,1`.
+Each step prints its wall time. The table holds the times that one run of `.ci/run` printed on a clean clone of main, on this 8-core machine with all cores and under `taskset -c 0,1`, with an empty HOME.
 
 | step | all cores | taskset -c 0,1 |
 |---|---|---|
-| install | | |
-| build | | |
-| pytest | | |
-| signoff | | |
-| total of .ci/run | | |
+| install (venv and pinned packages) | 51 s | 55 s |
+| build (two cells) | 3 s | 3 s |
+| pytest | 7 s | 7 s |
+| signoff run | 23 s | 38 s |
+| total of .ci/run | 84 s | 103 s |
 
 ## Repository
 
