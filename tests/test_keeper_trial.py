@@ -120,3 +120,44 @@ def test_keeper_lines_are_replaced_and_missing_ones_fail():
     assert keeper.read_keeper(keeper.set_keeper(text, 0.15, 0.4)) == ((0.15, 0.4), (0.15, 0.4))
     with pytest.raises(keeper.TrialError):
         keeper.set_keeper(text.replace("XKP", "XKQ"), 0.15, 0.4)
+
+
+def crossing(times, values, level, rising, after):
+    """First crossing of level in the given sense after a time, by linear interpolation."""
+    for index in range(1, len(times)):
+        if times[index - 1] < after:
+            continue
+        low, high = values[index - 1], values[index]
+        if (rising and low < level <= high) or (not rising and low > level >= high):
+            return times[index - 1] + (level - low) / (high - low) * (times[index] - times[index - 1])
+    raise AssertionError("no crossing")
+
+
+def test_contention_against_waveform_crossings(tmp_path):
+    """A second measurement of the contention figure, from the waveforms instead of .meas."""
+    limits = keeper.load_spec()
+    corner = next(corner for corner in limits.contention_corners if corner.name == "slow")
+    width, length = keeper.read_keeper((ROOT / "schematics" / "eg_c2wk_1.spice").read_text())[0]
+    keeper.prepare(tmp_path, keeper.CONTENTION_DECK, corner, width, length,
+                   keeper.kit_file("libs.tech/ngspice/.spiceinit"))
+    deck = tmp_path / keeper.CONTENTION_DECK
+    deck.write_text(deck.read_text().replace("run\n", "run\nwrdata waves.txt v(br) v(yr) v(bf) v(yf)\n", 1))
+
+    values = keeper.parse_log(keeper.run_ngspice(tmp_path, keeper.CONTENTION_DECK),
+                              keeper.CONTENTION_MEASURES + keeper.CONTENTION_CHECKS)
+
+    # wrdata writes a time column before each vector
+    rows = [[float(field) for field in line.split()] for line in (tmp_path / "waves.txt").read_text().splitlines()
+            if line.strip()]
+    times = [row[0] for row in rows]
+    half = corner.vdd / 2
+    b_rise, y_rise = [row[1] for row in rows], [row[3] for row in rows]
+    b_fall, y_fall = [row[5] for row in rows], [row[7] for row in rows]
+    b_rises = crossing(times, b_rise, half, True, 1.9e-9)
+    b_falls = crossing(times, b_fall, half, False, 1.9e-9)
+    rise = crossing(times, y_rise, half, True, b_rises) - b_rises
+    fall = crossing(times, y_fall, half, False, b_falls) - b_falls
+
+    assert values["contention_rise"] == pytest.approx(rise, abs=1e-12)
+    assert values["contention_fall"] == pytest.approx(fall, abs=1e-12)
+    assert 0 < rise < 400e-12 and 0 < fall < 400e-12
