@@ -53,6 +53,7 @@ keeper-trial: venv
 
 flexcell-trial: venv
 	python -m egrv.layout.flexcell_trial
+	signoff run build/flexcell_trial/trial.toml --only drc -v
 
 clean:
 	rm -rf build

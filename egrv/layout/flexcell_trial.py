@@ -1,9 +1,7 @@
 """Layout backend trial: eg_c2wk_1 drawn with c4m-flexcell on the row template."""
 
 import argparse
-import re
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,10 +12,39 @@ from c4m.pdk.ihpsg13g2 import pdkmaster as _pdk
 from pdkmaster.design import library as _lbry
 from pdkmaster.io.klayout import export2db, merge
 
+from egrv import schematic as schematic_reader
+from egrv.layout import columns
+from egrv.views.lef import write_lef
+
 CELL = "eg_c2wk_1"
 TEMPLATE = Path("template/sg13g2_row.toml")
 SCHEMATIC = Path(f"schematics/{CELL}.spice")
 OUTPUT = Path(f"build/flexcell_trial/{CELL}.gds")
+
+# flexcell names the supplies in lower case
+PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
+        ("vdd", "INOUT", "POWER"), ("vss", "INOUT", "GROUND")]
+
+# signoff's drc item needs a LEF beside the layout
+DRC_CONFIG = """kind = "cells"
+kit = "ihp-sg13g2"
+name = "flexcell_trial"
+
+[library]
+cells = ["{cell}"]
+layout = "{folder}/{{cell}}.gds"
+schematic = "schematics/{{cell}}.spice"
+lef = ["{folder}/{{cell}}.lef"]
+"""
+
+
+def write_drc_setup(gds):
+    """LEF of the trial cell and a configuration for `signoff run ... --only drc`."""
+    gds = Path(gds)
+    write_lef(gds, CELL, PINS, gds.with_suffix(".lef"))
+    config = gds.parent / "trial.toml"
+    config.write_text(DRC_CONFIG.format(cell=CELL, folder=gds.parent.as_posix()))
+    return config
 
 
 class TrialError(RuntimeError):
@@ -28,65 +55,34 @@ class TrialError(RuntimeError):
 
 @dataclass(frozen=True)
 class RowTemplate:
-    site_width: float = 0.48
-    site_height: float = 3.78
-    rail_width: float = 0.44
-    nwell_bottom: float = 1.75
-    boundary_layer: tuple = (189, 4)
-    source: str = "built-in values (template/sg13g2_row.toml absent)"
-
-
-def _number(table, *keys):
-    value = table
-    for key in keys:
-        if not isinstance(value, dict) or key not in value:
-            raise TrialError(f"template has no {'.'.join(keys)}")
-        value = value[key]
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise TrialError(f"template value {'.'.join(keys)} is not a number: {value!r}")
-    return float(value)
-
-
-def _layer(table, name):
-    value = table.get("layers", {}).get(name)
-    if (
-        not isinstance(value, list) or len(value) != 2
-        or not all(isinstance(number, int) for number in value)
-    ):
-        raise TrialError(f"template has no layer pair layers.{name}: {value!r}")
-    return tuple(value)
+    site_width: float
+    site_height: float
+    rail_width: float
+    nwell_bottom: float
+    boundary_layer: tuple
+    source: str
 
 
 def load_template(path=TEMPLATE):
-    """The row values that the canvas needs, from the template when it exists."""
+    """The row values that the canvas needs, from the generated template."""
     path = Path(path)
-    if not path.exists():
-        return RowTemplate()
-    with path.open("rb") as stream:
-        table = tomllib.load(stream)
-    return RowTemplate(
-        site_width=_number(table, "site", "width"),
-        site_height=_number(table, "site", "height"),
-        rail_width=_number(table, "rails", "width"),
-        nwell_bottom=_number(table, "nwell", "bottom"),
-        boundary_layer=_layer(table, "boundary"),
-        source=str(path),
-    )
+    if not path.is_file():
+        raise TrialError(f"row template missing: {path}; run egrv template")
+    table = columns.load_template(path)
+    try:
+        return RowTemplate(
+            site_width=table["site"]["width"],
+            site_height=table["site"]["height"],
+            rail_width=table["rails"]["width"],
+            nwell_bottom=table["nwell"]["bottom"],
+            boundary_layer=tuple(table["layers"]["boundary"]),
+            source=str(path),
+        )
+    except (KeyError, TypeError) as error:
+        raise TrialError(f"row template {path} lacks {error}") from error
 
 
 # schematic
-
-@dataclass(frozen=True)
-class Device:
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    w: float
-    l: float
-
 
 # name: (drain, gate, source, bulk, model), drain and source may swap
 TOPOLOGY = {
@@ -104,68 +100,17 @@ TOPOLOGY = {
     "PO": ("Y", "YB", "VDD", "VDD", "sg13_lv_pmos"),
 }
 PORTS = ("A", "B", "Y", "VDD", "VSS")
-_SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "m": 1e3}
-
-
-def _length_um(text, line):
-    match = re.fullmatch(r"([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)([unm]?)", text.lower())
-    if match is None:
-        raise TrialError(f"unreadable size {text!r} in: {line}")
-    value = float(match.group(1)) * _SCALE[match.group(2)]
-    if match.group(2) == "" and value < 1e-3:
-        value *= 1e6
-    return value
 
 
 def read_schematic(path=SCHEMATIC, cell=CELL):
-    """Devices of the subcircuit, checked against the C-element's topology."""
-    path = Path(path)
-    if not path.is_file():
-        raise TrialError(f"schematic missing: {path}")
-
-    devices = {}
-    ports = None
-    inside = False
-    for raw in path.read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        head = words[0].lower()
-        if head == ".subckt":
-            if len(words) > 1 and words[1] == cell:
-                inside = True
-                ports = tuple(words[2:])
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
-        if head[0] != "x" or len(words) < 6:
-            raise TrialError(f"unexpected line in {cell}: {line}")
-        params = {}
-        for word in words[6:]:
-            if "=" not in word:
-                raise TrialError(f"unexpected parameter {word!r} in: {line}")
-            key, value = word.split("=", 1)
-            params[key.lower()] = value
-        for key in ("w", "l"):
-            if key not in params:
-                raise TrialError(f"device without {key}: {line}")
-        for key in ("ng", "m"):
-            if params.get(key, "1") != "1":
-                raise TrialError(f"{key}={params[key]} is not drawn by this trial: {line}")
-        name = words[0][1:]
-        devices[name] = Device(
-            name=name, drain=words[1], gate=words[2], source=words[3], bulk=words[4],
-            model=words[5], w=_length_um(params["w"], line), l=_length_um(params["l"], line),
-        )
-
-    if ports is None:
-        raise TrialError(f"no subcircuit {cell} in {path}")
-    if tuple(port.upper() for port in ports) != PORTS:
-        raise TrialError(f"ports of {cell} are {ports}, expected {PORTS}")
+    """Devices of the subcircuit keyed without their X, checked against the C-element's topology."""
+    try:
+        schematic = schematic_reader.read_schematic(path, cell)
+    except schematic_reader.SchematicError as error:
+        raise TrialError(str(error)) from error
+    if tuple(port.upper() for port in schematic.ports) != PORTS:
+        raise TrialError(f"ports of {cell} are {schematic.ports}, expected {PORTS}")
+    devices = {name[1:]: device for name, device in schematic.devices.items()}
     if set(devices) != set(TOPOLOGY):
         raise TrialError(
             f"devices of {cell} are {sorted(devices)}, expected {sorted(TOPOLOGY)}"
@@ -609,7 +554,8 @@ def main(argv=None):
         parameters = canvas_parameters(template, devices)
         parameters.update(dict(args.overrides))
         width = draw(parameters, devices, template, output=args.out)
-    except TrialError as error:
+        config = write_drc_setup(args.out)
+    except (TrialError, ValueError) as error:
         print(f"flexcell trial: {error}", file=sys.stderr)
         return 1
 
@@ -617,7 +563,7 @@ def main(argv=None):
     for key in CANVAS_KEYS:
         if key in parameters:
             print(f"canvas {key} = {parameters[key]:g}")
-    print(f"wrote {args.out}, width {width:g} um")
+    print(f"wrote {args.out}, width {width:g} um, and {config} for signoff's drc")
     return 0
 
 

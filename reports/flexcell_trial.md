@@ -1,4 +1,4 @@
-Made by `python -m egrv.layout.flexcell_trial [--set KEY=VALUE ...]` and `signoff run build/flexcell_trial/trial.toml --only drc -v`, run from /work/main.
+Made by `make flexcell-trial`, which runs `python -m egrv.layout.flexcell_trial [--set KEY=VALUE ...]` and then `signoff run build/flexcell_trial/trial.toml --only drc -v`.
 
 # Layout backend trial: c4m-flexcell on eg_c2wk_1
 
@@ -20,7 +20,7 @@ flexcell names the supplies vdd and vss in lower case, where the schematic and t
 
 ## How DRC was run
 
-The trial configuration build/flexcell_trial/trial.toml (not committed) lists eg_c2wk_1 with the trial GDS and the schematic. signoff's drc asked for a LEF, so a scratch script (build/flexcell_trial/lef_from_gds.py) writes one from the GDS for each round. Only the drc group ran. The counts below are the markers that the kit's KLayout deck reported, as given in build/signoff/flexcell_trial/report.json. Copies of each round's report, GDS and LEF are kept in build/flexcell_trial/round1/ and round2/.
+The trial module writes build/flexcell_trial/trial.toml, which lists eg_c2wk_1 with the trial GDS and the schematic. signoff's drc asks for a LEF, so the module also writes one from the GDS with egrv's LEF writer. In the two rounds below a scratch script wrote that LEF. Only the drc group ran. The counts below are the markers that the kit's KLayout deck reported, as given in build/signoff/flexcell_trial/report.json. Copies of each round's report, GDS and LEF are kept in build/flexcell_trial/round1/ and round2/.
 
 ## Canvas parameters
 
@@ -80,8 +80,12 @@ By the kit's rules, the rails would have to be 0.885 um wide before the N gate e
 
 There are 15 rules with 109 markers. The ContBar rules, Cnt.b, M1.c1 and LU.a are gone, but most of the new rules still come from the ties. The N gate end caps still reach the VSS tie Activ (Cnt.j, Cnt.d, Cnt.f, Act.c), and N gates lie under the tie's pSD (pSD.i, LU.c1). A 0.105 um notch now separates the device active from both tie strips (Act.b). The P-half pSD band ends at 3.57 um, across the VDD tie and its contacts (Cnt.g1, Cnt.g2, pSD.e, pSD.f). The widened VSS rail comes within 0.09 um of the Metal1 on the lowest signal contacts (M1.b). N active now reaches 1.25 um and P active starts at 2.15 um, so the poly rows and pads (1.12 to 2.38 um) land on active (Gat.c, Gat.f, Cnt.c, Act.c).
 
+## Round 1 again, with the chosen keeper
+
+The keeper was re-sized after these rounds to W = 0.30 um and L = 0.50 um (reports/keeper_c2wk_1.md). With it, round 1's canvas draws a 5.28 um cell, and the kit's DRC reports 12 rules: Gat.c, pSD.i, Cnt.f, Cnt.j, CntB.a, CntB.a1, CntB.b2, M1.c1, LU.a, Cnt.b, Cnt.d and CntB.h1. CntB.f is no longer among them. Round 2 was not run again.
+
 ## Conclusion
 
-c4m-flexcell 0.4.7 cannot draw eg_c2wk_1 clean in the kit's 3.78 um row. The canvas keeps rails and ties inside the cell. Clearing the ties would need rails of at least 0.885 um, and 1.115 um for the implant rules, and at 3.78 um flexcell drew the cell with none of the rails tried above 0.74 um. The canvas has no parameter that places rails or ties on the cell edge as the template does. The cell also needed private-API code for its 0.80 um keeper. For the README's backend table, eg_c2wk_1 goes to klayout.db, and the rules that flexcell could not meet are those of round 1: Gat.c, Cnt.j, Cnt.d, Cnt.f, Cnt.b, pSD.i, CntB.a, CntB.a1, CntB.b2, CntB.f, CntB.h1, M1.c1 and LU.a.
+c4m-flexcell 0.4.7 cannot draw eg_c2wk_1 clean in the kit's 3.78 um row. The canvas keeps rails and ties inside the cell. Clearing the ties would need rails of at least 0.885 um, and 1.115 um for the implant rules, and at 3.78 um flexcell drew the cell with none of the rails tried above 0.74 um. The canvas has no parameter that places rails or ties on the cell edge as the template does. The cell also needed private-API code for its 0.80 um keeper. For the README's backend table, eg_c2wk_1 goes to klayout.db, and the rules that flexcell could not meet are those of round 1 with the chosen keeper: Gat.c, Cnt.j, Cnt.d, Cnt.f, Cnt.b, pSD.i, CntB.a, CntB.a1, CntB.b2, CntB.h1, M1.c1 and LU.a.
 
 The package's own 5.31 um inv_x1 was not re-run in this trial.
