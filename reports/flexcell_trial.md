@@ -20,7 +20,7 @@ flexcell names the supplies vdd and vss in lower case, where the schematic and t
 
 ## How DRC was run
 
-The trial module writes build/flexcell_trial/trial.toml, which lists eg_c2wk_1 with the trial GDS and the schematic. signoff's drc asks for a LEF, so the module also writes one from the GDS with egrv's LEF writer. In the two rounds below a scratch script wrote that LEF. Only the drc group ran. The counts below are the markers that the kit's KLayout deck reported, as given in build/signoff/flexcell_trial/report.json. Copies of each round's report, GDS and LEF are kept in build/flexcell_trial/round1/ and round2/.
+The trial module writes build/flexcell_trial/trial.toml, which lists eg_c2wk_1 with the trial GDS and the schematic. signoff's drc asks for a LEF, so the module also writes one from the GDS with egrv's LEF writer. In the two rounds below a scratch script wrote that LEF. Only the drc group ran. The counts below are the markers that the kit's KLayout deck reported, as given in build/signoff/flexcell_trial/report.json. Each round's report, GDS and LEF were kept under build/flexcell_trial/ on the machine that ran them, and are not committed.
 
 ## Canvas parameters
 
