@@ -1,7 +1,7 @@
 """A small placer of diffusion columns, gates and Metal1 on the kit's row, drawn with klayout.db."""
 
 import tomllib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -32,7 +32,7 @@ class Column:
     kind: str
     x0: float
     x1: float
-    nets: dict = field(default_factory=dict)
+    net: str = ""
 
     @property
     def centre(self):
@@ -46,14 +46,14 @@ class Island:
         self.left, self.rows = left, rows
         self.columns, self.x = [], left
 
-    def contact(self, name, before=None, **nets):
+    def contact(self, name, before=None):
         """A contacted diffusion column; before is its space from the previous gate."""
         r = rules()
         if not self.columns:
             self.x += r.contact_in_activ
         else:
             self.x += r.contact_to_gate if before is None else before
-        return self._add(Column(name, "contact", self.x, self.x + r.contact, nets))
+        return self._add(Column(name, "contact", self.x, self.x + r.contact))
 
     def bare(self, name, width):
         """Uncontacted diffusion between two gates of a series stack."""
@@ -63,7 +63,7 @@ class Island:
         """A gate column; before is its space from the previous contact."""
         if self.columns and self.columns[-1].kind == "contact":
             self.x += rules().contact_to_gate if before is None else before
-        return self._add(Column(name, "gate", self.x, self.x + length, {"net": net}))
+        return self._add(Column(name, "gate", self.x, self.x + length, net))
 
     def _add(self, column):
         column.x0, column.x1 = round(column.x0, 4), round(column.x1, 4)
