@@ -18,7 +18,7 @@ Every cell is drawn from source. Device sizes come from the hand-written schemat
 | cell | backend | why |
 |---|---|---|
 | eg_c2wk_1 | klayout.db (egrv/layout/columns.py and egrv/cells/c2wk.py) | c4m-flexcell's StdCellCanvas could not draw it clean in the 3.78 um row. The kit's DRC reported Gat.c, Cnt.j, Cnt.d, Cnt.f, Cnt.b, pSD.i, CntB.a, CntB.a1, CntB.b2, CntB.h1, M1.c1 and LU.a on the trial (reports/flexcell_trial.md) |
-| eg_c2_1 | klayout.db (egrv/cells/c2.py) | the same canvas limits, since its rails and ties lie inside the cell where the kit centres them on the edges |
+| eg_c2_1 | klayout.db (egrv/cells/c2.py) | not drawn with flexcell. The rules that eg_c2wk_1 failed come from the canvas's rails and ties, which lie inside the cell where the kit centres them on the edges, and every cell on that canvas has them |
 
 PDKMaster and c4m-pdk-ihpsg13g2 provide the technology data for both backends. The flexcell trial stays in egrv/layout/flexcell_trial.py, and `make flexcell-trial` draws it and runs the kit's DRC on it through signoff, which fails as the report describes.
 
