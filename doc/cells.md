@@ -8,8 +8,8 @@ Both cells are two-input Muller C-elements. Y rises when A and B are both 1, fal
 
 | pin | direction | layer | notes |
 |---|---|---|---|
-| A | input | Metal1 (and Metal2 in eg_c2_1) | pad in the middle of the cell, between the N and P devices |
-| B | input | Metal1 (and Metal2 in eg_c2_1) | pad at the left end, between the N and P devices |
+| A | input | Metal1 (and Metal2 in eg_c2_1) | pad between the N and P devices, centred 1.13 um from the left edge |
+| B | input | Metal1 (and Metal2 in eg_c2_1) | pad between the N and P devices, centred 0.65 um from the left edge |
 | Y | output | Metal1 | line above the VSS rail, joined to the N drain of the output inverter |
 | VDD, VSS | supply | Metal1 | rails 0.44 um wide, centred on the cell's top and bottom edges |
 
