@@ -59,29 +59,18 @@ def draw(schematic, row=None):
     cell.box("Metal1", feedback["f1"].x0, n3_top - r.contact, feedback["f3"].x1, n3_top)
     cell.box("Metal1", feedback["f1"].x0, p3_bottom, feedback["f3"].x1, p3_bottom + r.contact)
 
-    # feedback A: pad above the P strip, Metal2 to the stack's A pin pad
-    f1_top = feedback.span("f1", "p")[1] + r.metal1_endcap
-    a_height = round(max(f1_top + r.metal1_space + pad_height,
-                         feedback.rows["p"][1] + r.poly_contact_to_activ + r.contact / 2), 3)
-    gate_poly(cell, feedback, "fa", high=a_height + r.contact / 2 + r.contact_in_poly)
-    pin_pad(cell, None, fa.centre, a_height)
+    # Feedback A and B: pads above the P strip, Metal2 from the pin pads. Both wires stay in the
+    # upper half, so the router can leave Y's pin line on Metal2 upwards as well as downwards.
+    top = max(feedback.span(name, "p")[1] for name in ("f1", "f3")) + r.metal1_endcap
+    pad_height_at = round(max(top + r.metal1_space + pad_height,
+                              feedback.rows["p"][1] + r.poly_contact_to_activ + r.contact / 2), 3)
     a_pin = (round(stack["c2"].centre - stack.a_offset, 4), row.channel)
-    via_pad(cell, fa.centre, a_height)
-    via_pad(cell, *a_pin)
-    metal2_path(cell, [a_pin, (a_pin[0], a_height), (fa.centre, a_height)])
-
-    # feedback B: pad under the N strip, Metal2 to the stack's B pin pad
-    f3_bottom = feedback.span("f3", "n", "low")[0] - r.metal1_endcap
-    b_height = round(min(f3_bottom - r.metal1_space - pad_height,
-                         feedback.rows["n"][0] - r.poly_contact_to_activ - r.contact / 2), 3)
-    gate_poly(cell, feedback, "fb", low=b_height - r.contact / 2 - r.contact_in_poly)
-    pin_pad(cell, None, fb.centre, b_height)
     b_pin = (stack["c1"].centre, row.channel)
-    via_pad(cell, fb.centre, b_height)
-    via_pad(cell, *b_pin)
-
-    # The wire runs above a Via1 on Y's pin line, so that the router can still leave Y on Metal2.
-    y_via = row.low_line[0] + (r.via1 + 2 * r.via1_side) / 2
-    b_route = round(y_via + r.via1 / 2 + r.via1_end + r.metal2_space + r.metal2_width / 2, 3)
-    metal2_path(cell, [b_pin, (b_pin[0], b_route), (fb.centre, b_route), (fb.centre, b_height)])
+    b_route = round(pad_height_at + r.metal2_width + r.metal2_space, 3)
+    for gate, pin, route in ((fa, a_pin, pad_height_at), (fb, b_pin, b_route)):
+        gate_poly(cell, feedback, gate.name, high=pad_height_at + r.contact / 2 + r.contact_in_poly)
+        pin_pad(cell, None, gate.centre, pad_height_at)
+        via_pad(cell, gate.centre, pad_height_at, vertical=False)
+        via_pad(cell, *pin)
+        metal2_path(cell, [pin, (pin[0], route), (gate.centre, route), (gate.centre, pad_height_at)])
     return cell

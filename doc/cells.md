@@ -41,7 +41,7 @@ These are schematic figures without layout parasitics. The contention and hold b
 
 Both cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
 
-In eg_c2_1 the feedback A and B gates lie beyond the output inverter, where every Metal1 path back to the pins crosses a supply strap or the Y and YB lines. Two Metal2 wires carry A and B from the pin pads to them, and the LEF lists that Metal2 in the pins' ports.
+In eg_c2_1 the feedback A and B gates lie beyond the output inverter, where every Metal1 path back to the pins crosses a supply strap or the Y and YB lines. Two Metal2 wires carry A and B from the pin pads to contacts above the P devices, and the LEF lists that Metal2 in the pins' ports. Both wires run in the upper half of the cell, so a router can leave Y's pin line on Metal2 upwards as well as downwards.
 
 | cell | sites | size (um) | area (um2) |
 |---|---|---|---|
