@@ -18,7 +18,9 @@ class Row:
         self.vss_rail = t["rails"]["vss"]
         self.vdd_rail = t["rails"]["vdd"]
 
-        # strips of the N and P devices
+        # Strips of the N and P devices. The kit keeps N+ Activ 0.31 um from NWell (NW.d), as far
+        # as NWell encloses P+ Activ, but the technology object gives only 0.24 um for that space,
+        # so the enclosure serves for both.
         self.n_top = round(t["nwell"]["bottom"] - r.nwell_past_pactiv, 4)
         self.p_bottom = round(max(t["nwell"]["bottom"] + r.nwell_past_pactiv,
                                   t["p_implant"]["bottom"] + r.pfet_gate_in_psd), 4)
