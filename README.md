@@ -57,11 +57,11 @@ Each step prints its wall time. The table holds the times that one run of `.ci/r
 
 | step | all cores | taskset -c 0,1 |
 |---|---|---|
-| install (venv and pinned packages) | 51 s | 55 s |
-| build (two cells) | 3 s | 3 s |
-| pytest | 7 s | 7 s |
-| signoff run | 23 s | 38 s |
-| total of .ci/run | 84 s | 103 s |
+| install (venv and pinned packages) | 52 s | 53 s |
+| build (two cells) | 4 s | 4 s |
+| pytest | 17 s | 20 s |
+| signoff run | 22 s | 56 s |
+| total of .ci/run | 95 s | 133 s |
 
 ## Repository
 
