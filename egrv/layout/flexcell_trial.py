@@ -162,24 +162,21 @@ def build_canvas(parameters):
 
 # flexcell 0.4.7 gives every gate the canvas l and a width of "min" or "max". The
 # keeper needs its own W and L, so these elements take them from the schematic.
-class _SizedNMOS(_acc.NMOST):
-    def __init__(self, *, cell, name, net, w, l):
-        super().__init__(cell=cell, name=name, net=net, w_size="min")
-        self.drawn_w = w
-        self.drawn_l = l
+def _sized(base):
+    class Sized(base):
+        def __init__(self, *, cell, name, net, w, l):
+            super().__init__(cell=cell, name=name, net=net, w_size="min")
+            self.drawn_w = w
+            self.drawn_l = l
 
-    def _set_w(self, *, w):
-        _instantiate(self)
+        def _set_w(self, *, w):
+            _instantiate(self)
+
+    Sized.__name__ = f"_Sized{base.__name__}"
+    return Sized
 
 
-class _SizedPMOS(_acc.PMOST):
-    def __init__(self, *, cell, name, net, w, l):
-        super().__init__(cell=cell, name=name, net=net, w_size="min")
-        self.drawn_w = w
-        self.drawn_l = l
-
-    def _set_w(self, *, w):
-        _instantiate(self)
+_SizedNMOS, _SizedPMOS = _sized(_acc.NMOST), _sized(_acc.PMOST)
 
 
 def _instantiate(mos):
