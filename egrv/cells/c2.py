@@ -1,14 +1,10 @@
 """Layout plan of eg_c2_1, the conventional C-element."""
 
-from egrv.cells.celement import (draw_stack, stack_island, supply_straps, through_channel, upper_track,
+from egrv.cells.celement import (PINS, draw_stack, stack_island, supply_straps, through_channel, upper_track,
                                  y_return, yb_line)
 from egrv.cells.common import Row, gate_poly, metal2_path, new_cell, pad_size, pin_pad, strap, via_pad
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
-
-PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
-        ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
-
 
 def draw(schematic, row=None):
     """The stack island, then the narrow feedback network in the order YB Y n3 A VSS B n3.
@@ -47,8 +43,7 @@ def draw(schematic, row=None):
     y_return(cell, stack, feedback, fy, upper, row)
 
     # supplies of the feedback pair, their N contacts low so the n3 line clears them
-    strap(cell, feedback, "f2", "n", down_to=row.vss_rail[1] - 0.01, place="low")
-    strap(cell, feedback, "f2", "p", up_to=row.vdd_rail[0] + 0.01)
+    supply_straps(cell, feedback, "f2", row, n_place="low")
 
     # n3 and p3 lines in the channel
     n3_top = feedback.span("f2", "n", "low")[1] + r.metal1_endcap + r.metal1_space + r.contact

@@ -1,14 +1,10 @@
 """Layout plan of eg_c2wk_1, the weak-feedback C-element."""
 
-from egrv.cells.celement import (draw_stack, stack_island, supply_straps, through_channel, upper_track,
+from egrv.cells.celement import (PINS, draw_stack, stack_island, supply_straps, through_channel, upper_track,
                                  y_return, yb_line)
 from egrv.cells.common import Row, clear_of_pad, new_cell
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
-
-PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
-        ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
-
 
 def draw(schematic, row=None):
     """The stack island, then the narrow keeper, whose gate carries Y across the channel."""

@@ -4,6 +4,10 @@ from egrv.cells.common import clear_of_pad, gate_contact, gate_poly, low_line, p
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
+# pins of every two-input C-element, in the schematic's port order
+PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
+        ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+
 
 def stack_island(schematic, row):
     """Columns of the YB stack (two chains, B A A B) followed by the output inverter.
@@ -69,8 +73,8 @@ def draw_stack(cell, stack, row):
     cell.poly_contact(stack["c5"].centre, row.channel)
 
 
-def supply_straps(cell, island, name, row):
-    strap(cell, island, name, "n", down_to=row.vss_rail[1] - 0.01)
+def supply_straps(cell, island, name, row, n_place="centre"):
+    strap(cell, island, name, "n", down_to=row.vss_rail[1] - 0.01, place=n_place)
     strap(cell, island, name, "p", up_to=row.vdd_rail[0] + 0.01)
 
 

@@ -13,7 +13,6 @@ class Row:
         t = template or load_template()
         r = rules()
         self.template = t
-        self.height = t["site"]["height"]
         self.site = t["site"]["width"]
         self.vss_rail = t["rails"]["vss"]
         self.vdd_rail = t["rails"]["vdd"]

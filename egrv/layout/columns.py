@@ -157,7 +157,7 @@ class CellLayout:
         well = t["nwell"]["overhang"]
         self.box("NWell", -well, t["nwell"]["bottom"], w + well, t["nwell"]["top"])
 
-    def poly_contact(self, x, y, pad=None):
+    def poly_contact(self, x, y):
         """A gate contact centred on (x, y) with its poly pad; returns the contact box."""
         r = rules()
         half = r.contact / 2
