@@ -2,6 +2,7 @@
 
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import pytest
@@ -9,7 +10,7 @@ import pytest
 from egrv.cells import CELLS, c2wk
 from egrv.cells.common import Row, clear_of_pad, pad_reach, pad_size
 from egrv.layout.columns import Island, load_template, snap
-from egrv.layout.rules import rules
+from egrv.layout.rules import _spacing, rules
 from egrv.schematic import read_schematic
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,6 +37,7 @@ def test_row_from_template():
     assert row.channel == 1.75
     assert row.low_track == 0.48
     assert row.low_line == (0.44, 0.6)
+    assert row.n_floor == 0.48
     assert row.margin == 0.11
 
 
@@ -48,6 +50,11 @@ def test_strips_that_fit():
         row.n_strip(0.80)
     with pytest.raises(ValueError, match="P strip"):
         row.p_strip(1.30)
+
+    # with no wire beneath, the space from an N gate to the VSS tie's pSD limits the strip
+    assert row.n_strip_clear(0.96) == (0.48, 1.44)
+    with pytest.raises(ValueError, match="VSS tie"):
+        row.n_strip_clear(0.97)
 
 
 @pytest.mark.parametrize("strip, width, count", [("n", 0.74, 2), ("p", 1.12, 3)])
@@ -83,6 +90,12 @@ def test_pad_size_takes_via1_and_meets_area():
     assert width >= r.via1 + 2 * r.via1_side - 1e-9
     assert height >= r.via1 + 2 * r.via1_end - 1e-9
     assert (half_width, half_height) == (0.105, 0.215)
+
+
+def test_spacing_rule_from_technology():
+    assert rules().psd_to_nfet_gate == 0.3
+    with pytest.raises(LookupError, match="no spacing rule"):
+        _spacing(SimpleNamespace(rules=[]), "gate", "pSD")
 
 
 def test_clear_of_pad_and_snap():
@@ -199,7 +212,8 @@ def test_labels_on_pin_shapes(drawn):
     texts = {}
     for shape in labels.each():
         texts[shape.text_string] = shape.text_pos
-    assert sorted(texts) == ["A", "B", "VDD", "VSS", "Y"]
+    plan, _ = CELLS[top.name]
+    assert sorted(texts) == sorted(name for name, _, _ in plan.PINS)
     for text, position in texts.items():
         assert any(pin.inside(position) for pin in pins), text
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from egrv.cells import c2, c2wk
+from egrv.cells import c2, c2rst, c2wk
 from egrv.schematic import read_schematic
 from egrv.views.lef import write_lef
 
@@ -132,3 +132,12 @@ def test_c2wk_has_no_metal2(tmp_path):
 
     assert metal2.is_empty()
     assert not any(layer == "Metal2" for _, layer in found)
+
+
+def test_c2rst_footer_node_in_obstruction(tmp_path):
+    found, metal2 = drawn_lef(tmp_path, "eg_c2rst_1", c2rst)
+
+    assert ("A", "Metal2") in found and ("B", "Metal2") in found
+    assert ("RESET_B", "Metal2") not in found
+    assert len(list(found[("OBS", "Metal2")].each())) == 1
+    assert same(found[("A", "Metal2")] + found[("B", "Metal2")] + found[("OBS", "Metal2")], metal2)

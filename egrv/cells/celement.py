@@ -1,6 +1,7 @@
-"""The parts that the two-input C-elements share: the YB stack with the output inverter, and Y's return."""
+"""The parts that the two-input C-elements share: the YB chains, the output inverter, Y's return and the feedback."""
 
-from egrv.cells.common import clear_of_pad, gate_contact, gate_poly, low_line, pad_reach, pin_pad, strap
+from egrv.cells.common import (clear_of_pad, gate_contact, gate_poly, low_line, metal2_path, pad_reach, pad_size,
+                               pin_pad, strap, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -9,8 +10,8 @@ PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIG
         ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
 
 
-def stack_island(schematic, row):
-    """Columns of the YB stack (two chains, B A A B) followed by the output inverter.
+def chain_columns(schematic, row):
+    """Columns d0 to d4 of the two YB chains, in the gate order B A A B.
 
     The gate order B A A B puts both A gates side by side, joined by a poly bridge in the
     channel, while the outer B gates meet on the low track under the N strip.
@@ -35,22 +36,40 @@ def stack_island(schematic, row):
     stack.bare("d3", r.poly_space + poly_pad - length_b / 2)
     stack.gate("c4", length_b, "B")
     stack.contact("d4", before=clear_of_pad(length_b))
-    stack.gate("c5", d["XNO"].l, "YB")
+    return stack
+
+
+def inverter_columns(stack, schematic, before=None):
+    """The output inverter's gate c5 and drain d5, after a source column of the island."""
+    stack.gate("c5", schematic.devices["XNO"].l, "YB", before=before)
     stack.contact("d5")
+
+
+def stack_island(schematic, row):
+    """Columns of the YB stack (two chains, B A A B) followed by the output inverter."""
+    stack = chain_columns(schematic, row)
+    inverter_columns(stack, schematic)
     stack.end()
     return stack
 
 
 def draw_stack(cell, stack, row):
     """Supplies, YB strap, A and B gates with their pins, and the inverter gate of the stack island."""
-    r = rules()
-    poly_pad = r.contact / 2 + r.contact_in_poly
-    c1, c2, c3, c4 = stack["c1"], stack["c2"], stack["c3"], stack["c4"]
     stack.draw(cell)
 
     # supplies
     for name in ("d0", "d4"):
         supply_straps(cell, stack, name, row)
+
+    draw_chains(cell, stack, row)
+    draw_inverter_gate(cell, stack, row)
+
+
+def draw_chains(cell, stack, row):
+    """YB strap of the chains, and their A and B gates with the pins."""
+    r = rules()
+    poly_pad = r.contact / 2 + r.contact_in_poly
+    c1, c2, c3, c4 = stack["c1"], stack["c2"], stack["c3"], stack["c4"]
 
     # YB drains, joined through the channel, their N contacts high to clear B's low line
     through_channel(cell, stack, "d2", n_place="high")
@@ -68,7 +87,9 @@ def draw_stack(cell, stack, row):
     cell.box("GatPoly", c2.x0, row.channel - poly_pad, c3.x1, row.channel + poly_pad)
     pin_pad(cell, "A", round(c2.centre - stack.a_offset, 4), row.channel)
 
-    # output inverter gate, reached by the YB line
+
+def draw_inverter_gate(cell, stack, row):
+    """The output inverter's gate, reached by the YB line in the channel."""
     gate_poly(cell, stack, "c5")
     cell.poly_contact(stack["c5"].centre, row.channel)
 
@@ -117,3 +138,74 @@ def upper_track(island, first, row, place="centre"):
     above_strap = island.span(first, "p", place)[1] + r.metal1_endcap + r.metal1_space + r.contact / 2
     above_strip = island.rows["p"][1] + r.poly_contact_to_activ + r.contact / 2
     return round(max(above_strap, above_strip), 4)
+
+
+def feedback_island(schematic, row, left):
+    """Columns of the narrow feedback network of the conventional element, in the order YB Y n3 A VSS B n3.
+
+    The feedback's Y gate carries Y across the channel as the keeper of eg_c2wk_1 does.
+    """
+    r, d = rules(), schematic.devices
+    pad_half, _ = pad_size()
+    feedback = Island(left, {"n": row.n_strip(d["XNY"].w), "p": row.p_strip(d["XPY"].w)})
+    feedback.contact("f0")
+    feedback.gate("fy", d["XNY"].l, "Y")
+    feedback.contact("f1")
+    feedback.gate("fa", d["XNA3"].l, "A")
+    feedback.contact("f2", before=max(r.contact_to_gate, r.metal1_space + pad_half - d["XNA3"].l / 2))
+    feedback.gate("fb", d["XNB3"].l, "B", before=max(r.contact_to_gate,
+                                                     r.metal1_space + pad_half - d["XNB3"].l / 2))
+    feedback.contact("f3")
+    feedback.end()
+    return feedback
+
+
+def draw_feedback(cell, stack, feedback, row, footed=False):
+    """YB, Y and the supplies of the feedback island, its n3 and p3 lines, and A and B over Metal2.
+
+    The two n3 (and p3) contacts meet on lines in the channel, where the supply straps between
+    them do not reach. The feedback A and B gates get their inputs over Metal2 from the pin pads,
+    because every Metal1 way back to the stack crosses a supply strap or the Y and YB lines.
+    With footed set, the N source f2 gets a strap of its own instead of the one down to VSS.
+    """
+    r = rules()
+    _, pad_height = pad_size()
+    fa, fb = feedback["fa"], feedback["fb"]
+    feedback.draw(cell)
+
+    # YB and Y, as in the weak-feedback element
+    through_channel(cell, feedback, "f0", n_place="low", p_place="low")
+    yb_line(cell, stack, feedback["f0"], row)
+    upper = upper_track(feedback, "f0", row, place="low")
+    y_return(cell, stack, feedback, feedback["fy"], upper, row)
+
+    # supplies of the feedback pair, their N contacts low so the n3 line clears them
+    if footed:
+        strap(cell, feedback, "f2", "n", place="low")
+        strap(cell, feedback, "f2", "p", up_to=row.vdd_rail[0] + 0.01)
+    else:
+        supply_straps(cell, feedback, "f2", row, n_place="low")
+
+    # n3 and p3 lines in the channel
+    n3_top = feedback.span("f2", "n", "low")[1] + r.metal1_endcap + r.metal1_space + r.contact
+    p3_bottom = feedback.span("f2", "p")[0] - r.metal1_endcap - r.metal1_space - r.contact
+    for name in ("f1", "f3"):
+        strap(cell, feedback, name, "n", up_to=n3_top, place="low")
+        strap(cell, feedback, name, "p", down_to=p3_bottom)
+    cell.box("Metal1", feedback["f1"].x0, n3_top - r.contact, feedback["f3"].x1, n3_top)
+    cell.box("Metal1", feedback["f1"].x0, p3_bottom, feedback["f3"].x1, p3_bottom + r.contact)
+
+    # Feedback A and B: pads above the P strip, Metal2 from the pin pads. Both wires stay in the
+    # upper half, so the router can leave Y's pin line on Metal2 upwards as well as downwards.
+    top = max(feedback.span(name, "p")[1] for name in ("f1", "f3")) + r.metal1_endcap
+    pad_height_at = round(max(top + r.metal1_space + pad_height,
+                              feedback.rows["p"][1] + r.poly_contact_to_activ + r.contact / 2), 3)
+    a_pin = (round(stack["c2"].centre - stack.a_offset, 4), row.channel)
+    b_pin = (stack["c1"].centre, row.channel)
+    b_route = round(pad_height_at + r.metal2_width + r.metal2_space, 3)
+    for gate, pin, route in ((fa, a_pin, pad_height_at), (fb, b_pin, b_route)):
+        gate_poly(cell, feedback, gate.name, high=pad_height_at + r.contact / 2 + r.contact_in_poly)
+        pin_pad(cell, None, gate.centre, pad_height_at)
+        via_pad(cell, gate.centre, pad_height_at, vertical=False)
+        via_pad(cell, *pin)
+        metal2_path(cell, [pin, (pin[0], route), (gate.centre, route), (gate.centre, pad_height_at)])

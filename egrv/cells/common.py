@@ -4,6 +4,7 @@ import math
 
 from egrv.layout.columns import CellLayout, load_template
 from egrv.layout.rules import rules
+from egrv.schematic import SchematicError
 
 
 class Row:
@@ -35,6 +36,13 @@ class Row:
                          round(self.vss_rail[1] + r.metal1_wide_space + r.metal1_width, 4))
         self.n_bottom_limit = round(self.low_track + r.contact / 2 + r.poly_contact_to_activ, 4)
 
+        # Lowest N Activ where no wire runs beneath it. The binding rule is the space from an N
+        # gate to the tie's pSD, more than the Activ space and the end cap's poly space ask.
+        tie = t["vss_tie"]
+        self.n_floor = round(max(tie["activ"][1] + r.activ_space,
+                                 tie["activ"][1] + r.poly_to_activ + r.poly_endcap,
+                                 tie["psd"][1] + r.psd_to_nfet_gate), 4)
+
         # first Activ past the left edge: half a space, and the kit's pSD overhang must still enclose it
         self.margin = round(max(r.activ_space / 2, r.psd_past_activ - t["implant"]["overhang"]), 4)
 
@@ -42,6 +50,13 @@ class Row:
         bottom = round(self.n_top - width, 4)
         if bottom < self.n_bottom_limit - 1e-9:
             raise ValueError(f"an N strip of {width} um does not fit above the low track")
+        return (bottom, self.n_top)
+
+    def n_strip_clear(self, width):
+        """An N strip with no wire beneath it, which may reach down towards the VSS tie."""
+        bottom = round(self.n_top - width, 4)
+        if bottom < self.n_floor - 1e-9:
+            raise ValueError(f"an N strip of {width} um does not fit above the VSS tie")
         return (bottom, self.n_top)
 
     def p_strip(self, width):
@@ -52,6 +67,15 @@ class Row:
 
     def sites_for(self, right_edge):
         return math.ceil((right_edge + self.margin) / self.site - 1e-9)
+
+
+def devices(schematic, names):
+    """The named devices of a schematic, which must hold every device that the plan draws."""
+    missing = [name for name in names if name not in schematic.devices]
+    if missing:
+        raise SchematicError(f"{schematic.cell}: the layout plan draws {', '.join(missing)}, "
+                             "which the schematic does not have")
+    return {name: schematic.devices[name] for name in names}
 
 
 def new_cell(name, right_edge, row):

@@ -1,5 +1,6 @@
 """A small placer of diffusion columns, gates and Metal1 on the kit's row, drawn with klayout.db."""
 
+import copy
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -74,6 +75,12 @@ class Island:
     def end(self):
         self.right = round(self.x + rules().contact_in_activ, 4)
         return self.right
+
+    def with_rows(self, **rows):
+        """The same columns on other strips, for the contacts of columns whose strips differ."""
+        view = copy.copy(self)
+        view.rows = {**self.rows, **rows}
+        return view
 
     def draw(self, cell):
         for y0, y1 in self.rows.values():

@@ -34,6 +34,18 @@ class Rules:
     metal2_width: float
     metal2_space: float
     nwell_past_pactiv: float
+    psd_to_nfet_gate: float
+
+
+def _spacing(tech, first, second):
+    """Value of the technology's spacing rule between two masks, in either order."""
+    from pdkmaster.technology.mask import Spacing
+
+    for rule in tech.rules:
+        left = getattr(rule, "left", None)
+        if isinstance(left, Spacing) and {left.mask1, left.mask2} == {first, second}:
+            return float(rule.right)
+    raise LookupError(f"the technology has no spacing rule between {first} and {second}")
 
 
 @lru_cache(maxsize=1)
@@ -44,6 +56,7 @@ def rules():
     activ, poly, cont = primitives["Activ"], primitives["GatPoly"], primitives["Cont"]
     metal1, gate = primitives["Metal1"], primitives["lvmosgate"]
     pmos, via1, metal2 = primitives["sg13g2_lv_pmos"], primitives["Via1"], primitives["Metal2"]
+    nmos, psd = primitives["sg13g2_lv_nmos"], primitives["pSD"]
     via1_enclosure = via1.min_bottom_enclosure[0]
     activ_enclosure, poly_enclosure = cont.min_bottom_enclosure
     metal1_enclosure = cont.min_top_enclosure[0]
@@ -76,4 +89,5 @@ def rules():
         via1_in_metal2_side=via1.min_top_enclosure[0].min(),
         metal2_width=metal2.min_width,
         metal2_space=metal2.min_space,
+        psd_to_nfet_gate=_spacing(tech, nmos.gate4mosfet.mask, psd.mask),
     )
