@@ -30,8 +30,16 @@ def main(argv=None):
     build = commands.add_parser("build", help="draw cells and write GDS, LEF and Verilog under build/")
     build.add_argument("--cells", default="all", help="comma-separated cell names, or all")
 
+    commands.add_parser("views", help="write build/verilog/ with delays from the typical Liberty, after egrv char")
+
     check = commands.add_parser("check", help="run signoff's drawn and logic checks for one cell")
     check.add_argument("cell")
+
+    char = commands.add_parser("char", help="characterise the extracted cells into build/lib/ at one corner")
+    char.add_argument("--corner", required=True, help="a corner of signoff/egrv.limits.toml")
+    char.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    char.add_argument("--cells", default="all", help="comma-separated cell names, or all listed cells")
+    char.add_argument("--jobs", type=int, help="parallel ngspice sessions (default: one per core)")
 
     args = parser.parse_args(argv)
 
@@ -41,6 +49,17 @@ def main(argv=None):
     if args.command == "build":
         from egrv.build import build
         return build(args.cells)
+    if args.command == "views":
+        from egrv.build import views
+        return views()
+    if args.command == "char":
+        from egrv.char.characterise import CharError
+        from egrv.char.run import char
+        try:
+            return char(args.corner, args.temp, args.cells, args.jobs)
+        except CharError as error:
+            print(f"egrv char: {error}", file=sys.stderr)
+            return 1
     if args.command == "check":
         from egrv.check import check
         return check(args.cell)

@@ -1,0 +1,20 @@
+"""The logic that egrv char times for each cell."""
+
+from dataclasses import dataclass
+
+from egrv.char.function import c_element, c_element_reset
+
+
+@dataclass(frozen=True)
+class CellLogic:
+    function: object
+    asynchronous: tuple = ()
+    footprint: str = ""
+
+
+# Each cell has a footprint of its own, so that no tool swaps one C-element for another.
+LOGIC = {
+    "eg_c2wk_1": CellLogic(c_element(("A", "B")), footprint="eg_c2wk"),
+    "eg_c2_1": CellLogic(c_element(("A", "B")), footprint="eg_c2"),
+    "eg_c2rst_1": CellLogic(c_element_reset(("A", "B")), asynchronous=("RESET_B",), footprint="eg_c2rst"),
+}

@@ -1,0 +1,428 @@
+"""egrv char: Liberty tables of each cell from ngspice runs on its extracted netlist."""
+
+import concurrent.futures
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from egrv.char.plan import (CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS,
+                            plan_cell)
+from egrv.char.session import (Event, Measure, Run, SessionError, deck_text, node, place, read_values,
+                               run_ngspice, settle_time)
+
+NS, PF = 1e-9, 1e-12
+
+# Simulator settings of every session. Gear integration, since the trapezoidal rule rings on
+# the small internal nodes and leaves microamperes of false current in a held state.
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+# A constraint is the shortest time at which the output still ends right with its delay pushed
+# out by at most this share, or an output that must stand moves by at most this share of vdd.
+PUSH_OUT = 0.10
+GLITCH = 0.10
+SEARCH_ROUNDS = 10
+
+
+class CharError(RuntimeError):
+    """Characterisation could not finish."""
+
+
+@dataclass
+class CellResult:
+    name: str
+    plan: object
+    ports: tuple
+    timing: dict = field(default_factory=dict)
+    power: dict = field(default_factory=dict)
+    capacitance: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    constraints: dict = field(default_factory=dict)
+    pulses: dict = field(default_factory=dict)
+
+
+def netlist_ports(path, cell):
+    """Port order of the cell's subcircuit in an extracted netlist; fails on a missing or garbled file."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"{cell}: extracted netlist {path} is missing; run signoff extract first")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    starts = [at for at, line in enumerate(lines) if line.lower().startswith(".subckt") and line.split()[1:2] == [cell]]
+    if len(starts) != 1:
+        raise CharError(f"{cell}: {path} holds {len(starts)} .subckt {cell} lines")
+    ends = [at for at, line in enumerate(lines) if at > starts[0] and line.lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise CharError(f"{cell}: {path} has no .ends line after .subckt {cell}")
+    body = lines[starts[0] + 1:ends[0]]
+
+    # every device names four nets, a model and both sizes, or ngspice would take the model's default size
+    devices = [line for line in body if line[:1].upper() == "X"]
+    if not devices:
+        raise CharError(f"{cell}: {path} has no devices")
+    for line in devices:
+        words = line.split()
+        sizes = {word.split("=")[0].lower() for word in words if "=" in word}
+        if len([word for word in words[1:] if "=" not in word]) != 5 or not {"w", "l"} <= sizes:
+            raise CharError(f"{cell}: {path} has a garbled device line: {line}")
+    return tuple(lines[starts[0]].split()[2:])
+
+
+# Runs of the main session
+
+def delay_runs(plan, load_axis=LOADS_PF, slew_axis=SLEWS_NS):
+    runs = []
+    output = plan.function.output
+    for number, group in enumerate(plan.timing):
+        for out_edge, ways in sorted(group.ways.items()):
+            for i, slew in enumerate(slew_axis):
+                for j, load in enumerate(load_axis):
+                    for way, (path, pin_edge) in enumerate(ways):
+                        runs.append(Run(
+                            key=("delay", number, out_edge, i, j, way), path=path,
+                            events=(Event(group.related, 0.0, slew * NS, pin_edge),), load=load * PF,
+                            measures=[Measure("d", "delay", group.related, pin_edge, output, out_edge),
+                                      Measure("s", "transition", output, out_edge),
+                                      Measure("q", "charge", "vvdd"), Measure("i", "current", "vvdd")]))
+    return runs
+
+
+def power_runs(plan):
+    runs = []
+    for number, group in enumerate(plan.power):
+        for edge, path in sorted(group.paths.items()):
+            for i, slew in enumerate(INPUT_POWER_SLEWS_NS):
+                runs.append(Run(
+                    key=("power", number, edge, i), path=path,
+                    events=(Event(group.pin, 0.0, slew * NS, edge),), load=LOADS_PF[0] * PF,
+                    measures=[Measure("q", "charge", "vvdd"), Measure("i", "current", "vvdd"),
+                              Measure("y", "level", plan.function.output)]))
+    return runs
+
+
+def capacitance_runs(plan):
+    runs = []
+    for pin, kinds in plan.capacitance.items():
+        for (edge, switches), path in sorted(kinds.items()):
+            runs.append(Run(
+                key=("cap", pin, edge, switches), path=path,
+                events=(Event(pin, 0.0, QUICK_SLEW_NS * NS, edge),), load=LOADS_PF[0] * PF,
+                measures=[Measure("q", "charge", f"vin_{node(pin)}")]))
+    return runs
+
+
+def leakage_runs(plan):
+    """A DC operating point in each state, the output held by a nodeset. A transient run would
+    not do: the stack's inner nodes settle through leakage alone, over microseconds."""
+    currents = [Measure("i", "current", "vvdd")]
+    currents += [Measure(f"i_{node(pin)}", "current", f"vin_{node(pin)}") for pin in plan.function.inputs]
+    return [Run(key=("leak", number), path=(state.vector,), events=(), load=LOADS_PF[0] * PF, analysis="op",
+                start_level=state.stored, measures=[*currents, Measure("y", "level", plan.function.output)])
+            for number, (state, _, _) in enumerate(plan.leakage)]
+
+
+def main_runs(plan):
+    return delay_runs(plan) + power_runs(plan) + capacitance_runs(plan) + leakage_runs(plan)
+
+
+def slots_for(runs):
+    return max(len(run.path) for run in runs) - 1
+
+
+def simulate(cell, ports, netlist, corner, runs, folder):
+    """{run key: {measure: value}} from one ngspice session."""
+    from egrv.char.cells import LOGIC
+    function = LOGIC[cell].function
+    slots = slots_for(runs)
+    for run in runs:
+        place(run, slots)
+        if run.analysis == "tran":
+            run.start_level = function.decided(dict(zip(function.inputs, run.path[0])))
+    inputs, outputs = session_pins(cell, ports)
+    deck, names = deck_text(cell, ports, inputs, outputs, Path(netlist).resolve(), corner, slots, runs, OPTIONS)
+    text = run_ngspice(folder, deck)
+    values = read_values(text, names, where=f"{cell} at {corner.name} ({folder})")
+    results = {}
+    for (number, name), value in values.items():
+        results.setdefault(runs[number].key, {})[name] = value
+    return results
+
+
+def session_pins(cell, ports):
+    from egrv.char.cells import LOGIC
+    function = LOGIC[cell].function
+    missing = [pin for pin in (*function.inputs, function.output) if pin not in ports]
+    if missing:
+        raise CharError(f"{cell}: the extracted netlist has no port {', '.join(missing)}")
+    return list(function.inputs), [function.output]
+
+
+# Tables
+
+def supply_energy(values, run, vdd):
+    """Energy drawn from VDD over the run's window, less the leakage at its end (J)."""
+    span = run.stop - run.start
+    return -vdd * (values["q"] - values["i"] * span)
+
+
+def assemble(result, runs, values, corner):
+    plan, vdd = result.plan, corner.vdd
+    shape = (len(SLEWS_NS), len(LOADS_PF))
+    for number, group in enumerate(plan.timing):
+        for out_edge in group.ways:
+            tables = {name: np.full(shape, np.nan) for name in ("delay", "transition", "energy")}
+            result.timing[(number, out_edge)] = tables
+    for number, group in enumerate(plan.power):
+        for edge in group.paths:
+            result.power[(number, edge)] = np.full(len(INPUT_POWER_SLEWS_NS), np.nan)
+    charges = {}
+
+    for run in runs:
+        found = values.get(run.key)
+        if found is None:
+            raise CharError(f"{result.name}: run {run.key} gave no values")
+        kind = run.key[0]
+        if kind == "delay":
+            _, number, out_edge, i, j, _ = run.key
+            tables = result.timing[(number, out_edge)]
+            delay = found["d"]
+            if delay <= 0:
+                raise CharError(f"{result.name}: run {run.key} gives a delay of {delay:.4g} s")
+            energy = supply_energy(found, run, vdd) - (run.load * vdd ** 2 if out_edge else 0.0)
+            # the slowest history sets the delay; its slew and energy go with it
+            if math.isnan(tables["delay"][i, j]) or delay > tables["delay"][i, j]:
+                tables["delay"][i, j] = delay
+                tables["transition"][i, j] = found["s"]
+                tables["energy"][i, j] = energy
+        elif kind == "power":
+            _, number, edge, i = run.key
+            result.power[(number, edge)][i] = supply_energy(found, run, vdd)
+        elif kind == "cap":
+            charges.setdefault(run.key[1], []).append(abs(found["q"]) / vdd)
+        elif kind == "leak":
+            number = run.key[1]
+            state, _, condition = plan.leakage[number]
+            level = found["y"] / vdd
+            if abs(level - state.stored) > 0.1:
+                raise CharError(f"{result.name}: the leakage state {condition} did not hold its output ({level:.2f} vdd)")
+            # every source, the inputs' gate leakage too
+            watts = -vdd * found["i"] - sum(vdd * level * found[f"i_{node(pin)}"]
+                                             for pin, level in zip(plan.function.inputs, state.vector))
+            if watts <= 0:
+                raise CharError(f"{result.name}: leakage in {condition} is {watts:.3g} W, not positive")
+            result.leakage.append((condition, watts))
+
+    for pin, values_of_pin in charges.items():
+        # The pin's edges load the driver differently when the output moves. The geometric mean
+        # of the extremes lies closest, as a ratio, to every one of them.
+        result.capacitance[pin] = (math.sqrt(min(values_of_pin) * max(values_of_pin)), sorted(values_of_pin))
+
+    for key, tables in result.timing.items():
+        for name, table in tables.items():
+            if np.isnan(table).any():
+                raise CharError(f"{result.name}: the {name} table of timing group {key} keeps a NaN")
+    for key, table in result.power.items():
+        if np.isnan(table).any():
+            raise CharError(f"{result.name}: the energy table of power group {key} keeps a NaN")
+    return result
+
+
+# Constraints
+
+@dataclass
+class Search:
+    """Bisection of one constraint entry for one race: `low` fails, `high` passes."""
+
+    key: tuple
+    path: tuple
+    expect: int
+    low: float
+    high: float
+    reference: float = None
+    low_shortfall: float = None
+    high_shortfall: float = None
+    kept: str = ""
+
+
+def constraint_events(kind, entry, pin_slew, related_slew, gap, level_after):
+    """Events of a recovery, removal or pulse run at the given gap (s)."""
+    if kind == "pulse":
+        return (Event(entry.pin, 0.0, pin_slew, entry.level), Event(entry.pin, gap, pin_slew, 1 - entry.level))
+    release = Event(entry.pin, 0.0 if kind == "recovery" else gap, pin_slew, 1)
+    related = Event(entry.related, gap if kind == "recovery" else 0.0, related_slew, entry.related_edge)
+    return (release, related) if gap is not None else (release,)
+
+
+def constraint_run(key, kind, entry, path, pin_slew, related_slew, gap, output, reference=False):
+    if reference:
+        # the output's own delay with the race left out, for push-out
+        events = (Event(entry.pin, 0.0, pin_slew, entry.level if kind == "pulse" else 1),)
+    else:
+        events = constraint_events(kind, entry, pin_slew, related_slew, gap, None)
+    return Run(key=key, path=path, events=events, load=LOADS_PF[0] * PF,
+               measures=[Measure("end", "level", output), Measure("above", "above", output),
+                         Measure("high", "max", output), Measure("low", "min", output)])
+
+
+def crossing(values, run, expect):
+    """Time of the output's 50% crossing towards `expect`, from the run's origin (s)."""
+    beyond = values["above"] if expect else (run.stop - run.start) - values["above"]
+    return run.stop - beyond - run.origin
+
+
+def shortfall(kind, values, run, expect, reference, vdd):
+    """How far a run is from failing: negative passes, positive fails, None where the output ends wrong.
+
+    Recovery and pulse width judge the push-out of the output's delay, removal the glitch on an
+    output that must stand.
+    """
+    if abs(values["end"] / vdd - expect) > GLITCH:
+        return None
+    if kind == "removal":
+        away = (values["high"] / vdd) if expect == 0 else (1 - values["low"] / vdd)
+        return away - GLITCH
+    return crossing(values, run, expect) / reference - 1 - PUSH_OUT
+
+
+def next_gap(state):
+    """False position where both ends have a shortfall, else halving."""
+    width = state.high - state.low
+    if state.low_shortfall is not None and state.high_shortfall is not None and state.low_shortfall > state.high_shortfall:
+        gap = state.high - state.high_shortfall * width / (state.high_shortfall - state.low_shortfall)
+        return min(max(gap, state.low + 0.02 * width), state.high - 0.02 * width)
+    return (state.low + state.high) / 2
+
+
+def narrow(state, gap, found):
+    """Keep the passing and the failing end. An end kept twice in a row has its shortfall halved
+    (the Illinois rule), since push-out flattens far from the limit and plain false position
+    would creep in from one side only."""
+    if found is not None and found <= 0:
+        state.high, state.high_shortfall = gap, found
+        if state.kept == "high" and state.low_shortfall is not None:
+            state.low_shortfall /= 2
+        state.kept = "high"
+    else:
+        state.low, state.low_shortfall = gap, found
+        if state.kept == "low" and state.high_shortfall is not None:
+            state.high_shortfall /= 2
+        state.kept = "low"
+
+
+def constraint_searches(plan):
+    """(kind, entry index, entry, i, j, race, path, expect) of every search."""
+    searches = []
+    for number, entry in enumerate(plan.constraints):
+        for i, pin_slew in enumerate(CONSTRAINT_SLEWS_NS):
+            for j, related_slew in enumerate(CONSTRAINT_SLEWS_NS):
+                for race, (path, expect) in enumerate(entry.races):
+                    searches.append((entry.kind, number, entry, i, j, race, path, expect, pin_slew * NS, related_slew * NS))
+    for number, entry in enumerate(plan.pulses):
+        for i, pin_slew in enumerate(CONSTRAINT_SLEWS_NS):
+            for race, (path, expect) in enumerate(entry.starts):
+                searches.append(("pulse", number, entry, i, 0, race, path, expect, pin_slew * NS, pin_slew * NS))
+    return searches
+
+
+def characterise_constraints(result, netlist, corner, folder):
+    """Bisect every constraint entry, one session for each round of all of them."""
+    plan, output, vdd = result.plan, result.plan.function.output, corner.vdd
+    searches = constraint_searches(plan)
+    if not searches:
+        return result
+
+    # round 0: the reference delay and both ends of the bracket
+    states = []
+    runs = []
+    for number, (kind, index, entry, i, j, race, path, expect, pin_slew, related_slew) in enumerate(searches):
+        ramps = (pin_slew + related_slew) * 1.0 / 0.6
+        low = -ramps - 0.2e-9 if kind != "pulse" else pin_slew / 0.6 * 0.25
+        high = ramps + 1.5e-9
+        states.append(Search((kind, index, i, j, race), path, expect, low, high))
+        runs.append(constraint_run((number, "reference"), kind, entry, path, pin_slew, related_slew, None, output, True))
+        runs.append(constraint_run((number, "low"), kind, entry, path, pin_slew, related_slew, low, output))
+        runs.append(constraint_run((number, "high"), kind, entry, path, pin_slew, related_slew, high, output))
+    values = simulate(result.name, result.ports, netlist, corner, runs, Path(folder) / "round0")
+    by_key = {run.key: run for run in runs}
+    for number, (kind, *_rest) in enumerate(searches):
+        state, expect = states[number], states[number].expect
+        reference_run = by_key[(number, "reference")]
+        state.reference = crossing(values[(number, "reference")], reference_run, expect)
+        for end in ("low", "high"):
+            found = shortfall(kind, values[(number, end)], by_key[(number, end)], expect, state.reference, vdd)
+            ok = found is not None and found <= 0
+            if ok != (end == "high"):
+                raise CharError(f"{result.name}: {kind} search {state.key} {'passes' if ok else 'fails'} at its {end} end "
+                                f"({getattr(state, end) * 1e12:.0f} ps)")
+            setattr(state, f"{end}_shortfall", found)
+
+    for round_number in range(1, SEARCH_ROUNDS + 1):
+        runs = []
+        gaps = [next_gap(state) for state in states]
+        for number, (kind, index, entry, i, j, race, path, expect, pin_slew, related_slew) in enumerate(searches):
+            runs.append(constraint_run((number, "middle"), kind, entry, path, pin_slew, related_slew, gaps[number], output))
+        values = simulate(result.name, result.ports, netlist, corner, runs, Path(folder) / f"round{round_number}")
+        for number, run in enumerate(runs):
+            kind, state = searches[number][0], states[number]
+            narrow(state, gaps[number], shortfall(kind, values[(number, "middle")], run, state.expect, state.reference, vdd))
+
+    # the slowest race sets each entry
+    size = len(CONSTRAINT_SLEWS_NS)
+    for number, entry in enumerate(plan.constraints):
+        result.constraints[number] = np.full((size, size), np.nan)
+    for number, entry in enumerate(plan.pulses):
+        result.pulses[number] = np.full(size, np.nan)
+    for state in states:
+        kind, index, i, j, _ = state.key
+        table = result.pulses[index] if kind == "pulse" else result.constraints[index]
+        spot = (i,) if kind == "pulse" else (i, j)
+        if np.isnan(table[spot]) or state.high > table[spot]:
+            table[spot] = state.high
+    for table in [*result.constraints.values(), *result.pulses.values()]:
+        if np.isnan(table).any():
+            raise CharError(f"{result.name}: a constraint table keeps a NaN")
+    return result
+
+
+# Whole library
+
+def characterise_cell(name, netlist, corner, folder, part="all"):
+    from egrv.char.cells import LOGIC
+    logic = LOGIC[name]
+    plan = plan_cell(name, logic.function, logic.asynchronous)
+    ports = netlist_ports(netlist, name)
+    result = CellResult(name, plan, ports)
+    if part in ("all", "main"):
+        runs = main_runs(plan)
+        values = simulate(name, ports, netlist, corner, runs, Path(folder) / "main")
+        assemble(result, runs, values, corner)
+    if part in ("all", "constraints"):
+        characterise_constraints(result, netlist, corner, Path(folder) / "constraints")
+    return result
+
+
+def characterise(names, netlists, corner, folder, workers=None):
+    """{cell: CellResult}, with one worker per core over the main sessions and the constraint searches."""
+    workers = workers or os.cpu_count() or 1
+    jobs = [(name, "main") for name in names]
+    from egrv.char.cells import LOGIC
+    jobs += [(name, "constraints") for name in names if LOGIC[name].asynchronous]
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(characterise_cell, name, netlists[name], corner, Path(folder) / name / part, part): (name, part)
+                   for name, part in jobs}
+        for future in concurrent.futures.as_completed(futures):
+            name, part = futures[future]
+            try:
+                found = future.result()
+            except SessionError as error:
+                raise CharError(str(error)) from error
+            if name not in results:
+                results[name] = found
+            elif part == "constraints":
+                results[name].constraints, results[name].pulses = found.constraints, found.pulses
+            else:
+                found.constraints, found.pulses = results[name].constraints, results[name].pulses
+                results[name] = found
+    return results

@@ -1,0 +1,309 @@
+"""One ngspice session: a cell's extracted netlist, one set of parameterised sources, many runs.
+
+Every run of a session is the same circuit. Each input is a PWL source whose levels over the
+history slots and whose last four points are parameters, so a run is set up with alterparam and
+reset, simulated, measured and printed. The values start as NaN in Python, and a session fails on
+a failed measure, on any error line and on a value that is missing or not a number.
+"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from egrv.kit import KIT, kit_file, kit_root
+
+# Inputs and outputs switch at 50%, slews run from 20% to 80%.
+THRESHOLD = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
+
+# History edges are quick and spaced so that the heaviest load settles between them.
+HISTORY_RAMP = 30e-12
+SETTLE_BASE = 0.4e-9
+SETTLE_OHMS = 25e3
+
+VALUE_LINE = re.compile(r"^egrv (\S+) (\S+) (\S+)\s*$")
+NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+
+
+class SessionError(RuntimeError):
+    """A session that could not run, or whose log does not give every value."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library_name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"{self.temp:g}".replace("-", "m")
+        return f"egrv_{self.name}_{volts}V_{temp}C"
+
+
+@dataclass(frozen=True)
+class Event:
+    """One edge of an input after the history, timed at its 50% crossing (s)."""
+
+    pin: str
+    time: float
+    slew: float
+    level: int
+
+    @property
+    def ramp(self):
+        return self.slew * RAMP_PER_SLEW
+
+
+@dataclass
+class Run:
+    """One transient run: history vectors, final events, load, and the measures to print."""
+
+    key: tuple
+    path: tuple
+    events: tuple
+    load: float
+    measures: list = field(default_factory=list)
+    window: float = 0.0
+    analysis: str = "tran"
+    # the output's level at power-up, given to ngspice as a nodeset
+    start_level: int = 0
+
+    def __post_init__(self):
+        self.origin = None
+        self.stop = None
+
+
+def settle_time(load):
+    return SETTLE_BASE + SETTLE_OHMS * load
+
+
+def place(run, slots):
+    """Fix the run's absolute times: history slots, then the events, then a settling window."""
+    slot = settle_time(run.load)
+    earliest = min((event.time - event.ramp / 2 for event in run.events), default=0.0)
+    run.slot = slot
+    run.origin = slots * slot + HISTORY_RAMP + slot - earliest
+    latest = max((event.time + event.ramp / 2 for event in run.events), default=0.0)
+    run.start = run.origin + earliest - 0.1 * slot
+    run.stop = run.origin + latest + settle_time(run.load) + run.window
+    return run
+
+
+def source_points(run, pin, inputs, slots, vdd):
+    """(history levels, four (time, volts) points) of one input in one run."""
+    index = inputs.index(pin)
+    path = (run.path[0],) * (slots + 1 - len(run.path)) + tuple(run.path)
+    if len(path) != slots + 1:
+        raise SessionError(f"run {run.key}: a path of {len(run.path)} vectors is longer than {slots + 1} slots")
+    levels = [vector[index] * vdd for vector in path]
+    edges = sorted((event for event in run.events if event.pin == pin), key=lambda event: event.time)
+    if len(edges) > 2:
+        raise SessionError(f"run {run.key}: {pin} has more than two final edges")
+    last = slots * run.slot + HISTORY_RAMP
+    level = levels[-1]
+    points = []
+    for event in edges:
+        if event.level * vdd == level:
+            raise SessionError(f"run {run.key}: {pin} is already at {event.level}")
+        points.append([run.origin + event.time - event.ramp / 2, level, run.origin + event.time + event.ramp / 2, event.level * vdd])
+        level = event.level * vdd
+
+    if len(points) == 2 and points[1][0] < points[0][2]:
+        # A pulse shorter than its edges: the second ramp starts before the first ends.
+        (a0, v0, a1, v1), (b0, _, b1, v2) = points
+        depth = (b0 - a0) / (a1 - a0)
+        middle = v0 + (v1 - v0) * depth
+        flat = [(a0, v0), (b0, middle), (a1, middle), (b1, v2)]
+    else:
+        flat = [(time, volts) for point in points for time, volts in ((point[0], point[1]), (point[2], point[3]))]
+    while len(flat) < 4:
+        time = max(flat[-1][0] if flat else 0.0, run.stop) + (len(flat) + 1) * 1e-9
+        flat.append((time, level))
+
+    if flat[0][0] <= last:
+        raise SessionError(f"run {run.key}: {pin}'s final edge starts inside the history")
+    for (first, _), (second, _) in zip(flat, flat[1:]):
+        if second < first:
+            raise SessionError(f"run {run.key}: {pin}'s points are out of order")
+    return levels, flat
+
+
+def node(pin):
+    return pin.lower()
+
+
+def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, options):
+    """The session deck: models, netlist, parameterised sources and one block of lines per run."""
+    names = []
+    lines = [
+        f"* egrv char session: {cell} at {corner.name}",
+        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".param slot=1n cl=1f",
+        f".param {' '.join(f'{node(pin)}_start=0' for pin in outputs)}",
+        f'.include "{netlist}"',
+        f"xdut {' '.join(node(port) for port in ports)} {cell}",
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+    ]
+    for pin in inputs:
+        low = node(pin)
+        parameters = [f"{low}_h{at}=0" for at in range(slots + 1)]
+        parameters += [f"{low}_t{at}={at}" for at in range(1, 5)] + [f"{low}_v{at}=0" for at in range(1, 5)]
+        lines.append(f".param {' '.join(parameters)}")
+        points = [f"0 {{{low}_h0}}"]
+        for at in range(1, slots + 1):
+            points += [f"{{{at}*slot}} {{{low}_h{at - 1}}}", f"{{{at}*slot+{HISTORY_RAMP:g}}} {{{low}_h{at}}}"]
+        points += [f"{{{low}_t{at}}} {{{low}_v{at}}}" for at in range(1, 5)]
+        lines.append(f"vin_{low} {low} 0 pwl(" + " ".join(points) + ")")
+    for pin in outputs:
+        lines.append(f"cload_{node(pin)} {node(pin)} 0 {{cl}}")
+        lines.append(f".nodeset v({node(pin)})={{{node(pin)}_start}}")
+    lines += [f".option {options}", ".control", "set num_threads=1"]
+
+    for number, run in enumerate(runs):
+        settings = [f"slot={run.slot:.6g}", f"cl={run.load:.6g}"]
+        settings += [f"{node(pin)}_start={run.start_level * corner.vdd:.6g}" for pin in outputs]
+        for pin in inputs:
+            levels, flat = source_points(run, pin, inputs, slots, corner.vdd)
+            low = node(pin)
+            settings += [f"{low}_h{at}={volts:.6g}" for at, volts in enumerate(levels)]
+            settings += [f"{low}_t{at}={time:.9g}" for at, (time, _) in enumerate(flat, 1)]
+            settings += [f"{low}_v{at}={volts:.6g}" for at, (_, volts) in enumerate(flat, 1)]
+        lines += [f"alterparam {setting}" for setting in settings]
+        if run.analysis == "op":
+            lines += ["reset", "op"]
+        else:
+            step = (run.stop - run.start) / 100
+            lines += ["reset", f"tran {step:.4g} {run.stop:.9g} 0 {step:.4g}"]
+        for measure in run.measures:
+            name = f"r{number}_{measure.name}"
+            if run.analysis == "op":
+                lines.append(f"let {name} = {measure.operating_point()}")
+            else:
+                lines += measure.setup(name, corner.vdd)
+                lines.append(f"meas tran {name} {measure.text(run, corner.vdd, name)}")
+            lines.append(f'echo "egrv {number} {measure.name} $&{name}"')
+            names.append((number, measure.name))
+        lines.append("destroy all")
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines), names
+
+
+def run_ngspice(folder, deck):
+    """Run one deck in its own folder with one thread; returns the log text."""
+    if shutil.which("ngspice") is None:
+        raise SessionError("ngspice not found on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_file("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
+    (folder / "session.sp").write_text(deck)
+
+    # The kit's .spiceinit finds its models through $PDK_ROOT and $PDK.
+    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1")
+    log = folder / "session.log"
+    with open(log, "w") as output:
+        try:
+            completed = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, env=environment,
+                                       stdout=output, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise SessionError(f"cannot start ngspice: {error}") from error
+    text = log.read_text(errors="replace")
+    if completed.returncode != 0:
+        raise SessionError(f"ngspice exited with {completed.returncode}, see {log}")
+    return text
+
+
+def read_values(text, names, where="session"):
+    """{(run, measure): value} from a session log. Every name must be printed once as a finite number."""
+    found = {}
+    for line in text.splitlines():
+        stripped = line.strip()
+        if re.search(r"\berror\b", stripped, re.IGNORECASE):
+            raise SessionError(f"{where}: ngspice reports an error: {stripped}")
+        if stripped.endswith("failed!"):
+            raise SessionError(f"{where}: a measure failed: {stripped}")
+        match = VALUE_LINE.match(stripped)
+        if not match:
+            if stripped.startswith("egrv "):
+                raise SessionError(f"{where}: cannot read the value line {stripped!r}")
+            continue
+        if not match.group(1).isdigit():
+            raise SessionError(f"{where}: {match.group(1)!r} is no run number, in {stripped!r}")
+        key = (int(match.group(1)), match.group(2))
+        if key in found:
+            raise SessionError(f"{where}: run {key[0]} printed {key[1]} twice")
+        if not NUMBER.match(match.group(3)):
+            raise SessionError(f"{where}: run {key[0]} {key[1]} is not a number: {match.group(3)}")
+        value = float(match.group(3))
+        if not math.isfinite(value):
+            raise SessionError(f"{where}: run {key[0]} {key[1]} is not finite")
+        found[key] = value
+    missing = [key for key in names if key not in found]
+    if missing:
+        raise SessionError(f"{where}: {len(missing)} values missing from the log, first run {missing[0][0]} {missing[0][1]}")
+    extra = [key for key in found if key not in set(names)]
+    if extra:
+        raise SessionError(f"{where}: the log prints values that no run asked for: {extra[0]}")
+    return found
+
+
+@dataclass(frozen=True)
+class Measure:
+    """One ngspice measure of a run, printed as `egrv RUN NAME VALUE`."""
+
+    name: str
+    kind: str
+    pin: str = ""
+    edge: int = 1
+    target: str = ""
+    target_edge: int = 1
+
+    def operating_point(self):
+        if self.kind == "current":
+            return f"i({self.pin})"
+        if self.kind == "level":
+            return f"v({node(self.pin)})"
+        raise SessionError(f"a {self.kind} measure needs a transient run")
+
+    def setup(self, name, vdd):
+        """Lines before the measure. The time beyond a level is an integral that never fails."""
+        if self.kind in ("above", "below"):
+            sign = "gt" if self.kind == "above" else "lt"
+            return [f"let {name}_on = v({node(self.pin)}) {sign} {THRESHOLD * vdd:.6g}"]
+        return []
+
+    def text(self, run, vdd, name=""):
+        start, stop = f"{run.start:.9g}", f"{run.stop:.9g}"
+        # a find at the very last point can fall outside the interval by rounding
+        last = f"{run.stop - 1e-12:.9g}"
+        if self.kind in ("above", "below"):
+            return f"integ {name}_on from={start} to={stop}"
+        way = {1: "rise", 0: "fall"}
+        if self.kind == "delay":
+            middle = f"{THRESHOLD * vdd:.6g}"
+            return (f"trig v({node(self.pin)}) val={middle} td={start} {way[self.edge]}=1 "
+                    f"targ v({node(self.target)}) val={middle} td={start} {way[self.target_edge]}=1")
+        if self.kind == "transition":
+            low, high = f"{SLEW_LOW * vdd:.6g}", f"{SLEW_HIGH * vdd:.6g}"
+            first, second = (low, high) if self.edge else (high, low)
+            return (f"trig v({node(self.pin)}) val={first} td={start} {way[self.edge]}=1 "
+                    f"targ v({node(self.pin)}) val={second} td={start} {way[self.edge]}=1")
+        if self.kind == "charge":
+            return f"integ i({self.pin}) from={start} to={stop}"
+        if self.kind == "current":
+            return f"find i({self.pin}) at={last}"
+        if self.kind == "level":
+            return f"find v({node(self.pin)}) at={last}"
+        if self.kind in ("max", "min"):
+            return f"{self.kind} v({node(self.pin)}) from={start} to={stop}"
+        raise SessionError(f"unknown measure kind {self.kind}")
