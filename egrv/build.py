@@ -42,3 +42,23 @@ def build(names="all", root=ROOT):
 
 if __name__ == "__main__":
     sys.exit(build(sys.argv[1] if len(sys.argv) > 1 else "all"))
+
+
+def views(root=ROOT):
+    """Rewrite build/verilog/ with `specify` delays from the typical Liberty that egrv char wrote."""
+    from egrv.char.run import listed_cells, load_corner
+    from egrv.views.specify import SpecifyError, cell_delays, read_library
+
+    corner = load_corner("typ", root=root)
+    path = Path(root) / "build" / "lib" / f"{corner.library_name}.lib"
+    try:
+        library = read_library(path)
+        for name in listed_cells(root):
+            plan, function = CELLS[name]
+            write_verilog(name, plan.PINS, function, Path(root) / "build" / "verilog" / f"{name}.v",
+                          delays=cell_delays(library, name), generator=f"egrv views from build/lib/{path.name}")
+            print(f"egrv views: {name}")
+    except SpecifyError as error:
+        print(f"egrv views: {error}", file=sys.stderr)
+        return 1
+    return 0
