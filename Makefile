@@ -21,14 +21,21 @@ $(VENV)/installed: pyproject.toml
 	@$(call step,install,$(PYTHON) -m venv $(VENV) && $(VENV)/bin/pip install --no-cache-dir -q -e ".[test]")
 	touch $@
 
+# build draws every cell; char extracts and characterises one corner; views adds Liberty delays to
+# the Verilog models
 lib: venv
 	@$(call step,build,egrv build --cells all)
+	@$(call step,char typ,egrv char --corner typ --temp 27)
+	@$(call step,char slow,egrv char --corner slow --temp 125)
+	@$(call step,views,egrv views)
 
 template: venv
 	egrv template
 
 views:
+	mkdir -p lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 check: venv
