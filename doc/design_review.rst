@@ -33,8 +33,8 @@ until then.
      - serious
      - Build commands that write over the committed views make [[rebuilt]] compare a file with itself, and the Verilog would take its delays from a Liberty that is written later.
      - Every command writes under build/, ``egrv views`` runs after ``egrv char``, ``make views`` copies the views, and [[rebuilt]] pairs each committed view with the one just built.
-     - signoff rebuilt, with the lef/ and verilog/ pairs in signoff/egrv.toml.
-     - Partly built. Liberty is not built yet (characterisation), pending egrv:liberty.
+     - signoff rebuilt, with the lef/, lib/ and verilog/ pairs in signoff/egrv.toml. ``egrv views`` reads the typical Liberty that ``egrv char`` wrote under build/lib/ (tests/test_specify.py).
+     - Built.
    * - R4
      - serious
      - With pSD under both rails the cell has no NWell tie and fails LU.a, and the edge keep-out leaves a pSD gap beside a kit cell that is narrower than pSD.b allows.
@@ -51,8 +51,8 @@ until then.
      - serious
      - On two cores the CI run would take 63 to 115 minutes against its 60-minute bound.
      - The budget is set for two cores, with one ngspice session per cell and corner, windows from slew and load, grids of at most 7 points a side, the sweep at two dims, and a table of times measured under ``taskset -c 0,1``.
-     - The README's table of step times, measured with all cores and under ``taskset -c 0,1`` for the steps built so far. Planned: the characterisation step in that table.
-     - Partly built. Characterisation is not built yet, pending egrv:liberty and egrv:arcs.
+     - The README's table of step times, measured with all cores and under ``taskset -c 0,1``, characterisation included, with a projection for eleven cells.
+     - Partly built. The block, the sweep and the spec benches are not in the budget yet.
    * - R7
      - serious
      - At 1 ps request skew the arbiter sits at its metastability limit, and 0.3 fF of layout imbalance on one latch node reverses the winner.
@@ -63,8 +63,8 @@ until then.
      - serious
      - Comparing Liberty's internal energy with C V squared of the load is 11 times off on a correct cell, and a halved energy still passes at three inv_1 loads.
      - Rise-plus-fall internal energy at the lightest load is compared with the extracted internal node capacitance times vdd squared, and the table may grow with load by less than 0.3 of the added C V squared.
-     - Planned: the two energy unit tests.
-     - Not built yet (characterisation). Pending egrv:liberty.
+     - tests/test_char_hand.py: rise-plus-fall internal energy of Y at the lightest load against the extracted internal node capacitance times vdd squared, and the growth of every energy table of Y with load against 0.3 of the added C V squared.
+     - Built.
    * - R9
      - serious
      - Timed on Q, which is already low while EN=0, a bit that settles low after a long hang reads about 0 ps, and a fast low bit finds no crossing.
@@ -75,8 +75,8 @@ until then.
      - serious
      - A measure that fails inside a .control loop keeps the previous value and ngspice exits 0, so a grid point is written wrong without notice.
      - Tables start as NaN, and the runner fails on a failed measure, an "Error" line or a NaN left in a table.
-     - Planned: a characterisation test whose middle grid point cannot be met.
-     - Not built yet (characterisation). Pending egrv:liberty and egrv:arcs.
+     - tests/test_char_session.py: a session whose middle grid point cannot be met fails, and the log reader fails on a failed measure, an error line, a missing or repeated value and a value that is not a number. tests/test_char_tables.py: a NaN left in a table fails.
+     - Built.
    * - m1
      - minor
      - The asymmetric element taken from the conventional one keeps NB in the N feedback pair, so a falling A fights NB and NY.
@@ -87,8 +87,8 @@ until then.
      - minor
      - A latch-form Liberty draws OpenSTA warning 1121 on every arc, and signoff allows no warning.
      - The Liberty uses the statetable form, confirmed on eg_c2wk_1 first.
-     - Planned: signoff liberty.
-     - Not built yet (characterisation). Pending egrv:liberty.
+     - signoff liberty on both corners, which OpenSTA and Yosys read with no warning. The form was run through signoff's liberty and logic items on eg_c2wk_1 alone before the other cells took it.
+     - Built.
    * - m3
      - minor
      - A layout fault that names no build step leaves the old GDS in place, so the fault is never caught.

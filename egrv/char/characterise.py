@@ -404,10 +404,20 @@ def characterise_cell(name, netlist, corner, folder, part="all"):
 
 def characterise(names, netlists, corner, folder, workers=None):
     """{cell: CellResult}, with one worker per core over the main sessions and the constraint searches."""
+    from egrv.char.cells import LOGIC
     workers = workers or os.cpu_count() or 1
     jobs = [(name, "main") for name in names]
-    from egrv.char.cells import LOGIC
     jobs += [(name, "constraints") for name in names if LOGIC[name].asynchronous]
+
+    # longest first, counted in runs, so that the last job to start is a short one
+    def runs_of(job):
+        name, part = job
+        plan = plan_cell(name, LOGIC[name].function, LOGIC[name].asynchronous)
+        if part == "main":
+            return len(main_runs(plan))
+        return (SEARCH_ROUNDS + 3) * len(constraint_searches(plan))
+
+    jobs.sort(key=runs_of, reverse=True)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(characterise_cell, name, netlists[name], corner, Path(folder) / name / part, part): (name, part)

@@ -1,6 +1,6 @@
 # egrv cell datasheet
 
-This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1 and eg_c2rst_1. Timing, power and pin capacitance come with characterisation and are not in it yet. Figures name the run that made them.
+This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1 and eg_c2rst_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Figures name the run that made them.
 
 ## Function
 
@@ -50,7 +50,28 @@ eg_c2rst_1 is eg_c2_1 with two additions, as the study's section 3.1 describes. 
 | footer XNR1 to XNR3 | three fingers of 0.96 um each, 2.88 um in all, L 0.13 um | The footer is in series with the chains, so it is as wide as the row allows. 0.96 um is the tallest N device that fits where no wire runs beneath it (an N gate keeps 0.30 um from the VSS tie's pSD), and with three fingers the last one's VSS is the output inverter's source. Adding conductances in series, the chains (0.74 um) over the footer pull YB down like one device of about 0.59 um, 80% of the unit inverter's 0.74 um. Two more fingers, to keep the inverter's VSS shared, would add about two sites and raise the estimate only to 0.64 um. |
 | reset pull-up XPR | 0.50 um, L 0.13 um | It conducts only while the footer is off, so it fights nothing and needs no strength. A narrow device keeps the load that it adds to YB and to the RESET_B pin small. |
 
-These estimates are hand calculations, not simulations. signoff's logic item runs the extracted netlist through every input vector and state, reset included, and compares the settled output with the Verilog function. In `egrv check eg_c2rst_1` it agreed in all 96 steps at each of the five corners. The timing of the reset arcs comes with characterisation.
+These estimates are hand calculations, not simulations. signoff's logic item runs the extracted netlist through every input vector and state, reset included, and compares the settled output with the Verilog function. In `egrv check eg_c2rst_1` it agreed in all 96 steps at each of the five corners. The timing of the reset arcs is in the section on timing and power.
+
+## Timing and power
+
+`egrv char` characterises each cell at the typical corner (tt, 1.20 V, 27 C) and the slow corner (ss, 1.08 V, 125 C) on the netlist that `signoff extract` writes, with the kit's device models. The Liberty header follows sg13g2_stdcell: times in ns, capacitance in pF, energy in pJ and leakage in pW, delays from 50% of the input to 50% of the output, and slews from 20% to 80%. The delay tables use the kit's own index of seven input slews (18.6 ps to 2.51 ns) and seven loads (1 fF to 300 fF), so our tables and the kit's line up in OpenSTA.
+
+The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each arc from A or B carries a `when` condition on the other input, because a C-element's input moves Y only when the other input already agrees. RESET_B falling is a `clear` arc with no condition, and RESET_B rising raises Y when A and B are both high. Where a state can be reached in several ways, the inner nodes hold different charges, so each table entry is the slowest of up to six ways into its start state. The clear arc of eg_c2rst_1 spreads by about 3% over its ways.
+
+| figure | how egrv char measures it |
+|---|---|
+| delay and slew | the input ramps linearly over its 20% to 80% slew divided by 0.6, into a capacitor load |
+| output energy (internal_power of Y) | energy drawn from VDD over the edge, less leakage and, on a rising output, less the load's C V squared |
+| input energy (internal_power of an input) | energy drawn from VDD when the input moves and Y stands, one table for each state of the other pins |
+| pin capacitance | charge that the input source delivers over its swing, at a 50 ps slew, over the edges of the pin that do and do not move Y. The figure is the geometric mean of the largest and the smallest |
+| leakage | DC operating point in three states (all inputs low, all high, and a held 1 with the inputs parted), from VDD and the input sources |
+| recovery, removal and pulse width of RESET_B | the shortest time at which Y still ends right with its delay pushed out by at most 10%, or at which a Y that must stand moves by at most 10% of vdd |
+
+A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
+
+At the typical corner and the point that the Verilog models use (96.6 ps slew, 23.4 fF load), the three elements switch in 146 to 177 ps (reports/liberty_summary.md, written by `python -m egrv.char.summary` from the Liberty of `make lib`). That is 15 to 50 ps slower than a kit NAND2's rise and about as fast as its fall, and each element does the work of three kit gates. The weak-feedback element is the slowest on a falling output, 177 ps against 151 ps for eg_c2_1, because its stacks fight the keeper. Its inputs load the driver least, 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise. A low RESET_B clears Y in 262 ps through the 0.50 um reset pull-up.
+
+signoff's arcs item simulates every table again at drawn grid points and compares delays and slews within 5% or 2 ps, capacitance, leakage and energy within a factor of 1.35, and checks that the cell works at each recovery, removal and pulse width and is disturbed 30% short of it. Our own tests in tests/test_char_*.py compare OpenSTA's interpolation between grid points with fresh runs, pin capacitance and internal energy with hand estimates from the extracted netlists, and the growth of the energy tables with load.
 
 ## Keeper of eg_c2wk_1
 
