@@ -245,7 +245,7 @@ class Search:
     kept: str = ""
 
 
-def constraint_events(kind, entry, pin_slew, related_slew, gap, level_after):
+def constraint_events(kind, entry, pin_slew, related_slew, gap):
     """Events of a recovery, removal or pulse run at the given gap (s)."""
     if kind == "pulse":
         return (Event(entry.pin, 0.0, pin_slew, entry.level), Event(entry.pin, gap, pin_slew, 1 - entry.level))
@@ -259,7 +259,7 @@ def constraint_run(key, kind, entry, path, pin_slew, related_slew, gap, output, 
         # the output's own delay with the race left out, for push-out
         events = (Event(entry.pin, 0.0, pin_slew, entry.level if kind == "pulse" else 1),)
     else:
-        events = constraint_events(kind, entry, pin_slew, related_slew, gap, None)
+        events = constraint_events(kind, entry, pin_slew, related_slew, gap)
     return Run(key=key, path=path, events=events, load=LOADS_PF[0] * PF,
                measures=[Measure("end", "level", output), Measure("above", "above", output),
                          Measure("high", "max", output), Measure("low", "min", output)])
@@ -405,7 +405,8 @@ def characterise_cell(name, netlist, corner, folder, part="all"):
 def characterise(names, netlists, corner, folder, workers=None):
     """{cell: CellResult}, with one worker per core over the main sessions and the constraint searches."""
     from egrv.char.cells import LOGIC
-    workers = workers or os.cpu_count() or 1
+    # the cores this process may use, which taskset narrows and os.cpu_count() does not
+    workers = workers or len(os.sched_getaffinity(0))
     jobs = [(name, "main") for name in names]
     jobs += [(name, "constraints") for name in names if LOGIC[name].asynchronous]
 

@@ -611,7 +611,7 @@ def write_report(results, spec, chosen, notes, path=REPORT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1),
+    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
                         help="ngspice sessions at a time, each single-threaded")
     args = parser.parse_args(argv)
     try:
