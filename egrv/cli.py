@@ -32,6 +32,9 @@ def main(argv=None):
 
     commands.add_parser("views", help="write build/verilog/ with delays from the typical Liberty, after egrv char")
 
+    block = commands.add_parser("block", help="place and route block/NAME and check it against its netlist")
+    block.add_argument("name")
+
     check = commands.add_parser("check", help="run signoff's drawn and logic checks for one cell")
     check.add_argument("cell")
 
@@ -49,6 +52,9 @@ def main(argv=None):
     if args.command == "build":
         from egrv.build import build
         return build(args.cells)
+    if args.command == "block":
+        from egrv.block import block
+        return block(args.name)
     if args.command == "views":
         from egrv.build import views
         return views()

@@ -1,0 +1,55 @@
+// Four-stage micropipeline control, structural netlist written by hand
+//
+// The control is Sutherland's four-phase request and acknowledge chain with no
+// data latches. Stage N is an eg_c2rst_1 whose A input is the request from the
+// left and whose B input is the inverted acknowledge from the right, so its
+// output is both the request to stage N+1 and the acknowledge to stage N-1.
+// RESET_B low clears every stage, and the pipeline starts empty.
+//
+// Two request streams enter through a join (eg_c2wk_1) and share ACK_IN. The
+// output request is the completion join (eg_c2_1) of the last stage's request
+// and DONE, a second completion signal such as the matched delay of the data
+// path. The joins have no reset. They settle low during reset because the
+// environment holds REQ_A, REQ_B and DONE low while RESET_B is low.
+//
+// `egrv block pipeline` checks that the routed block holds exactly these
+// instances, beside fill and port buffers.
+
+module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE, REQ_OUT, ACK_OUT);
+
+	input RESET_B;
+	input REQ_A;
+	input REQ_B;
+	output ACK_IN;
+	input DONE;
+	output REQ_OUT;
+	input ACK_OUT;
+
+	wire request_in;
+	wire request_1, request_2, request_3, request_4;
+	wire ack_b_1, ack_b_2, ack_b_3, ack_b_4;
+	wire request_done;
+
+	// Join of the two request streams
+	eg_c2wk_1 request_join (.A(REQ_A), .B(REQ_B), .Y(request_in));
+
+	// Stages
+	eg_c2rst_1 stage_1 (.A(request_in), .B(ack_b_1), .RESET_B(RESET_B), .Y(request_1));
+	eg_c2rst_1 stage_2 (.A(request_1), .B(ack_b_2), .RESET_B(RESET_B), .Y(request_2));
+	eg_c2rst_1 stage_3 (.A(request_2), .B(ack_b_3), .RESET_B(RESET_B), .Y(request_3));
+	eg_c2rst_1 stage_4 (.A(request_3), .B(ack_b_4), .RESET_B(RESET_B), .Y(request_4));
+
+	// Acknowledges from the right, inverted
+	sg13g2_inv_1 ack_inverter_1 (.A(request_2), .Y(ack_b_1));
+	sg13g2_inv_1 ack_inverter_2 (.A(request_3), .Y(ack_b_2));
+	sg13g2_inv_1 ack_inverter_3 (.A(request_4), .Y(ack_b_3));
+	sg13g2_inv_1 ack_inverter_4 (.A(ACK_OUT), .Y(ack_b_4));
+
+	// Completion join of the last stage and DONE
+	eg_c2_1 completion_join (.A(request_4), .B(DONE), .Y(request_done));
+
+	// Port drivers, so that the C-element outputs do not see the port loads
+	sg13g2_buf_2 ack_in_buffer (.A(request_1), .X(ACK_IN));
+	sg13g2_buf_2 request_out_buffer (.A(request_done), .X(REQ_OUT));
+
+endmodule
