@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 # Each step prints its wall time.
 step = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all lib test venv template build views check pytest signoff pending keeper-trial flexcell-trial clean
+.PHONY: all lib test venv template build views block check pytest signoff pending keeper-trial flexcell-trial clean
 
 all: lib
 
@@ -50,7 +50,11 @@ signoff: venv
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
+block: venv
+	@$(call step,block,egrv block pipeline)
+
 test: lib
+	@$(MAKE) --no-print-directory block
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff

@@ -21,14 +21,14 @@ until then.
      - serious
      - The ihp-sg13g2 platform never reads ADDITIONAL_LIBS, so Yosys does not know our cells, and its whitebox read fails on the statetable.
      - Our Liberty goes in through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, and the hand netlist skips synthesis through SYNTH_NETLIST_FILES.
-     - Planned: a unit test of ``make print-LIB_FILES`` and the block run in CI.
-     - Not built yet (routed block). Pending egrv:routed.
+     - tests/test_block.py asks the flow for its Liberty variables with ``make print-*`` and finds ours at every corner. ``egrv block pipeline`` runs in CI, and signoff's routed item passes on its result (doc/block.md).
+     - Built.
    * - R2
      - serious
      - Timing-driven placement removes buffer chains and the resizer may swap C-elements of the same function, so the routed block is no longer the hand netlist.
      - Every hand instance is dont_touch, GPL_TIMING_DRIVEN = 0, SKIP_INCREMENTAL_REPAIR = 1, and each cell has its own cell_footprint. Our check requires 6_final.odb to hold the hand netlist with only fill and port buffers beside it.
-     - Planned: the netlist check, with tests of a removed instance and a swapped master.
-     - Not built yet (routed block). Pending unbuilt:block:netlist_check and egrv:routed.
+     - The netlist check in egrv/block.py, which ``egrv block pipeline`` runs on 6_final.odb. tests/test_block.py removes an instance, swaps a master for another egrv cell and adds a buffer on an inner net, and gives a missing and a garbled .odb; each fails.
+     - Built.
    * - R3
      - serious
      - Build commands that write over the committed views make [[rebuilt]] compare a file with itself, and the Verilog would take its delays from a Liberty that is written later.
@@ -123,8 +123,8 @@ until then.
      - minor
      - A micropipeline whose stages lack reset cannot start empty, because each stage sees (0, 1) after reset and holds its power-up value.
      - The stage C-elements are eg_c2rst_1, and the UDPs have no initial value.
-     - Planned: the block testbench.
-     - Not built yet (eg_c2rst_1 with characterisation, then the routed block). Pending unbuilt:cell:eg_c2rst_1, unbuilt:block:pipeline_control and unbuilt:block:testbench.
+     - block/pipeline/testbench.v, which checks that reset clears every stage from unknown inputs and then runs six handshakes. tests/test_block.py runs it on a netlist with one stage's reset cut, where that stage shows x and the testbench fails.
+     - Built.
    * - m9
      - minor
      - No bench showed that a short (1,1) glitch sets the alarm, and RESET_B low with T=F=1 was undefined.

@@ -77,8 +77,8 @@ class Run:
     start_level: int = 0
 
     def __post_init__(self):
-        self.origin = None
-        self.stop = None
+        # set by place()
+        self.slot = self.origin = self.start = self.stop = None
 
 
 def settle_time(load):

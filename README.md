@@ -6,9 +6,9 @@ egrv is a cell library for the IHP SG13G2 process: Muller C-elements and, later,
 
 | cell | pins | function | state |
 |---|---|---|---|
-| eg_c2wk_1 | A B -> Y | Y rises when A=B=1, falls when A=B=0, else holds | drawn and characterised, signoff's drawn, logic, liberty and arcs checks pass |
-| eg_c2_1 | A B -> Y | as eg_c2wk_1 | drawn and characterised, as eg_c2wk_1 |
-| eg_c2rst_1 | A B RESET_B -> Y | RESET_B=0 forces Y=0, else as eg_c2_1 | drawn and characterised, as eg_c2wk_1 |
+| eg_c2wk_1 | A B -> Y | Y rises when A=B=1, falls when A=B=0, else holds | drawn, characterised and routed in the pipeline block; signoff's drawn, logic, liberty, arcs and routed checks pass |
+| eg_c2_1 | A B -> Y | as eg_c2wk_1 | as eg_c2wk_1 |
+| eg_c2rst_1 | A B RESET_B -> Y | RESET_B=0 forces Y=0, else as eg_c2_1 | as eg_c2wk_1 |
 
 eg_c2wk_1 is the weak-feedback element of the C-element study (section 2.2), with a weak keeper inverter from Y back to the internal node YB. eg_c2_1 is the conventional element (section 2.3), whose YB is the inverted majority of A, B and Y. Both pull YB through two series chains of A and B whose pull-down and pull-up are no weaker than the kit's unit inverter, and both drive Y through an inverter of sg13g2_inv_1's size. eg_c2rst_1 is eg_c2_1 with the study's reset (section 3.1): RESET_B gates a P pull-up on YB and an N footer under the whole N network, so a low RESET_B sets Y to 0 with no device fighting another. doc/cells.md is the datasheet. The other cells of the plan are listed in signoff/pending until they are drawn.
 
@@ -33,7 +33,7 @@ make lib
 make test
 ```
 
-`make lib` makes a venv in .venv with the pinned packages (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout, numpy, liberty-parser, pytest). It draws the cells into build/gds, build/lef and build/verilog, characterises them at the typical and slow corners into build/lib, and rewrites build/verilog with delays from the typical Liberty. `make test` builds again, runs pytest, prints signoff/pending and runs `signoff run signoff/egrv.toml`. `.ci/run` calls the same command.
+`make lib` makes a venv in .venv with the pinned packages (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout, numpy, liberty-parser, pytest). It draws the cells into build/gds, build/lef and build/verilog, characterises them at the typical and slow corners into build/lib, and rewrites build/verilog with delays from the typical Liberty. `make test` builds again, places and routes the pipeline block (`egrv block pipeline`, which runs the block's handshake testbench first), runs pytest, prints signoff/pending and runs `signoff run signoff/egrv.toml`. `.ci/run` calls the same command.
 
 Other commands, from the project's root:
 
@@ -44,6 +44,7 @@ Other commands, from the project's root:
 | `egrv check CELL` | builds one cell and prints signoff's drawn and logic items for it |
 | `egrv char --corner typ --temp 27` | runs `signoff extract`, characterises every listed cell with ngspice and writes build/lib/egrv_typ_1p20V_27C.lib (likewise `--corner slow --temp 125`) |
 | `egrv views` | writes build/verilog/ with `specify` delays from the typical Liberty, after `egrv char` |
+| `egrv block pipeline` | runs the block's testbench, places and routes block/pipeline with the OpenROAD flow scripts into build/block/6_final.odb and .gds, and checks that the result holds the hand netlist (doc/block.md) |
 | `make views` | copies the built LEF, Liberty and Verilog into lef/, lib/ and verilog/, to be committed |
 | `python -m egrv.char.summary` | writes reports/liberty_summary.md from lib/ and the kit's Liberty |
 | `make keeper-trial` | the schematic-level keeper trial of eg_c2wk_1 (reports/keeper_c2wk_1.md) |
@@ -52,7 +53,7 @@ The commands run from the project's root with .venv/bin on PATH, which the Makef
 
 ## Required tools
 
-The machine must have `signoff`, ngspice with the kit's OSDI models, OpenSTA (`sta`), Magic, Netgen, KLayout, Icarus Verilog and the ihp-sg13g2 kit under $PDK_ROOT. `signoff` is the project's sign-off. A build is signed off only when the last line of `signoff run signoff/egrv.toml` is SIGNOFF PASS. Until every row of signoff/pending is met, the verdict is SIGNOFF OPEN, and no release is cut. The specification is the locked file signoff/egrv.limits.toml, and signoff/pending lists everything that is not met or not built yet.
+The machine must have `signoff`, ngspice with the kit's OSDI models, OpenSTA (`sta`), OpenROAD with the OpenROAD flow scripts in $FLOW_HOME (default /opt/orfs/flow), Magic, Netgen, KLayout, Icarus Verilog and the ihp-sg13g2 kit under $PDK_ROOT. `signoff` is the project's sign-off. A build is signed off only when the last line of `signoff run signoff/egrv.toml` is SIGNOFF PASS. Until every row of signoff/pending is met, the verdict is SIGNOFF OPEN, and no release is cut. The specification is the locked file signoff/egrv.limits.toml, and signoff/pending lists everything that is not met or not built yet.
 
 ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the machine's default kit is sky130A. The Makefile and .ci/run set it.
 
@@ -72,11 +73,12 @@ Each step prints its wall time. The table holds the times that one run of `.ci/r
 
 | folder | contents |
 |---|---|
-| egrv/ | the package: cli.py, kit.py, template.py, schematic.py, build.py, check.py, cells/ (layout plans), layout/ (placer and rules), views/ (LEF and Verilog writers, Verilog delays from Liberty), char/ (characterisation and the Liberty writer) |
+| egrv/ | the package: cli.py, kit.py, template.py, schematic.py, build.py, check.py, block.py (the routed block), cells/ (layout plans), layout/ (placer and rules), views/ (LEF and Verilog writers, Verilog delays from Liberty), char/ (characterisation and the Liberty writer) |
 | schematics/ | hand-written cell schematics, and trials/ with the keeper trial decks |
+| block/pipeline/ | the pipeline block: hand netlist, flow configuration, constraints, dont_touch hook and testbench |
 | template/ | sg13g2_row.toml, generated by `egrv template` |
 | lef/, lib/, verilog/ | committed copies of the built views |
 | signoff/ | egrv.toml, the locked egrv.limits.toml and pending |
 | tests/ | pytest, with tests/cases (our inputs) and tests/faults (planted faults) |
-| doc/ | cells.md (datasheet) and design_review.rst |
+| doc/ | cells.md (datasheet), block.md (the routed block) and design_review.rst |
 | reports/ | short generated reports, each naming the command that made it |
