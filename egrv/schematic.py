@@ -64,7 +64,11 @@ def read_schematic(path, cell=None):
         elif inside and keyword.startswith("x"):
             fields = [word for word in words[1:] if "=" not in word]
             params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-            if len(fields) != 5 or "w" not in params or "l" not in params:
+            missing = [name for name in ("w", "l") if name not in params]
+            if missing:
+                raise SchematicError(f"{where}: {words[0]} has no {' and no '.join(f'{name}=' for name in missing)}; "
+                                     "a device needs four nodes, a model, w and l")
+            if len(fields) != 5:
                 raise SchematicError(f"{where}: a device needs four nodes, a model, w and l")
             drain, gate, source, bulk, model = fields
             devices[words[0]] = Device(words[0], drain, gate, source, bulk, model,

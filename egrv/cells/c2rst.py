@@ -2,7 +2,7 @@
 
 from egrv.cells.celement import (chain_columns, draw_chains, draw_feedback, draw_inverter_gate, feedback_island,
                                  inverter_columns, supply_straps)
-from egrv.cells.common import Row, devices, gate_poly, new_cell, pad_size, pin_pad, strap, via_pad
+from egrv.cells.common import Row, devices, gate_poly, new_cell, pad_size, pin_pad, strap, strip_width, via_pad
 from egrv.layout.rules import rules
 
 PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("RESET_B", "INPUT", "SIGNAL"),
@@ -25,10 +25,7 @@ def draw(schematic, row=None):
     """
     r, row = rules(), row or Row()
     d = devices(schematic, DRAWN)
-    width = d["XNR1"].w
-    if any(d[name].w != width for name in FOOTER):
-        raise ValueError(f"{schematic.cell}: the footer fingers {', '.join(FOOTER)} share one strip, "
-                         "so they need one width")
+    width = strip_width(schematic, FOOTER)
     if width < d["XNA1"].w:
         raise ValueError(f"{schematic.cell}: the footer fingers must be at least as wide as the chains, "
                          "because the columns beside them keep their contacts on the chains' strip")
@@ -45,7 +42,7 @@ def draw(schematic, row=None):
     stack.contact("x3", before=clear)
     inverter_columns(stack, schematic)
     stack.end()
-    footer = stack.with_rows(n=row.n_strip_clear(width), p=row.p_strip(d["XPR"].w))
+    footer = stack.with_rows(n=row.n_strip_clear(width), p=row.p_strip(strip_width(schematic, ("XPR",))))
 
     feedback = feedback_island(schematic, row, round(stack.right + r.activ_space, 4))
     cell = new_cell(schematic.cell, feedback.right, row)

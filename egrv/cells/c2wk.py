@@ -2,7 +2,7 @@
 
 from egrv.cells.celement import (PINS, draw_stack, stack_island, supply_straps, through_channel, upper_track,
                                  y_return, yb_line)
-from egrv.cells.common import Row, clear_of_pad, new_cell
+from egrv.cells.common import Row, clear_of_pad, new_cell, strip_width
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -13,7 +13,8 @@ def draw(schematic, row=None):
     stack = stack_island(schematic, row)
 
     keeper = Island(round(stack.right + r.activ_space, 4),
-                    {"n": row.n_strip(d["XKN"].w), "p": row.p_strip(d["XKP"].w)})
+                    {"n": row.n_strip(strip_width(schematic, ("XKN",))),
+                     "p": row.p_strip(strip_width(schematic, ("XKP",)))})
     keeper.contact("e0")
     k = keeper.gate("k", d["XKN"].l, "Y")
     keeper.contact("e1", before=max(r.contact_to_gate, clear_of_pad(d["XKN"].l)))

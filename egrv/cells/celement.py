@@ -1,13 +1,19 @@
 """The parts that the two-input C-elements share: the YB chains, the output inverter, Y's return and the feedback."""
 
 from egrv.cells.common import (clear_of_pad, gate_contact, gate_poly, low_line, metal2_path, pad_reach, pad_size,
-                               pin_pad, strap, via_pad)
+                               pin_pad, strap, strip_width, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
 # pins of every two-input C-element, in the schematic's port order
 PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
         ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
+
+# devices on the strips of the stack island, the output inverter included
+STACK_N = ("XNA1", "XNB1", "XNA2", "XNB2", "XNO")
+STACK_P = ("XPA1", "XPB1", "XPA2", "XPB2", "XPO")
+FEEDBACK_N = ("XNY", "XNA3", "XNB3")
+FEEDBACK_P = ("XPY", "XPA3", "XPB3")
 
 
 def chain_columns(schematic, row):
@@ -18,7 +24,8 @@ def chain_columns(schematic, row):
     """
     r, d = rules(), schematic.devices
     poly_pad = r.contact / 2 + r.contact_in_poly
-    stack = Island(row.margin, {"n": row.n_strip(d["XNA1"].w), "p": row.p_strip(d["XPA1"].w)})
+    stack = Island(row.margin, {"n": row.n_strip(strip_width(schematic, STACK_N)),
+                                "p": row.p_strip(strip_width(schematic, STACK_P))})
     stack.contact("d0")
     c1 = stack.gate("c1", d["XNB1"].l, "B", before=clear_of_pad(d["XNB1"].l))
 
@@ -147,7 +154,8 @@ def feedback_island(schematic, row, left):
     """
     r, d = rules(), schematic.devices
     pad_half, _ = pad_size()
-    feedback = Island(left, {"n": row.n_strip(d["XNY"].w), "p": row.p_strip(d["XPY"].w)})
+    feedback = Island(left, {"n": row.n_strip(strip_width(schematic, FEEDBACK_N)),
+                             "p": row.p_strip(strip_width(schematic, FEEDBACK_P))})
     feedback.contact("f0")
     feedback.gate("fy", d["XNY"].l, "Y")
     feedback.contact("f1")

@@ -78,6 +78,24 @@ def devices(schematic, names):
     return {name: schematic.devices[name] for name in names}
 
 
+# Widths of the devices that one strip draws may differ by this much (um), less than the 5 nm grid.
+STRIP_TOLERANCE = 0.001
+
+
+def strip_width(schematic, names, tolerance=STRIP_TOLERANCE):
+    """Width of the one strip that draws the named devices, which must agree within the tolerance.
+
+    A plan draws a strip at one device's width, so a width changed in the schematic for another
+    device of that strip would go undrawn and only LVS would notice it.
+    """
+    widths = {name: device.w for name, device in devices(schematic, names).items()}
+    if max(widths.values()) - min(widths.values()) > tolerance + 1e-9:
+        listed = ", ".join(f"{name} {width:g} um" for name, width in widths.items())
+        raise ValueError(f"{schematic.cell}: {', '.join(names)} share one strip, so they need one width "
+                         f"(within {tolerance * 1000:g} nm); the schematic has {listed}")
+    return widths[names[0]]
+
+
 def new_cell(name, right_edge, row):
     cell = CellLayout(name, row.sites_for(right_edge), row.template)
     cell.frame()
