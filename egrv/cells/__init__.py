@@ -1,6 +1,6 @@
 """The cells of the library and their layout plans."""
 
-from egrv.cells import c2, c2rst, c2wk
+from egrv.cells import c2, c2asym, c2rst, c2wk
 from egrv.views.verilog import UDP_PREFIX, UdpTable, c_element_table, sequential_rows
 
 C_ELEMENT = c_element_table(("A", "B"))
@@ -21,9 +21,24 @@ C_ELEMENT_RESET = UdpTable(
     description="2-input Muller C-element with active-low reset",
 )
 
+
+def asymmetric_c_element(values, state):
+    """Next state of the asymmetric C-element: Y rises when A and B are 1 and falls when A is 0."""
+    a, b = values
+    return a & (b | state)
+
+
+C_ELEMENT_ASYMMETRIC = UdpTable(
+    name=f"{UDP_PREFIX}c2asym",
+    inputs=("A", "B"),
+    rows=tuple(sequential_rows(("A", "B"), asymmetric_c_element)),
+    description="2-input asymmetric C-element, Y = A&(B|Y)",
+)
+
 # name: (layout plan, Verilog function)
 CELLS = {
     "eg_c2wk_1": (c2wk, C_ELEMENT),
     "eg_c2_1": (c2, C_ELEMENT),
     "eg_c2rst_1": (c2rst, C_ELEMENT_RESET),
+    "eg_c2asym_1": (c2asym, C_ELEMENT_ASYMMETRIC),
 }

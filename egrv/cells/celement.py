@@ -120,23 +120,28 @@ def yb_line(cell, stack, far, row):
     cell.box("Metal1", stack["d2"].x0, row.channel - r.contact / 2, far.x1, row.channel + r.contact / 2)
 
 
-def y_return(cell, stack, island, gate, upper, row):
+def y_return(cell, stack, island, gate, upper, row, drain="d5"):
     """Y from the inverter drains to a gate of the far island, whose poly joins the N and P sides.
 
     The low track carries Y from the N drain and holds the pin. The upper line carries it from
-    the P drain, so no Y strap crosses the channel where the YB line runs.
+    the P drain, so no Y strap crosses the channel where the YB line runs. The far island may
+    lie on either side of the drain column.
     """
     r = rules()
     poly_pad = r.contact / 2 + r.contact_in_poly
-    drain = stack["d5"]
-    strap(cell, stack, "d5", "n", down_to=row.low_line[0])
-    strap(cell, stack, "d5", "p")
+    column = stack[drain]
+    if gate.centre > column.centre:
+        near, far = column.x0, gate.centre + pad_reach()
+    else:
+        near, far = column.x1, gate.centre - pad_reach()
+    strap(cell, stack, drain, "n", down_to=row.low_line[0])
+    strap(cell, stack, drain, "p")
     gate_poly(cell, island, gate.name, low=row.low_track - poly_pad, high=upper + poly_pad)
     pin_height = r.via1 + 2 * r.via1_side
     gate_contact(cell, gate.centre, row.low_track, reach_up=row.low_line[0] + pin_height)
     gate_contact(cell, gate.centre, upper)
-    cell.box("Metal1", drain.x0, upper - r.contact / 2, gate.centre + pad_reach(), upper + r.contact / 2)
-    cell.pin("Y", *low_line(cell, row, drain.x0, gate.centre + pad_reach(), height=pin_height))
+    cell.box("Metal1", near, upper - r.contact / 2, far, upper + r.contact / 2)
+    cell.pin("Y", *low_line(cell, row, near, far, height=pin_height))
 
 
 def upper_track(island, first, row, place="centre"):

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from egrv.char.function import c_element, c_element_reset
+from egrv.char.function import asymmetric_c_element, c_element, c_element_reset
 
 
 @dataclass(frozen=True)
@@ -17,4 +17,5 @@ LOGIC = {
     "eg_c2wk_1": CellLogic(c_element(("A", "B")), footprint="eg_c2wk"),
     "eg_c2_1": CellLogic(c_element(("A", "B")), footprint="eg_c2"),
     "eg_c2rst_1": CellLogic(c_element_reset(("A", "B")), asynchronous=("RESET_B",), footprint="eg_c2rst"),
+    "eg_c2asym_1": CellLogic(asymmetric_c_element(("A", "B")), footprint="eg_c2asym"),
 }

@@ -44,6 +44,17 @@ def c_element_reset(inputs, reset="RESET_B"):
     return Function((*inputs, reset), "Y", next_state, f"{len(inputs)}-input Muller C-element with {reset}")
 
 
+def asymmetric_c_element(inputs):
+    """C-element that awaits both inputs to rise but only the first to fall: Y = A&(B|Y)."""
+    first, second = inputs
+
+    def next_state(levels, state):
+        return levels[first] & (levels[second] | state)
+
+    return Function(tuple(inputs), "Y", next_state,
+                    f"2-input asymmetric C-element, {first} and {second} raise Y and {first} alone lowers it")
+
+
 @dataclass(frozen=True)
 class State:
     vector: tuple
