@@ -1,15 +1,17 @@
 # egrv cell datasheet
 
-This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1 and eg_c2rst_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Figures name the run that made them.
+This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1, eg_c2rst_1 and eg_c2asym_1. The timing, power and pin capacitance of the first three are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. eg_c2asym_1 is drawn and passes signoff's drc, abutment, lvs, pex, lef, original and logic items, and it is not in the Liberty files yet. Figures name the run that made them.
 
 ## Function
 
-All three cells are two-input Muller C-elements. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
+eg_c2wk_1, eg_c2_1 and eg_c2rst_1 are two-input Muller C-elements. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
 
 | pin | direction | layer | notes |
 |---|---|---|---|
 | A | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 1.13 um from the left edge |
 | B | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 0.65 um from the left edge |
+| A in eg_c2asym_1 | input | Metal1 and Metal2 | pad above the channel over the A gates, centred 0.77 um from the left edge and 2.225 um above the bottom, with Metal2 to the gate of PA |
+| B in eg_c2asym_1 | input | Metal1 | pad above the P devices, centred 2.155 um from the left edge and 2.78 um above the bottom |
 | RESET_B | input, eg_c2rst_1 only | Metal1 | pad above the YB line, centred 3.615 um from the left edge and 2.225 um above the bottom |
 | Y | output | Metal1 | line above the VSS rail, joined to the N drain of the output inverter |
 | VDD, VSS | supply | Metal1 | rails 0.44 um wide, centred on the cell's top and bottom edges |
@@ -29,15 +31,23 @@ All three cells are two-input Muller C-elements. Y rises when A and B are both 1
 | 1 | 1 | 0 | Y |
 | 1 | 1 | 1 | 1 |
 
+| A | B | Y next (eg_c2asym_1) |
+|---|---|---|
+| 0 | 0 | 0 |
+| 0 | 1 | 0 |
+| 1 | 0 | Y |
+| 1 | 1 | 1 |
+
 ## Circuits
 
-All three cells pull the internal node YB through two series chains of B and A transistors, each chain of unit width, so that the stack is as strong as the kit's unit inverter (N 0.74 um, P 1.12 um, L 0.13 um). In eg_c2rst_1 a reset footer lies under the chains and costs some of that strength, as the section on its reset explains. The output inverter is of sg13g2_inv_1's size. The schematics in schematics/ are the design source and give every device's W and L.
+eg_c2wk_1, eg_c2_1 and eg_c2rst_1 pull the internal node YB through two series chains of B and A transistors, each chain of unit width, so that the stack is as strong as the kit's unit inverter (N 0.74 um, P 1.12 um, L 0.13 um). In eg_c2rst_1 a reset footer lies under the chains and costs some of that strength, as the section on its reset explains. eg_c2asym_1 has networks of its own, which its section below describes. The output inverter of every cell is of sg13g2_inv_1's size. The schematics in schematics/ are the design source and give every device's W and L.
 
 | cell | topology (study section) | devices | what holds YB |
 |---|---|---|---|
 | eg_c2wk_1 | weak feedback (2.2) | 12 | a weak keeper inverter from Y back to YB, W 0.30 um, L 0.50 um |
 | eg_c2_1 | conventional, YB = not MAJ(A, B, Y) (2.3) | 16 | a feedback network NY in series with NA and NB in parallel, and its mirror, N 0.40 um and P 0.50 um |
 | eg_c2rst_1 | conventional with reset (3.1): eg_c2_1's element, a P pull-up on YB and an N footer under the whole N network, both gated by RESET_B | 20 | as eg_c2_1 |
+| eg_c2asym_1 | asymmetric (3.2), both networks derived from Y = A&(B\|Y) | 10 | NY in series with NA, N 0.74 um, and PB in series with PY, P 0.50 um |
 
 The feedback network of eg_c2_1 and eg_c2rst_1 only holds YB and never fights the stacks, so its devices are narrow. In eg_c2wk_1 the stacks must overpower the keeper whenever Y changes, which sets the keeper size.
 
@@ -51,6 +61,29 @@ eg_c2rst_1 is eg_c2_1 with two additions, as the study's section 3.1 describes. 
 | reset pull-up XPR | 0.50 um, L 0.13 um | It conducts only while the footer is off, so it fights nothing and needs no strength. A narrow device keeps the load that it adds to YB and to the RESET_B pin small. |
 
 These estimates are hand calculations, not simulations. signoff's logic item runs the extracted netlist through every input vector and state, reset included, and compares the settled output with the Verilog function. In `egrv check eg_c2rst_1` it agreed in all 96 steps at each of the five corners. The timing of the reset arcs is in the section on timing and power.
+
+## Asymmetric element eg_c2asym_1
+
+eg_c2asym_1 follows the study's section 3.2, where B is not awaited on the return to 0. The study removes the B transistor from the series P branch of the dynamic element. Applied to the conventional element alone, that leaves NB in the N feedback pair, so a falling A has to raise YB against NB and NY. The architecture's schematic trial put that fall at 426 ps against 171 ps at the ss corner, 1.08 V and -40 C. We therefore derive both networks from the function Y = A&(B|Y). YB is pulled down when A&(B|Y) holds and pulled up when it does not, that is when A=0, or B=0 and Y=0.
+
+| network | devices | conducts when |
+|---|---|---|
+| pull-down of YB | NA (two fingers) from n1 to VSS, under NB (two fingers) and NY in parallel from YB to n1 | A=1, and B=1 or Y=1 |
+| pull-up of YB | PA from YB to VDD, beside PB from VDD to p1 in series with PY from p1 to YB | A=0, or B=0 and Y=0 |
+| output | inverter from YB to Y | always |
+
+Y rises through NA and NB once A and B are both high, and PA alone raises YB once A falls. NY and the PB-PY pair hold YB in the states with A=1 and B=0. No device opposes a change of Y: PA and PB are off while NA and NB pull YB down, and NA, which every N path passes, is off while PA pulls YB up.
+
+| device | size | why |
+|---|---|---|
+| NA, NB | two fingers each of 0.74 um, L 0.13 um | They are in series when Y rises. Two fingers of unit width on each side pull YB down like one device of 0.74 um, the unit inverter's N width. |
+| NY | 0.74 um | It only holds YB low, but it shares the N strip of NA and NB and so takes their width. |
+| PA | 1.12 um | It alone raises YB when A falls, so it has the unit inverter's P width. |
+| PB, PY | 0.50 um | They only hold YB high while A=1 and B=Y=0, so they are narrow, as the feedback devices of eg_c2_1 are. |
+
+The order of each series pair is chosen against charge sharing in the events that leave Y alone. NA lies at VSS, so when A rises while B and Y are low, NB and NY are off and YB shares no charge with n1. PB lies at VDD, so when B falls while A and Y are high, p1 charges from VDD while PY keeps it off YB.
+
+These widths come from adding conductances by hand, not from a simulation. signoff's logic item runs the extracted cell through every input vector and state, and in `egrv check eg_c2asym_1` it agreed with the Verilog model in all 48 steps at each of the five corners.
 
 ## Timing and power
 
@@ -67,6 +100,8 @@ The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each a
 | leakage | DC operating point in three states (all inputs low, all high, and a held 1 with the inputs parted), from VDD and the input sources |
 | recovery, removal and pulse width of RESET_B | the shortest time at which Y still ends right with its delay pushed out by at most 10%, or at which a Y that must stand moves by at most 10% of vdd |
 
+The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output arcs. Y rises from A when B is high and from B when A is high, and A falling is a `clear` arc with no condition, because it lowers Y from every state. B falling moves Y in no state, so it has no arc. The statetable has three rows: A low sets IQ low, A and B high set it high, and A high with B low holds it.
+
 A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
 
 At the typical corner and the point that the Verilog models use (96.6 ps slew, 23.4 fF load), the three elements switch in 146 to 177 ps (reports/liberty_summary.md, written by `python -m egrv.char.summary` from the Liberty of `make lib`). That is 15 to 50 ps slower than a kit NAND2's rise and about as fast as its fall, and each element does the work of three kit gates. The weak-feedback element is the slowest on a falling output, 177 ps against 151 ps for eg_c2_1, because its stacks fight the keeper. Its inputs load the driver least, 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise. A low RESET_B clears Y in 262 ps through the 0.50 um reset pull-up.
@@ -81,17 +116,20 @@ These are schematic figures without layout parasitics. The contention and hold b
 
 ## Layout
 
-All three cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
+All four cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of the first three uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
 
 In eg_c2_1 the feedback A and B gates lie beyond the output inverter, where every Metal1 path back to the pins crosses a supply strap or the Y and YB lines. Two Metal2 wires carry A and B from the pin pads to contacts above the P devices, and the LEF lists that Metal2 in the pins' ports. Both wires run in the upper half of the cell, so a router can leave Y's pin line on Metal2 upwards as well as downwards.
 
 eg_c2rst_1 keeps eg_c2_1's chains, inverter and feedback and places the footer between the chains and the inverter, in the order nf VSS nf VSS. Its first nf is the second chain's source and its last VSS is the inverter's source, both in shared diffusion. Nothing runs under the footer, so its N strip steps down to y = 0.48 um there, an Activ extension (0.23 um) past the outer footer gates. The first footer gate also crosses a narrow P strip from the chains' VDD to a YB contact, which is the reset pull-up, and its YB strap meets the YB line in the channel. The three RESET_B gates are joined in poly above the channel, and the pin pad sits there between the pull-up's YB strap and the inverter's VDD strap, low enough to leave room for a Via1 under the Metal2 of A. The two chain sources, the footer's middle contact and the feedback source meet on a Metal2 line at y = 1.175 um, which the LEF lists as an obstruction. That line passes over Y's pin line, so a router reaches Y in eg_c2rst_1 on Metal2 sideways or downwards.
+
+eg_c2asym_1 has two islands. The first holds the five N devices of YB in the order n1 A VSS A n1 B YB B n1 Y YB, with a narrow P strip for PB and PY that begins at the YB column. The second holds the output inverter, from its Y drain on the left to its supplies, and then PA, a gate with no N device beside the inverter's VDD. The node n1 lies in three columns. The first two meet in the channel over the VSS column and the last two on the low track under the YB column, so the YB line has the channel from the first island's drains past the inverter gate to PA's drain. Y returns to the gate of NY and PY on the low track and on a line above the narrow P strip, as in eg_c2_1. The second B gate crosses no P strip. It stops in the channel, where a poly bridge joins it to the first B gate, whose pin pad lies above the P strip. The A pin pad sits on a poly bar over the two A gates above the channel, where the first island has no P strip, and a Metal2 wire at y = 2.225 um carries A to PA's gate contact under the channel. That wire passes above Y's pin line, so a router reaches Y in eg_c2asym_1 on Metal2 sideways or downwards.
 
 | cell | sites | size (um) | area (um2) |
 |---|---|---|---|
 | eg_c2wk_1 | 10 | 4.80 x 3.78 | 18.14 |
 | eg_c2_1 | 12 | 5.76 x 3.78 | 21.77 |
 | eg_c2rst_1 | 15 | 7.20 x 3.78 | 27.22 |
+| eg_c2asym_1 | 10 | 4.80 x 3.78 | 18.14 |
 | kit gates for one C-element: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 13 | 6.24 x 3.78 | 23.59 |
 
 The kit-gate C-element is Y = NAND(NAND(A, B), O21AI(A, B, Y)), the gate-level form of the conventional element, with widths from the kit's LEF.
