@@ -1,6 +1,7 @@
 """egrv block: the netlist reader, the routed-block check, the flow's libraries and the testbench."""
 
 import os
+import re
 import shutil
 import subprocess
 import tomllib
@@ -14,7 +15,8 @@ from egrv.block import (FILL_MASTERS, ROOT, BlockError, check_netlist, compare, 
 NETLIST = ROOT / "block" / "pipeline" / "pipeline.v"
 ROUTED = ROOT / "build" / "block" / "6_final.odb"
 
-HAND = {"stage_1": "eg_c2rst_1", "completion_join": "eg_c2_1", "ack_in_buffer": "sg13g2_buf_2"}
+HAND = {"stage_1": "eg_c2rst_1", "done_join": "eg_c2_1", "completion_gate": "eg_c2asym_1", "ack_join": "eg_c2sym_1",
+        "ack_in_buffer": "sg13g2_buf_2"}
 
 
 def routed_map(**changes):
@@ -33,7 +35,8 @@ def write(path, text):
 def test_pipeline_netlist():
     masters = Counter(read_netlist(NETLIST).values())
 
-    assert masters == {"eg_c2rst_1": 4, "eg_c2wk_1": 1, "eg_c2_1": 1, "sg13g2_inv_1": 4, "sg13g2_buf_2": 2}
+    assert masters == {"eg_c2rst_1": 4, "eg_c2wk_1": 1, "eg_c2_1": 1, "eg_c2sym_1": 1, "eg_c2asym_1": 1,
+                       "sg13g2_inv_1": 4, "sg13g2_buf_2": 2}
 
 
 def test_netlist_uses_every_listed_cell_and_only_kit_buffers_and_inverters():
@@ -94,7 +97,8 @@ def test_fill_and_port_buffers_are_counted():
 
 @pytest.mark.parametrize("changes, message", [
     ({"stage_1": None}, "stage_1 (eg_c2rst_1) is missing"),
-    ({"completion_join": dict(master="eg_c2wk_1", port=False)}, "completion_join is eg_c2wk_1 in the routed block"),
+    ({"completion_gate": dict(master="eg_c2_1", port=False)}, "completion_gate is eg_c2_1 in the routed block"),
+    ({"ack_join": dict(master="eg_c2_1", port=False)}, "ack_join is eg_c2_1 in the routed block, eg_c2sym_1"),
     ({"rebuffer1": dict(master="sg13g2_buf_1", port=False)}, "rebuffer1 (sg13g2_buf_1) is not in the netlist"),
     ({"output1": dict(master="sg13g2_inv_2", port=True)}, "output1 (sg13g2_inv_2) is not in the netlist"),
     ({"tie_1": dict(master="sg13g2_tiehi", port=False)}, "tie_1 (sg13g2_tiehi) is not in the netlist"),
@@ -155,7 +159,7 @@ def edited(tmp_path, routed, body):
 def test_routed_block_matches_netlist(routed):
     count, added = check_netlist(NETLIST, routed)
 
-    assert count == 12
+    assert count == 14
     assert added and set(added) <= set(FILL_MASTERS)
 
 
@@ -168,10 +172,10 @@ def test_routed_block_with_an_instance_removed_fails(tmp_path, routed):
 
 
 def test_routed_block_with_a_master_swapped_fails(tmp_path, routed):
-    odb = edited(tmp_path, routed, 'inst = block.findInst("completion_join")\ninst.setDoNotTouch(False)\n'
-                                   'assert inst.swapMaster(db.findMaster("eg_c2wk_1"))')
+    odb = edited(tmp_path, routed, 'inst = block.findInst("ack_join")\ninst.setDoNotTouch(False)\n'
+                                   'assert inst.swapMaster(db.findMaster("eg_c2_1"))')
 
-    with pytest.raises(BlockError, match="completion_join is eg_c2wk_1 in the routed block, eg_c2_1"):
+    with pytest.raises(BlockError, match="ack_join is eg_c2_1 in the routed block, eg_c2sym_1"):
         check_netlist(NETLIST, odb)
 
 
@@ -245,7 +249,7 @@ def test_flow_settings_keep_the_netlist(tmp_path):
     assert values["POST_PDN_TCL"] == [str(ROOT / "block" / "pipeline" / "dont_touch.tcl")]
     assert len(values["OR_SEED"]) == 1
     assert tuple(values["FILL_CELLS"]) == FILL_MASTERS
-    for cell in ("eg_c2wk_1", "eg_c2_1", "eg_c2rst_1"):
+    for cell in sorted({m for m in read_netlist(NETLIST).values() if m.startswith("eg_")}):
         assert str(ROOT / "lef" / f"{cell}.lef") in values["ADDITIONAL_LEFS"]
         assert str(ROOT / "build" / "gds" / f"{cell}.gds") in values["ADDITIONAL_GDS"]
 
@@ -270,20 +274,33 @@ def copy_with_netlist(tmp_path, old=None, new=None):
 
 
 def test_testbench_passes(tmp_path):
-    assert run_testbench("pipeline", work=tmp_path).startswith("PASS pipeline testbench: reset, 6 handshakes in")
+    verdict = run_testbench("pipeline", work=tmp_path)
+
+    assert verdict.startswith("PASS pipeline testbench: reset, 6 handshakes in, 6 out")
+    assert re.search(r", [1-9]\d* REQ_OUT falls before DONE$", verdict), verdict
 
 
-@pytest.mark.parametrize("old, new", [
+@pytest.mark.parametrize("old, new, error", [
     # stage_3 outside reset shows as x
-    ("stage_3 (.A(request_2), .B(ack_b_3), .RESET_B(RESET_B)", "stage_3 (.A(request_2), .B(ack_b_3), .RESET_B(1'b1)"),
-    # REQ_OUT no longer waits for DONE
-    ("eg_c2_1 completion_join (.A(request_4), .B(DONE), .Y(request_done));",
-     "sg13g2_buf_1 completion_join (.A(request_4), .X(request_done));"),
+    ("stage_3 (.A(request_2), .B(ack_b_3), .RESET_B(RESET_B)", "stage_3 (.A(request_2), .B(ack_b_3), .RESET_B(1'b1)",
+     "stage_3 not cleared by reset"),
+    # REQ_OUT no longer waits for the completion
+    ("eg_c2asym_1 completion_gate (.A(request_4), .B(done), .Y(request_done));",
+     "sg13g2_buf_1 completion_gate (.A(request_4), .X(request_done));", "REQ_OUT rose before both DONE inputs"),
+    # REQ_OUT waits for the completion's return to zero
+    ("eg_c2asym_1 completion_gate", "eg_c2_1 completion_gate",
+     "REQ_OUT never fell before the completion returned to zero"),
+    # DONE_B ignored by the done join
+    ("done_join (.A(DONE_A), .B(DONE_B)", "done_join (.A(DONE_A), .B(DONE_A)", "REQ_OUT rose before both DONE inputs"),
+    # ACK_OUT_B ignored by the ack join
+    ("ack_join (.A(ACK_OUT_A), .B(ACK_OUT_B)", "ack_join (.A(ACK_OUT_A), .B(ACK_OUT_A)",
+     "REQ_OUT fell before both acknowledges"),
     # the acknowledge of stage_2 taken from the wrong stage
-    ("ack_inverter_2 (.A(request_3)", "ack_inverter_2 (.A(request_4)"),
+    ("ack_inverter_2 (.A(request_3)", "ack_inverter_2 (.A(request_4)", "handshakes did not finish"),
 ])
-def test_testbench_fails_on_a_broken_netlist(tmp_path, old, new):
+def test_testbench_fails_on_a_broken_netlist(tmp_path, old, new, error):
     root = copy_with_netlist(tmp_path, old, new)
 
-    with pytest.raises(BlockError, match="testbench failed"):
+    with pytest.raises(BlockError, match="testbench failed") as failure:
         run_testbench("pipeline", root=root, work=tmp_path / "work")
+    assert error in str(failure.value)

@@ -6,29 +6,41 @@
 // output is both the request to stage N+1 and the acknowledge to stage N-1.
 // RESET_B low clears every stage, and the pipeline starts empty.
 //
-// Two request streams enter through a join (eg_c2wk_1) and share ACK_IN. The
-// output request is the completion join (eg_c2_1) of the last stage's request
-// and DONE, a second completion signal such as the matched delay of the data
-// path. The joins have no reset. They settle low during reset because the
-// environment holds REQ_A, REQ_B and DONE low while RESET_B is low.
+// Two request streams enter through a join (eg_c2wk_1) and share ACK_IN.
+//
+// On the output side, the two halves of the data path report completion on
+// DONE_A and DONE_B, and eg_c2_1 joins them. The completion gate (eg_c2asym_1,
+// Y = A&(B|Y)) raises the output request when stage 4 and the joined completion
+// are both high, and lowers it when stage 4 falls, without waiting for the
+// matched delays to return to zero. The output request forks to two consumers,
+// whose acknowledges are joined by eg_c2sym_1 and inverted into stage 4.
+//
+// The joins have no reset. They settle low during reset because the
+// environment holds every input low while RESET_B is low. The environment must
+// also return DONE_A and DONE_B to zero before stage 4 takes the next token,
+// because the gate would otherwise pass the old completion.
 //
 // `egrv block pipeline` checks that the routed block holds exactly these
 // instances, beside fill and port buffers.
 
-module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE, REQ_OUT, ACK_OUT);
+module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT_A, ACK_OUT_B);
 
 	input RESET_B;
 	input REQ_A;
 	input REQ_B;
 	output ACK_IN;
-	input DONE;
+	input DONE_A;
+	input DONE_B;
 	output REQ_OUT;
-	input ACK_OUT;
+	input ACK_OUT_A;
+	input ACK_OUT_B;
 
 	wire request_in;
 	wire request_1, request_2, request_3, request_4;
 	wire ack_b_1, ack_b_2, ack_b_3, ack_b_4;
+	wire done;
 	wire request_done;
+	wire ack_out;
 
 	// Join of the two request streams
 	eg_c2wk_1 request_join (.A(REQ_A), .B(REQ_B), .Y(request_in));
@@ -43,10 +55,16 @@ module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE, REQ_OUT, ACK_OUT);
 	sg13g2_inv_1 ack_inverter_1 (.A(request_2), .Y(ack_b_1));
 	sg13g2_inv_1 ack_inverter_2 (.A(request_3), .Y(ack_b_2));
 	sg13g2_inv_1 ack_inverter_3 (.A(request_4), .Y(ack_b_3));
-	sg13g2_inv_1 ack_inverter_4 (.A(ACK_OUT), .Y(ack_b_4));
+	sg13g2_inv_1 ack_inverter_4 (.A(ack_out), .Y(ack_b_4));
 
-	// Completion join of the last stage and DONE
-	eg_c2_1 completion_join (.A(request_4), .B(DONE), .Y(request_done));
+	// Completion of the two data path halves
+	eg_c2_1 done_join (.A(DONE_A), .B(DONE_B), .Y(done));
+
+	// Output request, up with stage 4 and the completion, down with stage 4 alone
+	eg_c2asym_1 completion_gate (.A(request_4), .B(done), .Y(request_done));
+
+	// Join of the two consumers' acknowledges
+	eg_c2sym_1 ack_join (.A(ACK_OUT_A), .B(ACK_OUT_B), .Y(ack_out));
 
 	// Port drivers, so that the C-element outputs do not see the port loads
 	sg13g2_buf_2 ack_in_buffer (.A(request_1), .X(ACK_IN));

@@ -8,9 +8,11 @@
 //
 // Every input starts unknown, as at power-up. The environment drives the
 // inputs low under reset, then sends TOKENS four-phase handshakes on the two
-// request streams and answers REQ_OUT with DONE and ACK_OUT. The output side
-// holds its first acknowledge until the pipeline is full, which for four
-// stages is two tokens. It prints a PASS or FAIL line, and vvp exits 1 on FAIL.
+// request streams. On the output side it raises DONE_A and DONE_B for each
+// token, and two consumers answer REQ_OUT on ACK_OUT_A and ACK_OUT_B. The
+// consumers hold their first acknowledge until the pipeline is full, which for
+// four stages is two tokens. It prints a PASS or FAIL line, and vvp exits 1 on
+// FAIL.
 
 `timescale 1ns/1ps
 
@@ -23,20 +25,28 @@ module testbench;
 	reg RESET_B;
 	reg REQ_A;
 	reg REQ_B;
-	reg DONE;
-	reg ACK_OUT;
+	reg DONE_A;
+	reg DONE_B;
+	reg ACK_OUT_A;
+	reg ACK_OUT_B;
 	wire ACK_IN;
 	wire REQ_OUT;
 
 	integer errors = 0;
 	integer sent = 0;
-	integer received = 0;
 	integer acks_in = 0;
+	integer completions = 0;
+	integer received = 0;
+	integer early_completions = 0;
+	integer late_completions = 0;
+	integer falls_before_done = 0;
 	reg running = 1'b0;
+	reg released = 1'b0;
 
 	pipeline dut (
 		.RESET_B(RESET_B), .REQ_A(REQ_A), .REQ_B(REQ_B), .ACK_IN(ACK_IN),
-		.DONE(DONE), .REQ_OUT(REQ_OUT), .ACK_OUT(ACK_OUT)
+		.DONE_A(DONE_A), .DONE_B(DONE_B), .REQ_OUT(REQ_OUT),
+		.ACK_OUT_A(ACK_OUT_A), .ACK_OUT_B(ACK_OUT_B)
 	);
 
 	task automatic fail(input [8*64-1:0] what);
@@ -54,7 +64,9 @@ module testbench;
 			if (dut.request_3 !== 1'b0) fail("stage_3 not cleared by reset");
 			if (dut.request_4 !== 1'b0) fail("stage_4 not cleared by reset");
 			if (dut.request_in !== 1'b0) fail("request join not low in reset");
-			if (dut.request_done !== 1'b0) fail("completion join not low in reset");
+			if (dut.done !== 1'b0) fail("done join not low in reset");
+			if (dut.ack_out !== 1'b0) fail("ack join not low in reset");
+			if (dut.request_done !== 1'b0) fail("completion gate not low in reset");
 			if (ACK_IN !== 1'b0) fail("ACK_IN not low in reset");
 			if (REQ_OUT !== 1'b0) fail("REQ_OUT not low in reset");
 		end
@@ -88,34 +100,92 @@ module testbench;
 		end
 	end
 
-	// Output side
-	// DONE comes early for even tokens and late for odd ones, so that the
-	// completion join must wait for it. ACK_OUT answers REQ_OUT. The first
-	// acknowledge waits until the senders are blocked with a full pipeline,
-	// and the count must then stay at CAPACITY.
-	initial begin : receiver
+	// Completion
+	// The data path of a token starts once the previous REQ_OUT has fallen.
+	// DONE_A leads on even tokens and DONE_B on odd ones. Tokens 0, 1, 4 and 5
+	// complete before stage 4 rises and tokens 2 and 3 after it. Tokens 0 and 3
+	// return to zero while REQ_OUT is high, and the others only after REQ_OUT
+	// has fallen. The consumers' slower acknowledge keeps stage 4 empty until
+	// the completion is back at zero, as the completion gate requires.
+	initial begin : completion
+		integer token;
+		wait (running);
+		for (token = 0; token < TOKENS; token = token + 1) begin
+			wait (received == token && REQ_OUT === 1'b0);
+			if ((token / 2) % 2) begin
+				wait (dut.request_4 === 1'b1);
+				#0.4;
+			end else
+				#0.1;
+
+			if (token % 2) DONE_B = 1'b1;
+			else DONE_A = 1'b1;
+			#(0.3 + 0.3 * (token % 3));
+			if (dut.request_4 === 1'b1) late_completions = late_completions + 1;
+			else early_completions = early_completions + 1;
+			completions = completions + 1;
+			if (token % 2) DONE_A = 1'b1;
+			else DONE_B = 1'b1;
+
+			wait (REQ_OUT === 1'b1);
+			if (token % 3) wait (REQ_OUT === 1'b0);
+			#0.2;
+			if (token % 2) DONE_B = 1'b0;
+			else DONE_A = 1'b0;
+			#0.1;
+			if (token % 2) DONE_A = 1'b0;
+			else DONE_B = 1'b0;
+		end
+	end
+
+	// Consumers
+	// Each token one consumer acknowledges after 0.8 ns and the other after
+	// 2.3 ns, and they return to zero after 0.9 and 2.1 ns. The faster one
+	// alternates every token on the rise and every two tokens on the fall, so
+	// the ack join sees both orders on both edges.
+	initial begin : consumer_a
+		integer token;
+		token = 0;
 		wait (running);
 		forever begin
-			wait (ACK_OUT === 1'b0);
-			#(received % 2 ? 15.0 : 1.5) DONE = 1'b1;
-			wait (REQ_OUT === 1'b1);
-			if (received == 0) begin
-				wait (acks_in == CAPACITY && REQ_A === 1'b1 && REQ_B === 1'b1 && ACK_IN === 1'b0);
-				#20;
-				if (acks_in != CAPACITY) fail("pipeline did not stop at its capacity");
-			end
-			#1.2 ACK_OUT = 1'b1;
-			received = received + 1;
-			#0.6 DONE = 1'b0;
+			wait (REQ_OUT === 1'b1 && released);
+			#(token % 2 ? 2.3 : 0.8) ACK_OUT_A = 1'b1;
 			wait (REQ_OUT === 1'b0);
-			#0.9 ACK_OUT = 1'b0;
+			#((token / 2) % 2 ? 2.1 : 0.9) ACK_OUT_A = 1'b0;
+			token = token + 1;
 		end
+	end
+
+	initial begin : consumer_b
+		integer token;
+		token = 0;
+		wait (running);
+		forever begin
+			wait (REQ_OUT === 1'b1 && released);
+			#(token % 2 ? 0.8 : 2.3) ACK_OUT_B = 1'b1;
+			wait (REQ_OUT === 1'b0);
+			#((token / 2) % 2 ? 0.9 : 2.1) ACK_OUT_B = 1'b0;
+			token = token + 1;
+		end
+	end
+
+	// Capacity
+	// The first acknowledge waits until the senders are blocked with a full
+	// pipeline, and the count must then stay at CAPACITY.
+	initial begin : capacity
+		wait (running);
+		wait (REQ_OUT === 1'b1);
+		wait (acks_in == CAPACITY && REQ_A === 1'b1 && REQ_B === 1'b1 && ACK_IN === 1'b0);
+		#20;
+		if (acks_in != CAPACITY) fail("pipeline did not stop at its capacity");
+		released = 1'b1;
 	end
 
 	// Protocol monitors
 	// ACK_IN may rise only when both requests are high and fall only when
-	// both are low. REQ_OUT may rise only with DONE high and ACK_OUT low, and
-	// fall only with DONE low and ACK_OUT high.
+	// both are low. REQ_OUT may rise only with both DONE inputs high and both
+	// acknowledges low, on a completion of its own token, and fall only with
+	// both acknowledges high. Its fall does not wait for DONE.
 	always @(ACK_IN) if (running) begin
 		if (ACK_IN === 1'b1 && !(REQ_A === 1'b1 && REQ_B === 1'b1)) fail("ACK_IN rose before both requests");
 		else if (ACK_IN === 1'b0 && !(REQ_A === 1'b0 && REQ_B === 1'b0)) fail("ACK_IN fell before both requests fell");
@@ -124,12 +194,17 @@ module testbench;
 	end
 
 	always @(REQ_OUT) if (running) begin
-		if (REQ_OUT === 1'b1 && ACK_OUT !== 1'b0) fail("REQ_OUT rose while ACK_OUT was high");
-		else if (REQ_OUT === 1'b0 && ACK_OUT !== 1'b1) fail("REQ_OUT fell while ACK_OUT was low");
-		else if (REQ_OUT !== 1'b0 && REQ_OUT !== 1'b1) fail("REQ_OUT unknown");
-		if (REQ_OUT === 1'b1 && DONE !== 1'b1) fail("REQ_OUT rose before DONE");
-		if (REQ_OUT === 1'b0 && DONE !== 1'b0) fail("REQ_OUT fell before DONE fell");
-		if (REQ_OUT === 1'b1 && received >= acks_in) fail("REQ_OUT rose with no token inside");
+		if (REQ_OUT === 1'b1) begin
+			if (!(DONE_A === 1'b1 && DONE_B === 1'b1)) fail("REQ_OUT rose before both DONE inputs");
+			if (!(ACK_OUT_A === 1'b0 && ACK_OUT_B === 1'b0)) fail("REQ_OUT rose before both acknowledges fell");
+			if (completions != received + 1) fail("REQ_OUT rose without a completion of its token");
+			if (received >= acks_in) fail("REQ_OUT rose with no token inside");
+			received = received + 1;
+		end else if (REQ_OUT === 1'b0) begin
+			if (!(ACK_OUT_A === 1'b1 && ACK_OUT_B === 1'b1)) fail("REQ_OUT fell before both acknowledges");
+			if (DONE_A === 1'b1 || DONE_B === 1'b1) falls_before_done = falls_before_done + 1;
+		end else
+			fail("REQ_OUT unknown");
 	end
 
 	// Sequence
@@ -138,8 +213,10 @@ module testbench;
 		RESET_B = 1'b0;
 		REQ_A = 1'b0;
 		REQ_B = 1'b0;
-		DONE = 1'b0;
-		ACK_OUT = 1'b0;
+		DONE_A = 1'b0;
+		DONE_B = 1'b0;
+		ACK_OUT_A = 1'b0;
+		ACK_OUT_B = 1'b0;
 		#5 check_reset;
 		RESET_B = 1'b1;
 		#5 check_reset;
@@ -147,7 +224,8 @@ module testbench;
 
 		fork : wait_for_tokens
 			begin
-				wait (received == TOKENS && REQ_OUT === 1'b0 && ACK_OUT === 1'b0 && ACK_IN === 1'b0);
+				wait (received == TOKENS && REQ_OUT === 1'b0 && ACK_IN === 1'b0
+				      && ACK_OUT_A === 1'b0 && ACK_OUT_B === 1'b0 && DONE_A === 1'b0 && DONE_B === 1'b0);
 				disable wait_for_tokens;
 			end
 			begin
@@ -160,13 +238,19 @@ module testbench;
 		#5;
 		if (sent != TOKENS) fail("not every token was sent");
 		if (acks_in != TOKENS) fail("ACK_IN count differs from the tokens sent");
+		if (completions != TOKENS) fail("completion count differs from the tokens sent");
 		if (received != TOKENS) fail("REQ_OUT count differs from the tokens sent");
+		if (early_completions == 0) fail("no completion came before stage 4");
+		if (late_completions == 0) fail("no completion came after stage 4");
+		if (falls_before_done == 0) fail("REQ_OUT never fell before the completion returned to zero");
 		if (dut.request_1 !== 1'b0 || dut.request_2 !== 1'b0 || dut.request_3 !== 1'b0 || dut.request_4 !== 1'b0)
 			fail("pipeline not empty at the end");
+		if (dut.done !== 1'b0 || dut.ack_out !== 1'b0) fail("a join not low at the end");
 
 		// vvp exits 0 after $finish, so a failure ends in $fatal.
 		if (errors == 0) begin
-			$display("PASS pipeline testbench: reset, %0d handshakes in, %0d out", acks_in, received);
+			$display("PASS pipeline testbench: reset, %0d handshakes in, %0d out, %0d early and %0d late completions, %0d REQ_OUT falls before DONE",
+			         acks_in, received, early_completions, late_completions, falls_before_done);
 			$finish;
 		end else begin
 			$display("FAIL pipeline testbench: %0d errors, %0d handshakes in, %0d out", errors, acks_in, received);
