@@ -1,27 +1,31 @@
 # The pipeline block
 
-block/pipeline is a routed block that proves that our cells abut, route and pass the kit's DRC and LVS beside sg13g2_stdcell. It is the request and acknowledge control of a four-stage Sutherland micropipeline, with no data latches, written by hand in block/pipeline/pipeline.v. `egrv block pipeline` runs its testbench, places and routes it with the OpenROAD flow scripts on the ihp-sg13g2 platform, copies 6_final.odb and 6_final.gds to build/block/, and checks that the routed block still holds the hand netlist. signoff's routed item then runs DRC and LVS on the block and requires that it use every listed cell as it is now drawn.
+block/pipeline is a routed block that proves that our cells abut, route and pass the kit's DRC and LVS beside sg13g2_stdcell. It is the request and acknowledge control of a four-stage Sutherland micropipeline with no data latches, whose output side joins two completion signals and two consumers, written by hand in block/pipeline/pipeline.v. `egrv block pipeline` runs its testbench, places and routes it with the OpenROAD flow scripts on the ihp-sg13g2 platform, copies 6_final.odb and 6_final.gds to build/block/, and checks that the routed block still holds the hand netlist. signoff's routed item then runs DRC and LVS on the block and requires that it use every listed cell as it is now drawn.
 
 ## Design
 
-Each stage is an eg_c2rst_1. Its A input is the request from the left and its B input the acknowledge from the right, inverted by an sg13g2_inv_1, so the stage output is both the request to the next stage and the acknowledge to the one before. RESET_B low clears all four stages, and the pipeline starts empty. Two request streams enter through a join (eg_c2wk_1) and share one input acknowledge. The output request is the completion join (eg_c2_1) of the last stage's request and DONE, a second completion signal such as the matched delay of a data path. Two sg13g2_buf_2 drive the output ports, so that no C-element output sees a port load.
+Each stage is an eg_c2rst_1. Its A input is the request from the left and its B input the acknowledge from the right, inverted by an sg13g2_inv_1, so the stage output is both the request to the next stage and the acknowledge to the one before. RESET_B low clears all four stages, and the pipeline starts empty. Two request streams enter through a join (eg_c2wk_1) and share one input acknowledge.
 
-The joins have no reset. They settle low during reset because the environment holds REQ_A, REQ_B and DONE low while RESET_B is low.
+The output side is the completion logic of a bundled-data stage. The two halves of the data path report completion on DONE_A and DONE_B, typically from matched delays, and the done join (eg_c2_1) combines them. The completion gate (eg_c2asym_1, Y = A&(B|Y)) takes the last stage's request on A and the joined completion on B. REQ_OUT rises when both are high and falls when the last stage falls, so the matched delays' return to zero is not awaited. The output request forks to two consumers. The ack join (eg_c2sym_1) combines their acknowledges, and its output, inverted, is the B input of the last stage. Two sg13g2_buf_2 drive the output ports, so that no C-element output sees a port load.
+
+The joins have no reset. They settle low during reset because the environment holds every input low while RESET_B is low. The completion gate is cleared through its A input by the last stage. The environment must return DONE_A and DONE_B to zero before the last stage takes the next token, because the gate would otherwise pass the old completion to the new request.
 
 | port | direction | meaning |
 |---|---|---|
 | RESET_B | input | low clears every stage |
 | REQ_A, REQ_B | input | the two request streams, joined |
 | ACK_IN | output | input acknowledge, from stage 1, shared by both streams |
-| DONE | input | second completion signal, joined with stage 4 |
-| REQ_OUT | output | output request, from the completion join |
-| ACK_OUT | input | output acknowledge, inverted into stage 4 |
+| DONE_A, DONE_B | input | completion of the two data path halves, joined |
+| REQ_OUT | output | output request, from the completion gate, to both consumers |
+| ACK_OUT_A, ACK_OUT_B | input | the two consumers' acknowledges, joined and inverted into stage 4 |
 
 | instance | cell | count |
 |---|---|---|
 | stage_1 to stage_4 | eg_c2rst_1 | 4 |
 | request_join | eg_c2wk_1 | 1 |
-| completion_join | eg_c2_1 | 1 |
+| done_join | eg_c2_1 | 1 |
+| completion_gate | eg_c2asym_1 | 1 |
+| ack_join | eg_c2sym_1 | 1 |
 | ack_inverter_1 to ack_inverter_4 | sg13g2_inv_1 | 4 |
 | ack_in_buffer, request_out_buffer | sg13g2_buf_2 | 2 |
 
@@ -50,4 +54,19 @@ The platform adds no tap, tie or port buffer cells here. Our check (egrv/block.p
 
 ## Testbench
 
-block/pipeline/testbench.v runs the netlist in Icarus Verilog with the UDP models in verilog/ and the kit's models of the inverter and buffer. Every input starts unknown. The environment drives the inputs low under reset, checks that every stage and both joins are 0, then sends six four-phase handshakes on the two request streams, leading with each stream in turn, and answers REQ_OUT with DONE and ACK_OUT. It checks the order of the request and acknowledge edges at both ends and prints PASS or FAIL. tests/test_block.py also runs it on three broken netlists (a stage without reset, which shows x, no completion join, and a wrong acknowledge tap), and each must fail.
+block/pipeline/testbench.v runs the netlist in Icarus Verilog with the UDP models in verilog/ and the kit's models of the inverter and buffer. Icarus ignores specify blocks unless given -gspecify, which egrv does not pass, so the cells switch in zero time and only the environment's delays order the edges. Every input starts unknown. The environment drives the inputs low under reset and checks that every stage, all three joins and the completion gate are 0. It then sends six four-phase handshakes on the two request streams, leading with each stream in turn.
+
+On the output side, the environment raises DONE_A and DONE_B for each token, in both orders, before the last stage rises on four tokens and after it on two. On two tokens the completion returns to zero while REQ_OUT is high, and on the other four only after REQ_OUT has fallen. Two consumers acknowledge REQ_OUT after unequal delays, and the faster one changes across tokens on both edges, so the ack join sees both orders. The consumers hold the first acknowledge until the pipeline is full, and the number of accepted tokens must then stay at two.
+
+Monitors check the order of the edges at both ends. ACK_IN may rise only with both requests high and fall only with both low. REQ_OUT may rise only with both DONE inputs high, both acknowledges low and a completion of its own token, and fall only with both acknowledges high. The testbench counts the tokens whose REQ_OUT fell while a DONE input was still high and requires at least one, and it requires completions both before and after the last stage. It prints PASS or FAIL, and vvp exits 1 on FAIL.
+
+tests/test_block.py also runs it on broken netlists, and each must fail with the error below.
+
+| broken netlist | error |
+|---|---|
+| stage_3 without reset | stage_3 not cleared by reset |
+| completion gate replaced by a buffer of the last stage | REQ_OUT rose before both DONE inputs |
+| completion gate replaced by eg_c2_1, which waits for the completion's fall | REQ_OUT never fell before the completion returned to zero |
+| done join with DONE_B ignored | REQ_OUT rose before both DONE inputs |
+| ack join with ACK_OUT_B ignored | REQ_OUT fell before both acknowledges |
+| acknowledge of stage_2 taken from stage 4 | handshakes did not finish in the simulation window |
