@@ -12,6 +12,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from egrv.char.cells import LOGIC
+from egrv.char.plan import plan_cell
 from egrv.kit import kit_file
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,8 +21,20 @@ EXTRACTED = ROOT / "build" / "extracted"
 MODELS = "libs.tech/ngspice/models"
 SECTION = "mos_tt"
 SUPPLIES = ("VDD", "VSS")
-CELLS = ("eg_c2wk_1", "eg_c2_1")
-PINS = [(cell, pin) for cell in CELLS for pin in ("A", "B")]
+CELLS = tuple(LOGIC)
+PINS = [(cell, pin) for cell in CELLS for pin in LOGIC[cell].function.inputs]
+
+
+def both_edges(cell):
+    """Inputs from which Y has both a rise and a fall group; only these give a rise-plus-fall energy."""
+    plan = plan_cell(cell, LOGIC[cell].function, LOGIC[cell].asynchronous)
+    edges = {}
+    for group in plan.timing:
+        edges.setdefault(group.related, set()).update(group.ways)
+    return [pin for pin in LOGIC[cell].function.inputs if edges.get(pin) == {0, 1}]
+
+
+ENERGY_PINS = [(cell, pin) for cell in CELLS for pin in both_edges(cell)]
 
 # A band that a factor of two either way falls outside
 LOW, HIGH = 0.65, 1.5
@@ -281,7 +294,7 @@ def switching_energy(library, cell, pin):
     return energy
 
 
-@pytest.mark.parametrize("cell, pin", PINS)
+@pytest.mark.parametrize("cell, pin", ENERGY_PINS)
 def test_internal_energy_against_node_capacitance(library, cell, pin):
     vdd = float(library["nom_voltage"])
     parts = internal_capacitance(cell, vdd)
@@ -313,4 +326,4 @@ def test_energy_grows_with_load_by_less_than_its_share(library):
                       f"grows by {share:.3f} of the added C V^2")
                 assert share < GROWTH, (name, edge, text(group["related_pin"]))
                 checked += 1
-    assert checked >= 4 * len(CELLS)
+    assert checked >= 2 * len(CELLS)
