@@ -28,3 +28,21 @@ cd build/keeper_hand && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b keeper_c2wk_
 ```
 
 The hold deck limits the step to 1 ns over its 10 us. We compared that once with a 10 ps limit over the first 40 ns (typ, keeper W=0.15u L=0.50u), and the peak droops agreed within 0.05% of vdd.
+
+## Bridges of eg_c2sym_1
+
+| file | what it does |
+|---|---|
+| bridge_c2sym_1.sp | delay from the later input to Y, with A later and with B later, Y rising and falling |
+| bridge_hold_c2sym_1.sp | hold droop over 10 us with the inputs parted, Y high and low |
+| run_bridge.py | runs both decks for every candidate bridge width and writes reports/bridge_c2sym_1.md |
+
+Run the whole trial from the repository root:
+
+```
+.venv/bin/python schematics/trials/run_bridge.py
+```
+
+Both bridges, XNY and XPY, take each candidate width in turn. The runner reads the hold corners and limit from the rows hold_c2sym_1_high and _low of signoff/egrv.limits.toml and the delay corner from the slow corner at the temperature of the contention rows, and it uses the keeper trial's log reader, so the same errors stop it. It writes one run folder per width, deck and corner under build/bridge_c2sym_1/. The full trial is 30 sessions and took about 6 CPU minutes here, 72 s with six at a time under `taskset -c 2-7`.
+
+As written, the delay deck runs at ss, 1.08 V, -40 C and the hold deck at tt, 1.20 V, 150 C, both with the bridges that the schematic holds.
