@@ -16,6 +16,7 @@ class CellLogic:
 LOGIC = {
     "eg_c2wk_1": CellLogic(c_element(("A", "B")), footprint="eg_c2wk"),
     "eg_c2_1": CellLogic(c_element(("A", "B")), footprint="eg_c2"),
+    "eg_c2sym_1": CellLogic(c_element(("A", "B")), footprint="eg_c2sym"),
     "eg_c2rst_1": CellLogic(c_element_reset(("A", "B")), asynchronous=("RESET_B",), footprint="eg_c2rst"),
     "eg_c2asym_1": CellLogic(asymmetric_c_element(("A", "B")), footprint="eg_c2asym"),
 }
