@@ -8,10 +8,11 @@ egrv is a cell library for the IHP SG13G2 process: Muller C-elements and, later,
 |---|---|---|---|
 | eg_c2wk_1 | A B -> Y | Y rises when A=B=1, falls when A=B=0, else holds | drawn, characterised and routed in the pipeline block; signoff's drawn, logic, liberty, arcs and routed checks pass |
 | eg_c2_1 | A B -> Y | as eg_c2wk_1 | as eg_c2wk_1 |
+| eg_c2sym_1 | A B -> Y | as eg_c2wk_1 | as eg_c2wk_1 |
 | eg_c2rst_1 | A B RESET_B -> Y | RESET_B=0 forces Y=0, else as eg_c2_1 | as eg_c2wk_1 |
-| eg_c2asym_1 | A B -> Y | Y rises when A=B=1, falls when A=0, so Y = A&(B\|Y) | drawn; signoff's drc, abutment, lvs, pex, lef, original and logic items pass; not characterised yet |
+| eg_c2asym_1 | A B -> Y | Y rises when A=B=1, falls when A=0, so Y = A&(B\|Y) | as eg_c2wk_1 |
 
-eg_c2wk_1 is the weak-feedback element of the C-element study (section 2.2), with a weak keeper inverter from Y back to the internal node YB. eg_c2_1 is the conventional element (section 2.3), whose YB is the inverted majority of A, B and Y. Both pull YB through two series chains of A and B whose pull-down and pull-up are no weaker than the kit's unit inverter, and both drive Y through an inverter of sg13g2_inv_1's size. eg_c2rst_1 is eg_c2_1 with the study's reset (section 3.1): RESET_B gates a P pull-up on YB and an N footer under the whole N network, so a low RESET_B sets Y to 0 with no device fighting another. eg_c2asym_1 is the study's asymmetric element (section 3.2), which does not await B on the return to 0. Both of its networks are derived from Y = A&(B|Y), so that a falling A raises YB through PA with no N device in its way. doc/cells.md is the datasheet. The other cells of the plan are listed in signoff/pending until they are drawn.
+eg_c2wk_1 is the weak-feedback element of the C-element study (section 2.2), with a weak keeper inverter from Y back to the internal node YB. eg_c2_1 is the conventional element (section 2.3), whose YB is the inverted majority of A, B and Y. Both pull YB through two series chains of A and B whose pull-down and pull-up are no weaker than the kit's unit inverter, and both drive Y through an inverter of sg13g2_inv_1's size. eg_c2sym_1 is the symmetric element (section 2.4): its two chains run in opposite order, and a bridge gated by Y joins their middle nodes, so A and B are interchangeable and a static path holds YB in every hold state. eg_c2rst_1 is eg_c2_1 with the study's reset (section 3.1): RESET_B gates a P pull-up on YB and an N footer under the whole N network, so a low RESET_B sets Y to 0 with no device fighting another. eg_c2asym_1 is the study's asymmetric element (section 3.2), which does not await B on the return to 0. Both of its networks are derived from Y = A&(B|Y), so that a falling A raises YB through PA with no N device in its way. doc/cells.md is the datasheet. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 ## Layout backends
 
@@ -21,6 +22,7 @@ Every cell is drawn from source. Device sizes come from the hand-written schemat
 |---|---|---|
 | eg_c2wk_1 | klayout.db (egrv/layout/columns.py and egrv/cells/c2wk.py) | c4m-flexcell's StdCellCanvas could not draw it clean in the 3.78 um row. The kit's DRC reported Gat.c, Cnt.j, Cnt.d, Cnt.f, Cnt.b, pSD.i, CntB.a, CntB.a1, CntB.b2, CntB.h1, M1.c1 and LU.a on the trial (reports/flexcell_trial.md) |
 | eg_c2_1 | klayout.db (egrv/cells/c2.py) | not drawn with flexcell. The rules that eg_c2wk_1 failed come from the canvas's rails and ties, which lie inside the cell where the kit centres them on the edges, and every cell on that canvas has them |
+| eg_c2sym_1 | klayout.db (egrv/cells/c2sym.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its A and B gates alternate, so YB and the inner nodes n2 and p2 also cross the other wires on Metal2 |
 | eg_c2rst_1 | klayout.db (egrv/cells/c2rst.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its footer and reset pull-up also use N and P strips of several heights in one island |
 | eg_c2asym_1 | klayout.db (egrv/cells/c2asym.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its islands also have gates that cross only the N or only the P strip |
 

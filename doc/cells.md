@@ -1,15 +1,15 @@
 # egrv cell datasheet
 
-This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1, eg_c2rst_1 and eg_c2asym_1. The timing, power and pin capacitance of the first three are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. eg_c2asym_1 is drawn and passes signoff's drc, abutment, lvs, pex, lef, original and logic items, and it is not in the Liberty files yet. Figures name the run that made them.
+This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2asym_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Figures name the run that made them.
 
 ## Function
 
-eg_c2wk_1, eg_c2_1 and eg_c2rst_1 are two-input Muller C-elements. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
+eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 are two-input Muller C-elements. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
 
 | pin | direction | layer | notes |
 |---|---|---|---|
-| A | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 1.13 um from the left edge |
-| B | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 0.65 um from the left edge |
+| A | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 1.13 um from the left edge. In eg_c2sym_1 a line along the channel from 0.765 to 2.25 um |
+| B | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 0.65 um from the left edge, 0.48 um in eg_c2sym_1 |
 | A in eg_c2asym_1 | input | Metal1 and Metal2 | pad above the channel over the A gates, centred 0.77 um from the left edge and 2.225 um above the bottom, with Metal2 to the gate of PA |
 | B in eg_c2asym_1 | input | Metal1 | pad above the P devices, centred 2.155 um from the left edge and 2.78 um above the bottom |
 | RESET_B | input, eg_c2rst_1 only | Metal1 | pad above the YB line, centred 3.615 um from the left edge and 2.225 um above the bottom |
@@ -40,16 +40,27 @@ eg_c2wk_1, eg_c2_1 and eg_c2rst_1 are two-input Muller C-elements. Y rises when 
 
 ## Circuits
 
-eg_c2wk_1, eg_c2_1 and eg_c2rst_1 pull the internal node YB through two series chains of B and A transistors, each chain of unit width, so that the stack is as strong as the kit's unit inverter (N 0.74 um, P 1.12 um, L 0.13 um). In eg_c2rst_1 a reset footer lies under the chains and costs some of that strength, as the section on its reset explains. eg_c2asym_1 has networks of its own, which its section below describes. The output inverter of every cell is of sg13g2_inv_1's size. The schematics in schematics/ are the design source and give every device's W and L.
+eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 pull the internal node YB through two series chains of B and A transistors, each chain of unit width, so that the stack is as strong as the kit's unit inverter (N 0.74 um, P 1.12 um, L 0.13 um). In eg_c2sym_1 the two chains run in opposite order. In eg_c2rst_1 a reset footer lies under the chains and costs some of that strength, as the section on its reset explains. eg_c2asym_1 has networks of its own, which its section below describes. The output inverter of every cell is of sg13g2_inv_1's size. The schematics in schematics/ are the design source and give every device's W and L.
 
 | cell | topology (study section) | devices | what holds YB |
 |---|---|---|---|
 | eg_c2wk_1 | weak feedback (2.2) | 12 | a weak keeper inverter from Y back to YB, W 0.30 um, L 0.50 um |
 | eg_c2_1 | conventional, YB = not MAJ(A, B, Y) (2.3) | 16 | a feedback network NY in series with NA and NB in parallel, and its mirror, N 0.40 um and P 0.50 um |
+| eg_c2sym_1 | symmetric (2.4): one chain with A nearer YB and one with B nearer YB, their middle nodes joined by a bridge gated by Y, in each network | 12 | the chains themselves, through the bridge that the last output left on, N and P 0.30 um |
 | eg_c2rst_1 | conventional with reset (3.1): eg_c2_1's element, a P pull-up on YB and an N footer under the whole N network, both gated by RESET_B | 20 | as eg_c2_1 |
 | eg_c2asym_1 | asymmetric (3.2), both networks derived from Y = A&(B\|Y) | 10 | NY in series with NA, N 0.74 um, and PB in series with PY, P 0.50 um |
 
-The feedback network of eg_c2_1 and eg_c2rst_1 only holds YB and never fights the stacks, so its devices are narrow. In eg_c2wk_1 the stacks must overpower the keeper whenever Y changes, which sets the keeper size.
+The feedback network of eg_c2_1 and eg_c2rst_1 only holds YB and never fights the stacks, so its devices are narrow. In eg_c2wk_1 the stacks must overpower the keeper whenever Y changes, which sets the keeper size. The bridges of eg_c2sym_1 fight nothing either, as the next section shows.
+
+## Bridges of eg_c2sym_1
+
+eg_c2sym_1 is the study's symmetric element (section 2.4). Its pull-down of YB is a chain with A above B (XNA1 over XNB1, middle node n1) beside a chain with B above A (XNB2 over XNA2, middle node n2), and the N bridge XNY, gated by Y, joins n1 and n2. The pull-up is the mirror, with middle nodes p1 and p2 and the P bridge XPY. Swapping A and B swaps the two chains, so the inputs are interchangeable. When A and B agree, both chains of one network conduct and the other network is cut, as in the dynamic element, and Y follows. The bridge of the network that has just pulled YB then turns on with the new Y, and the bridge of the other network turns off.
+
+Take the hold state A=0, B=1 after a rise. While A and B were both 1, both N chains pulled YB to VSS, Y rose and XNY turned on. When A falls, XNA1 and XNA2 turn off, so neither chain reaches VSS by itself: the first has lost its upper device and the second its lower one. Their other devices and the bridge still form a path, from YB through XNB2 to n2, through XNY to n1 and through XNB1 to VSS, and all three gates are high (B, Y and B). On the P side XPA1 and XPA2 turn on, but XPA1 leads only to p1, which XPB1 (B high) and XPY (Y high) cut off from VDD, and XPB2 is off. So nothing pulls YB up, and a static path holds it low against leakage alone. A=1, B=0 is the mirror case through XNA1, XNY and XNA2, and after a fall XPY holds YB high in the same way. Without the bridge both chains would be open in this state and YB would float, as in the dynamic element.
+
+The chains are sized as in eg_c2_1, N 0.74 um and P 1.12 um. Two such devices in series pull like one of half the width, and the two chains in parallel like one device of the unit inverter's width. The bridges come from the schematic-level trial of reports/bridge_c2sym_1.md (`.venv/bin/python schematics/trials/run_bridge.py`), which holds each state for 10 us at 150 C at all five corners and times the later input to Y at the slow corner and -40 C, with inv_1 drivers and three inv_1 loads. We take the narrowest bridge that holds, W 0.30 um for both, the kit's narrowest device, whose contacts need no dog-bone. Its worst droop is 0.93% of vdd (fs, Y high, A=1 B=0) against the 10% limit, and its slowest later-input delay is 139 ps (Y falling), against 144 ps with 0.74 um bridges. A 0.15 um bridge also holds, but it would need a dog-bone at each contact. The droop grows with the bridge's width, from 0.75% at 0.15 um to 1.37% at 0.74 um at fs. It is set at the parting edge, not by leakage, since with the chosen bridge less than 0.01% of vdd is left at the end of the hold. We read the growth as coupling through the bridge's gate, which is Y, from the middle nodes that swing at that edge; the trial does not measure those nodes.
+
+These are schematic figures. The hold rows of the specification (hold_c2sym_1_high and _low) will measure the extracted cell.
 
 ## Reset of eg_c2rst_1
 
@@ -116,7 +127,7 @@ These are schematic figures without layout parasitics. The contention and hold b
 
 ## Layout
 
-All four cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of the first three uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
+All five cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of eg_c2wk_1, eg_c2_1 and eg_c2rst_1 uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
 
 In eg_c2_1 the feedback A and B gates lie beyond the output inverter, where every Metal1 path back to the pins crosses a supply strap or the Y and YB lines. Two Metal2 wires carry A and B from the pin pads to contacts above the P devices, and the LEF lists that Metal2 in the pins' ports. Both wires run in the upper half of the cell, so a router can leave Y's pin line on Metal2 upwards as well as downwards.
 
@@ -124,10 +135,15 @@ eg_c2rst_1 keeps eg_c2_1's chains, inverter and feedback and places the footer b
 
 eg_c2asym_1 has two islands. The first holds the five N devices of YB in the order n1 A VSS A n1 B YB B n1 Y YB, with a narrow P strip for PB and PY that begins at the YB column. The second holds the output inverter, from its Y drain on the left to its supplies, and then PA, a gate with no N device beside the inverter's VDD. The node n1 lies in three columns. The first two meet in the channel over the VSS column and the last two on the low track under the YB column, so the YB line has the channel from the first island's drains past the inverter gate to PA's drain. Y returns to the gate of NY and PY on the low track and on a line above the narrow P strip, as in eg_c2_1. The second B gate crosses no P strip. It stops in the channel, where a poly bridge joins it to the first B gate, whose pin pad lies above the P strip. The A pin pad sits on a poly bar over the two A gates above the channel, where the first island has no P strip, and a Metal2 wire at y = 2.225 um carries A to PA's gate contact under the channel. That wire passes above Y's pin line, so a router reaches Y in eg_c2asym_1 on Metal2 sideways or downwards.
 
+eg_c2sym_1 has the diffusion columns VSS n1 YB n2 VSS Y under the gates B A B A and the inverter's YB, and then a bridge island n1 Y n2, the P side being the same with VDD, p1 and p2. The bridge's gate carries Y across the channel, as the keeper of eg_c2wk_1 does. The A and B gates alternate, so neither input can be joined in poly. B's two gates meet on the line above the VSS rail, with the pin pad over the first B gate, and A's two gates meet on a Metal1 line along the channel, which is the A pin. That leaves YB no Metal1 way from its drains to the inverter gate, so YB runs on Metal2, in a column over its N and P drains and along the channel above the A pin. n1 and p1 reach the bridge on Metal1 lines over the top of the N devices and the foot of the P devices, and n2 and p2 on Metal2. The columns that the n1 and p1 lines cross keep their contacts clear of them, so the N drains of YB and n2 have one contact each, between the B line and the n1 line. The LEF lists the Metal2 as an obstruction. A router reaches A on the part of its line left of the YB column, which keeps a Metal2 space from a Via1 on the Metal2 track 0.96 um from the cell's left edge, and it reaches Y on Metal2 sideways or downwards, because the n2 line passes above it.
+
+The plan reads every width from the schematic and stops with a message where its wires no longer fit: bridges below 0.30 um or above 0.64 um (N) and 0.97 um (P), stacks below 0.68 um (N) or 0.60 um (P), and devices of one strip with unequal widths. `egrv check eg_c2sym_1` passed on copies of the schematic at both ends of these ranges.
+
 | cell | sites | size (um) | area (um2) |
 |---|---|---|---|
 | eg_c2wk_1 | 10 | 4.80 x 3.78 | 18.14 |
 | eg_c2_1 | 12 | 5.76 x 3.78 | 21.77 |
+| eg_c2sym_1 | 9 | 4.32 x 3.78 | 16.33 |
 | eg_c2rst_1 | 15 | 7.20 x 3.78 | 27.22 |
 | eg_c2asym_1 | 10 | 4.80 x 3.78 | 18.14 |
 | kit gates for one C-element: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 13 | 6.24 x 3.78 | 23.59 |
