@@ -155,7 +155,7 @@ def test_one_grid_step_off_the_strip_width_fails(tmp_path, name):
     width = 0.745 if name.startswith("XN") else 1.115
     path = copied(tmp_path, with_width(width, (name,)))
 
-    with pytest.raises(ValueError, match=re.escape(f"{name} {width:g} um") + ".*need one width"):
+    with pytest.raises(ValueError, match="need one width.*" + re.escape(f"{name} {width:g} um")):
         c2sym.draw(read_schematic(path, "eg_c2sym_1"))
 
 

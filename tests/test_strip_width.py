@@ -18,6 +18,8 @@ SHARED = [
     ("eg_c2rst_1", "XNR2", "XNR1"),
     ("eg_c2asym_1", "XNY", "XNA1"),
     ("eg_c2asym_1", "XPA", "XPO"),
+    ("eg_c2sym_1", "XNA2", "XNB1"),
+    ("eg_c2sym_1", "XPO", "XPB1"),
 ]
 
 
@@ -66,7 +68,8 @@ def test_just_inside_tolerance_draws(tmp_path, cell, device, drawn, step):
     draw(widened(tmp_path, cell, device, step), cell)
 
 
-@pytest.mark.parametrize("cell, device", [("eg_c2_1", "XNB1"), ("eg_c2rst_1", "XNR3"), ("eg_c2asym_1", "XPB")])
+@pytest.mark.parametrize("cell, device", [("eg_c2_1", "XNB1"), ("eg_c2rst_1", "XNR3"), ("eg_c2asym_1", "XPB"),
+                                          ("eg_c2sym_1", "XNA2")])
 def test_missing_width_fails(tmp_path, cell, device):
     def change(name, line):
         return re.sub(r" w=[0-9.]+u", "", line) if name == device else line

@@ -4,7 +4,7 @@ import math
 
 from egrv.cells.celement import PINS, supply_straps, upper_track, y_return
 from egrv.cells.common import (Row, clear_of_pad, devices, gate_contact, gate_poly, low_line, metal2_path, new_cell,
-                               pad_reach, pad_size, pin_pad, strap, via_pad)
+                               pad_reach, pad_size, pin_pad, strap, strip_width, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -16,16 +16,6 @@ BRIDGE_GATE = ("XNY", "XPY", "Y")
 # devices that share one strip
 N_STRIP = ("XNB1", "XNA1", "XNB2", "XNA2", "XNO")
 P_STRIP = ("XPB1", "XPA1", "XPB2", "XPA2", "XPO")
-
-
-def one_width(schematic, names, strip):
-    """The common width of devices drawn on one strip; unequal widths would go undrawn, so they fail."""
-    d = devices(schematic, names)
-    widths = sorted({d[name].w for name in names})
-    if len(widths) > 1:
-        listed = ", ".join(f"{name} {d[name].w:g} um" for name in names)
-        raise ValueError(f"{schematic.cell}: {listed} share the {strip}, so they need one width")
-    return widths[0]
 
 
 def gate_length(schematic, n_name, p_name):
@@ -77,8 +67,8 @@ def draw(schematic, row=None):
     """
     r, row = rules(), row or Row()
     tracks = Tracks(row)
-    width_n = one_width(schematic, N_STRIP, "stack's N strip")
-    width_p = one_width(schematic, P_STRIP, "stack's P strip")
+    width_n = strip_width(schematic, N_STRIP)
+    width_p = strip_width(schematic, P_STRIP)
     bridge_n, bridge_p = devices(schematic, BRIDGE_GATE[:2]).values()
     length = {name: gate_length(schematic, n, p) for name, (n, p, _) in STACK_GATES.items()}
     pad_half_width, _ = pad_size()
