@@ -81,8 +81,8 @@ until then.
      - minor
      - The asymmetric element taken from the conventional one keeps NB in the N feedback pair, so a falling A fights NB and NY.
      - Both networks are derived from ``Y = A&(B|Y)``.
-     - Planned: signoff logic and arcs for eg_c2asym_1, and the datasheet.
-     - Not built yet (eg_c2sym_1 and eg_c2asym_1). Pending unbuilt:cell:eg_c2asym_1.
+     - signoff's logic and arcs items on eg_c2asym_1 in the ``signoff run signoff/egrv.toml`` of ``make test``: its Liberty has Y's fall from A alone as a clear arc and no arc from B's fall, and the fall takes 160.9 ps at typ (doc/cells.md). The fault c2asym_ab_swapped, caught by logic:eg_c2asym_1, checks that the function is tied to the right pins.
+     - Built.
    * - m2
      - minor
      - A latch-form Liberty draws OpenSTA warning 1121 on every arc, and signoff allows no warning.

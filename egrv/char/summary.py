@@ -31,6 +31,53 @@ def at_point(table):
     return float(values[nearest(table, "index_1", SPECIFY_SLEW_NS), nearest(table, "index_2", SPECIFY_LOAD_PF)])
 
 
+def interpolate(table, slew, load):
+    """Bilinear value of a delay or slew table, as a timing tool reads it between grid points."""
+    slews = np.array([float(number) for number in table.get_array("index_1")[0]])
+    loads = np.array([float(number) for number in table.get_array("index_2")[0]])
+    values = np.array(table.get_array("values"), dtype=float)
+    across = np.array([np.interp(load, loads, row) for row in values])
+    return float(np.interp(slew, slews, across))
+
+
+def kit_timing(library, cell, related, output, kind):
+    """A kit cell's delay or slew table of one arc, the first group that has it."""
+    group = next(group for group in library.get_groups("cell") if name_of(group) == cell)
+    pin = next(pin for pin in group.get_groups("pin") if name_of(pin) == output)
+    for timing in pin.get_groups("timing"):
+        if str(timing["related_pin"]).strip('"') == related and timing.get_groups(kind):
+            return timing.get_groups(kind)[0]
+    raise SpecifyError(f"{cell} has no {kind} table from {related} to {output}")
+
+
+def kit_pin_capacitance(library, cell, pin):
+    group = next(group for group in library.get_groups("cell") if name_of(group) == cell)
+    return float(next(entry for entry in group.get_groups("pin") if name_of(entry) == pin)["capacitance"])
+
+
+def kit_gate_c_element(library):
+    """(rise, fall) in ns of Y = NAND(NAND(A, B), O21AI(A, B, Y)) from the later input, composed by hand
+    from the kit's tables: a rise runs through the first NAND's fall and the last NAND's rise, a fall
+    through the O21AI's rise and the last NAND's fall. Y also loads the O21AI's B1 input."""
+    load = SPECIFY_LOAD_PF + kit_pin_capacitance(library, "sg13g2_o21ai_1", "B1")
+    inner_a = kit_pin_capacitance(library, "sg13g2_nand2_1", "A")
+    inner_b = kit_pin_capacitance(library, "sg13g2_nand2_1", "B")
+    stages = {
+        "rise": [("sg13g2_nand2_1", "A", "cell_fall", "fall_transition", inner_a),
+                 ("sg13g2_nand2_1", "A", "cell_rise", "rise_transition", load)],
+        "fall": [("sg13g2_o21ai_1", "A1", "cell_rise", "rise_transition", inner_b),
+                 ("sg13g2_nand2_1", "B", "cell_fall", "fall_transition", load)],
+    }
+    found = {}
+    for edge, chain in stages.items():
+        slew, delay = SPECIFY_SLEW_NS, 0.0
+        for cell, related, kind, transition, stage_load in chain:
+            delay += interpolate(kit_timing(library, cell, related, "Y", kind), slew, stage_load)
+            slew = interpolate(kit_timing(library, cell, related, "Y", transition), slew, stage_load)
+        found[edge] = delay
+    return found["rise"], found["fall"]
+
+
 def first(table):
     return float(np.array(table.get_array("values"), dtype=float).flatten()[0])
 
@@ -88,6 +135,11 @@ def summary(root=ROOT):
             caps = ", ".join(f"{name_of(pin)} {float(pin['capacitance']) * 1000:.2f}" for pin in cell.get_groups("pin")
                              if str(pin["direction"]).strip('"') == "input")
             lines.append(f"| {name_of(cell)} | {float(cell['area']):.2f} | {float(cell['cell_leakage_power']):.1f} | {caps} |")
+        rise, fall = kit_gate_c_element(kit)
+        lines += ["", "The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and "
+                  "sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two "
+                  f"gates, with Y also loading the O21AI): rise {rise * 1000:.1f} ps, fall {fall * 1000:.1f} ps, "
+                  "on 23.59 um2 of cells."]
         constraints = [(name_of(cell), text, value) for cell in cells for text, value in constraint_rows(cell)]
         if constraints:
             lines += ["", "Constraints at the quickest slews of both pins:", "",

@@ -1,0 +1,70 @@
+"""The Liberty summary: table interpolation and the kit-gate C-element against OpenSTA."""
+
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from egrv.char import summary
+from egrv.kit import kit_root
+from egrv.views.specify import SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, SpecifyError, read_library
+
+KIT_LIBERTY = kit_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+# The C-element of kit gates with its feedback cut, so that OpenSTA times both paths through it.
+NETLIST = """module kit_c_element (A, B, F, Y);
+  input A, B, F; output Y;
+  wire n1, n2;
+  sg13g2_nand2_1 first (.A(A), .B(B), .Y(n1));
+  sg13g2_o21ai_1 hold (.A1(A), .A2(B), .B1(F), .Y(n2));
+  sg13g2_nand2_1 last (.A(n1), .B(n2), .Y(Y));
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return read_library(KIT_LIBERTY)
+
+
+def test_interpolation_at_and_between_grid_points(kit):
+    table = summary.kit_timing(kit, "sg13g2_inv_1", "A", "Y", "cell_rise")
+    assert summary.interpolate(table, 0.0186, 0.001) == pytest.approx(0.0205647)
+    assert summary.interpolate(table, 0.0966, 0.0234) == pytest.approx(0.127379)
+    middle = summary.interpolate(table, (0.0186 + 0.0966) / 2, 0.001)
+    assert middle == pytest.approx((0.0205647 + 0.0398334) / 2)
+
+
+def test_missing_arc_fails(kit):
+    with pytest.raises(SpecifyError, match="no cell_rise table from B"):
+        summary.kit_timing(kit, "sg13g2_inv_1", "B", "Y", "cell_rise")
+
+
+def test_kit_gate_c_element_against_opensta(kit, tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    (tmp_path / "kit_c_element.v").write_text(NETLIST)
+    (tmp_path / "run.tcl").write_text("\n".join([
+        f"read_liberty {KIT_LIBERTY}",
+        "read_verilog kit_c_element.v",
+        "link_design kit_c_element",
+        f"set_input_transition {SPECIFY_SLEW_NS} [get_ports {{A B F}}]",
+        "set feedback [get_property [get_lib_pins */sg13g2_o21ai_1/B1] capacitance]",
+        f"set_load [expr {SPECIFY_LOAD_PF} + $feedback] [get_ports Y]",
+        "report_checks -from [get_ports A] -through [get_pins first/Y] -rise_to [get_ports Y] -unconstrained -digits 4",
+        "report_checks -from [get_ports A] -through [get_pins hold/Y] -fall_to [get_ports Y] -unconstrained -digits 4",
+        "",
+    ]))
+    run = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    arrivals = [float(value) for value in re.findall(r"^\s+([\d.]+)\s+data arrival time", run.stdout, re.M)]
+    assert run.returncode == 0 and len(arrivals) == 2, run.stdout + run.stderr
+
+    rise, fall = summary.kit_gate_c_element(kit)
+    print(f"kit-gate C-element, hand {rise * 1000:.1f} / {fall * 1000:.1f} ps, "
+          f"OpenSTA {arrivals[0] * 1000:.1f} / {arrivals[1] * 1000:.1f} ps")
+
+    # The hand composition reads each stage once at its input slew; OpenSTA agrees within a few %.
+    assert rise == pytest.approx(arrivals[0], rel=0.05)
+    assert fall == pytest.approx(arrivals[1], rel=0.05)
+    assert fall > 1.3 * rise

@@ -37,7 +37,7 @@ The flow must not rewrite the netlist. GPL_TIMING_DRIVEN = 0 and SKIP_INCREMENTA
 
 ## Result
 
-The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from the `egrv block pipeline` run of `make test`. The power ring and the Metal stripes frame the core. Fill and decap cells cover the rows. The logic sits in five rows near the top edge, under the ports RESET_B, REQ_A, REQ_B and ACK_IN, and the completion join and its output buffer sit near the bottom edge, beside DONE, ACK_OUT and REQ_OUT. The stages abut the kit's inverters and buffers in the same rows, flipped and unflipped.
+The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` on this machine. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The four stages, their inverters and the input acknowledge buffer sit in four rows at the middle of the core, where the stages abut the kit's inverters and buffers, flipped and unflipped. The request join sits to the left, near REQ_A, REQ_B and ACK_IN on the left edge. The done join, the completion gate and the output buffer sit to the right, near DONE_A, DONE_B, RESET_B and REQ_OUT on the right edge. The acknowledge join sits near the top edge, under ACK_OUT_A and ACK_OUT_B.
 
 ![routed pipeline block](pipeline_block.png)
 
@@ -45,12 +45,12 @@ The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/bas
 |---|---|
 | die | 145 x 145 um (21025 um2) |
 | core | 104.64 x 102.06 um (10680 um2, 27 rows) |
-| cell area of the netlist | 189 um2 |
+| cell area of the netlist | 223 um2 |
 | utilisation | 2% |
-| instances added by the flow | 818 sg13g2_decap_8, 3 sg13g2_decap_4, 30 sg13g2_fill_1, 7 sg13g2_fill_2 |
+| instances added by the flow | 815 sg13g2_decap_8, 2 sg13g2_decap_4, 32 sg13g2_fill_1, 9 sg13g2_fill_2 |
 | router DRC violations | 0 |
 
-The platform adds no tap, tie or port buffer cells here. Our check (egrv/block.py) compares the instance-to-master map of 6_final.odb with the hand netlist and allows only fill cells and kit buffers on port nets beside it. Its tests in tests/test_block.py remove an instance, swap a master for another egrv cell and add a buffer on an inner net in copies of the routed database, and give a missing and a garbled .odb; each must fail.
+The platform adds no tap, tie or port buffer cells here. Our check (egrv/block.py) compares the instance-to-master map of 6_final.odb with the hand netlist and allows only fill cells and kit buffers on port nets beside it. Its tests in tests/test_block.py remove an instance, swap a master for another egrv cell and add a buffer on an inner net in copies of the routed database, and give a missing and a garbled .odb; each must fail. signoff's routed item runs the kit's DRC and LVS on 6_final.gds and finds every listed cell in it as now drawn.
 
 ## Testbench
 

@@ -115,7 +115,18 @@ The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output ar
 
 A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
 
-At the typical corner and the point that the Verilog models use (96.6 ps slew, 23.4 fF load), the three elements switch in 146 to 177 ps (reports/liberty_summary.md, written by `python -m egrv.char.summary` from the Liberty of `make lib`). That is 15 to 50 ps slower than a kit NAND2's rise and about as fast as its fall, and each element does the work of three kit gates. The weak-feedback element is the slowest on a falling output, 177 ps against 151 ps for eg_c2_1, because its stacks fight the keeper. Its inputs load the driver least, 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise. A low RESET_B clears Y in 262 ps through the 0.50 um reset pull-up.
+The table gives the delay from the later input to Y at the point that the Verilog models use (96.6 ps input slew, 23.4 fF load), the slowest of A and B for each edge. The figures of our cells come from lib/, through reports/liberty_summary.md (written by `python -m egrv.char.summary` from the Liberty of `make lib`). The kit-gate C-element is composed by hand in that report from the kit's own tables, stage by stage, and tests/test_summary.py finds OpenSTA within 5% of it.
+
+| cell | typ rise (ps) | typ fall (ps) | slow rise (ps) | slow fall (ps) | area (um2) |
+|---|---|---|---|---|---|
+| eg_c2wk_1 | 157.3 | 177.1 | 229.6 | 254.5 | 18.14 |
+| eg_c2_1 | 152.1 | 150.7 | 222.9 | 224.8 | 21.77 |
+| eg_c2sym_1 | 142.2 | 138.8 | 209.4 | 208.4 | 16.33 |
+| eg_c2rst_1 | 163.2 | 155.4 | 240.5 | 232.0 | 27.22 |
+| eg_c2asym_1, fall from A alone | 155.3 | 160.9 | 230.6 | 236.6 | 18.14 |
+| kit gates: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 172.0 | 276.2 | 253.8 | 418.1 | 23.59 |
+
+Every element of ours is faster than the kit-gate C-element, at typ by 9 to 30 ps on a rise and by 99 to 137 ps on a fall, and at slow by 13 to 44 ps and 164 to 210 ps. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
 
 signoff's arcs item simulates every table again at drawn grid points and compares delays and slews within 5% or 2 ps, capacitance, leakage and energy within a factor of 1.35, and checks that the cell works at each recovery, removal and pulse width and is disturbed 30% short of it. Our own tests in tests/test_char_*.py compare OpenSTA's interpolation between grid points with fresh runs, pin capacitance and internal energy with hand estimates from the extracted netlists, and the growth of the energy tables with load.
 

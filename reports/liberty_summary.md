@@ -12,12 +12,19 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2_1 | A to Y | rise | 152.1 | 109.0 |
 | eg_c2_1 | B to Y | fall | 146.2 | 83.8 |
 | eg_c2_1 | B to Y | rise | 147.9 | 109.0 |
+| eg_c2asym_1 | A to Y | fall | 160.9 | 87.6 |
+| eg_c2asym_1 | A to Y | rise | 155.3 | 111.3 |
+| eg_c2asym_1 | B to Y | rise | 145.3 | 111.3 |
 | eg_c2rst_1 | A to Y | fall | 155.4 | 84.1 |
 | eg_c2rst_1 | A to Y | rise | 163.2 | 109.6 |
 | eg_c2rst_1 | B to Y | fall | 150.6 | 84.0 |
 | eg_c2rst_1 | B to Y | rise | 161.3 | 109.7 |
 | eg_c2rst_1 | RESET_B to Y | fall | 261.7 | 98.4 |
 | eg_c2rst_1 | RESET_B to Y | rise | 161.1 | 109.6 |
+| eg_c2sym_1 | A to Y | fall | 138.2 | 82.2 |
+| eg_c2sym_1 | A to Y | rise | 141.7 | 107.1 |
+| eg_c2sym_1 | B to Y | fall | 138.8 | 82.1 |
+| eg_c2sym_1 | B to Y | rise | 142.2 | 107.0 |
 | eg_c2wk_1 | A to Y | fall | 177.1 | 98.2 |
 | eg_c2wk_1 | A to Y | rise | 157.3 | 118.1 |
 | eg_c2wk_1 | B to Y | fall | 171.8 | 98.2 |
@@ -32,10 +39,14 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | cell | area (um2) | leakage (pW) | input capacitance (fF) |
 |---|---|---|---|
 | eg_c2_1 | 21.77 | 217.5 | A 7.26, B 8.08 |
+| eg_c2asym_1 | 18.14 | 189.2 | A 4.61, B 2.65 |
 | eg_c2rst_1 | 27.22 | 305.6 | A 7.80, B 8.10, RESET_B 5.35 |
+| eg_c2sym_1 | 16.33 | 194.6 | A 5.22, B 5.14 |
 | eg_c2wk_1 | 18.14 | 282.8 | A 4.59, B 5.24 |
 | sg13g2_inv_1 | 5.44 | 63.0 | A 2.87 |
 | sg13g2_nand2_1 | 7.26 | 81.2 | A 2.89, B 2.98 |
+
+The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 172.0 ps, fall 276.2 ps, on 23.59 um2 of cells.
 
 Constraints at the quickest slews of both pins:
 
@@ -55,12 +66,19 @@ Constraints at the quickest slews of both pins:
 | eg_c2_1 | A to Y | rise | 222.9 | 168.1 |
 | eg_c2_1 | B to Y | fall | 221.8 | 137.9 |
 | eg_c2_1 | B to Y | rise | 219.5 | 168.1 |
+| eg_c2asym_1 | A to Y | fall | 236.6 | 143.3 |
+| eg_c2asym_1 | A to Y | rise | 230.6 | 171.8 |
+| eg_c2asym_1 | B to Y | rise | 214.9 | 171.8 |
 | eg_c2rst_1 | A to Y | fall | 232.0 | 138.3 |
 | eg_c2rst_1 | A to Y | rise | 240.5 | 169.6 |
 | eg_c2rst_1 | B to Y | fall | 228.8 | 138.2 |
 | eg_c2rst_1 | B to Y | rise | 240.3 | 169.6 |
 | eg_c2rst_1 | RESET_B to Y | fall | 394.5 | 160.5 |
 | eg_c2rst_1 | RESET_B to Y | rise | 244.8 | 169.5 |
+| eg_c2sym_1 | A to Y | fall | 207.9 | 134.9 |
+| eg_c2sym_1 | A to Y | rise | 208.9 | 165.4 |
+| eg_c2sym_1 | B to Y | fall | 208.4 | 135.0 |
+| eg_c2sym_1 | B to Y | rise | 209.4 | 165.4 |
 | eg_c2wk_1 | A to Y | fall | 254.5 | 157.8 |
 | eg_c2wk_1 | A to Y | rise | 229.6 | 181.5 |
 | eg_c2wk_1 | B to Y | fall | 252.0 | 157.8 |
@@ -75,10 +93,14 @@ Constraints at the quickest slews of both pins:
 | cell | area (um2) | leakage (pW) | input capacitance (fF) |
 |---|---|---|---|
 | eg_c2_1 | 21.77 | 982.1 | A 7.04, B 7.80 |
+| eg_c2asym_1 | 18.14 | 701.0 | A 4.43, B 2.59 |
 | eg_c2rst_1 | 27.22 | 1120.6 | A 7.58, B 7.87, RESET_B 5.09 |
+| eg_c2sym_1 | 16.33 | 840.0 | A 5.03, B 4.94 |
 | eg_c2wk_1 | 18.14 | 1154.5 | A 4.44, B 5.02 |
 | sg13g2_inv_1 | 5.44 | 306.5 | A 2.70 |
 | sg13g2_nand2_1 | 7.26 | 316.2 | A 2.72, B 2.79 |
+
+The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 253.8 ps, fall 418.1 ps, on 23.59 um2 of cells.
 
 Constraints at the quickest slews of both pins:
 
