@@ -75,7 +75,7 @@ until then.
      - serious
      - A measure that fails inside a .control loop keeps the previous value and ngspice exits 0, so a grid point is written wrong without notice.
      - Tables start as NaN, and the runner fails on a failed measure, an "Error" line or a NaN left in a table.
-     - tests/test_char_session.py: a session whose middle grid point cannot be met fails, and the log reader fails on a failed measure, an error line, a missing or repeated value and a value that is not a number. tests/test_char_tables.py: a NaN left in a table fails.
+     - tests/test_char_session.py: a session whose middle grid point cannot be met fails. tests/test_ngspice.py: both log readers of the runner fail on a failed measure, an error line, a missing or repeated value, a value that is not a number and a missing log. tests/test_char_tables.py: a NaN left in a table fails.
      - Built.
    * - m1
      - minor

@@ -1,53 +1,17 @@
-"""The keeper trial's log reader, worst-case selector and choice rule."""
+"""The keeper trial's worst-case selector, choice rule and a second measurement of contention."""
 
 import importlib.util
 from pathlib import Path
 
 import pytest
 
+from egrv.ngspice import read_measures, run_deck
+
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "keeper"
 
 spec = importlib.util.spec_from_file_location("run_keeper", ROOT / "schematics" / "trials" / "run_keeper.py")
 keeper = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(keeper)
-
-LOG = (CASES / "starting_keeper_slow.log").read_text()
-NAMES = ("contention_rise", "contention_fall", "y_start_rise", "y_start_fall")
-
-
-def test_failed_measure_reads_as_no_switch():
-    values = keeper.parse_log(LOG, NAMES, may_fail=("contention_rise", "contention_fall"))
-
-    assert values["contention_fall"] is None
-    assert values["contention_rise"] == pytest.approx(4.158543e-10)
-
-
-def test_failed_measure_that_may_not_fail():
-    with pytest.raises(keeper.TrialError):
-        keeper.parse_log(LOG, NAMES)
-
-
-def test_missing_measure_fails():
-    with pytest.raises(keeper.TrialError):
-        keeper.parse_log(LOG, NAMES + ("y_end_rise",), may_fail=NAMES)
-
-
-def test_garbled_value_fails():
-    garbled = LOG.replace("y_start_rise        =  7.371753e-07", "y_start_rise        =  garbage")
-    with pytest.raises(keeper.TrialError):
-        keeper.parse_log(garbled, NAMES, may_fail=NAMES[:2])
-
-
-def test_other_ngspice_error_fails():
-    with pytest.raises(keeper.TrialError):
-        keeper.parse_log(LOG + "\nError: timestep too small\n", NAMES, may_fail=NAMES[:2])
-
-
-def test_empty_log_fails():
-    with pytest.raises(keeper.TrialError):
-        keeper.parse_log("", NAMES, may_fail=NAMES)
-
 
 @pytest.mark.parametrize("values", [{"a": 1.0, "b": 2.0}, {"b": 2.0, "a": 1.0}])
 def test_worst_is_the_larger_in_both_orders(values):
@@ -138,13 +102,11 @@ def test_contention_against_waveform_crossings(tmp_path):
     limits = keeper.load_spec()
     corner = next(corner for corner in limits.contention_corners if corner.name == "slow")
     width, length = keeper.read_keeper((ROOT / "schematics" / "eg_c2wk_1.spice").read_text())[0]
-    keeper.prepare(tmp_path, keeper.CONTENTION_DECK, corner, width, length,
-                   keeper.kit_file("libs.tech/ngspice/.spiceinit"))
-    deck = tmp_path / keeper.CONTENTION_DECK
-    deck.write_text(deck.read_text().replace("run\n", "run\nwrdata waves.txt v(br) v(yr) v(bf) v(yf)\n", 1))
+    deck, files = keeper.job_files(keeper.CONTENTION_DECK, corner, width, length)
+    deck = deck.replace("run\n", "run\nwrdata waves.txt v(br) v(yr) v(bf) v(yf)\n", 1)
 
-    values = keeper.parse_log(keeper.run_ngspice(tmp_path, keeper.CONTENTION_DECK),
-                              keeper.CONTENTION_MEASURES + keeper.CONTENTION_CHECKS)
+    values = read_measures(run_deck(tmp_path, deck, keeper.CONTENTION_DECK, files),
+                           keeper.CONTENTION_MEASURES + keeper.CONTENTION_CHECKS)
 
     # wrdata writes a time column before each vector
     rows = [[float(field) for field in line.split()] for line in (tmp_path / "waves.txt").read_text().splitlines()
@@ -161,3 +123,26 @@ def test_contention_against_waveform_crossings(tmp_path):
     assert values["contention_rise"] == pytest.approx(rise, abs=1e-12)
     assert values["contention_fall"] == pytest.approx(fall, abs=1e-12)
     assert 0 < rise < 400e-12 and 0 < fall < 400e-12
+
+
+def test_contention_job_reads_a_failed_contention_as_no_switch(monkeypatch, tmp_path):
+    log = (ROOT / "tests" / "cases" / "keeper" / "starting_keeper_slow.log").read_text()
+    log = log.replace("y_start_fall", "y_end_rise          =  1.2e-07\ny_end_fall          =  1.079e+00\ny_start_fall")
+    monkeypatch.setattr(keeper, "run_deck", lambda folder, deck, name, files: log)
+    monkeypatch.setattr(keeper, "RUN_ROOT", tmp_path)
+    corner = next(corner for corner in keeper.load_spec().contention_corners if corner.name == "slow")
+
+    delays, ends = keeper.run_job(("contention", corner, 1.20, 0.13))
+
+    assert delays["fall"] is None and delays["rise"] == pytest.approx(415.8543)
+    assert ends == {"rise": pytest.approx(1.2e-07), "fall": pytest.approx(1.079)}
+
+
+def test_hold_job_with_a_failed_measure_fails(monkeypatch, tmp_path):
+    log = (ROOT / "tests" / "cases" / "keeper" / "starting_keeper_slow.log").read_text()
+    monkeypatch.setattr(keeper, "run_deck", lambda folder, deck, name, files: log)
+    monkeypatch.setattr(keeper, "RUN_ROOT", tmp_path)
+    corner = keeper.load_spec().hold_corners[0]
+
+    with pytest.raises(keeper.TrialError, match="hold_typ"):
+        keeper.run_job(("hold", corner, 1.20, 0.13))

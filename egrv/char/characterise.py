@@ -1,8 +1,6 @@
 """egrv char: Liberty tables of each cell from ngspice runs on its extracted netlist."""
 
-import concurrent.futures
 import math
-import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,8 +8,8 @@ import numpy as np
 
 from egrv.char.plan import (CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS,
                             plan_cell)
-from egrv.char.session import (Event, Measure, Run, SessionError, deck_text, node, place, read_values,
-                               run_ngspice, settle_time)
+from egrv.char.session import Event, Measure, Run, deck_text, node, place, settle_time
+from egrv.ngspice import NgspiceError, map_jobs, read_echoed, run_deck
 
 NS, PF = 1e-9, 1e-12
 
@@ -141,8 +139,8 @@ def simulate(cell, ports, netlist, corner, runs, folder):
             run.start_level = function.decided(dict(zip(function.inputs, run.path[0])))
     inputs, outputs = session_pins(cell, ports)
     deck, names = deck_text(cell, ports, inputs, outputs, Path(netlist).resolve(), corner, slots, runs, OPTIONS)
-    text = run_ngspice(folder, deck)
-    values = read_values(text, names, where=f"{cell} at {corner.name} ({folder})")
+    text = run_deck(folder, deck, "session.sp")
+    values = read_echoed(text, names, where=f"{cell} at {corner.name} ({folder})")
     results = {}
     for (number, name), value in values.items():
         results.setdefault(runs[number].key, {})[name] = value
@@ -405,8 +403,6 @@ def characterise_cell(name, netlist, corner, folder, part="all"):
 def characterise(names, netlists, corner, folder, workers=None):
     """{cell: CellResult}, with one worker per core over the main sessions and the constraint searches."""
     from egrv.char.cells import LOGIC
-    # the cores this process may use, which taskset narrows and os.cpu_count() does not
-    workers = workers or len(os.sched_getaffinity(0))
     jobs = [(name, "main") for name in names]
     jobs += [(name, "constraints") for name in names if LOGIC[name].asynchronous]
 
@@ -418,22 +414,23 @@ def characterise(names, netlists, corner, folder, workers=None):
             return len(main_runs(plan))
         return (SEARCH_ROUNDS + 3) * len(constraint_searches(plan))
 
+    def run_job(job):
+        name, part = job
+        return characterise_cell(name, netlists[name], corner, Path(folder) / name / part, part)
+
     jobs.sort(key=runs_of, reverse=True)
+    try:
+        found = map_jobs(run_job, jobs, workers)
+    except NgspiceError as error:
+        raise CharError(str(error)) from error
+
     results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(characterise_cell, name, netlists[name], corner, Path(folder) / name / part, part): (name, part)
-                   for name, part in jobs}
-        for future in concurrent.futures.as_completed(futures):
-            name, part = futures[future]
-            try:
-                found = future.result()
-            except SessionError as error:
-                raise CharError(str(error)) from error
-            if name not in results:
-                results[name] = found
-            elif part == "constraints":
-                results[name].constraints, results[name].pulses = found.constraints, found.pulses
-            else:
-                found.constraints, found.pulses = results[name].constraints, results[name].pulses
-                results[name] = found
+    for (name, part), result in zip(jobs, found):
+        if name not in results:
+            results[name] = result
+        elif part == "constraints":
+            results[name].constraints, results[name].pulses = result.constraints, result.pulses
+        else:
+            result.constraints, result.pulses = results[name].constraints, results[name].pulses
+            results[name] = result
     return results

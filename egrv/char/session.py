@@ -2,19 +2,14 @@
 
 Every run of a session is the same circuit. Each input is a PWL source whose levels over the
 history slots and whose last four points are parameters, so a run is set up with alterparam and
-reset, simulated, measured and printed. The values start as NaN in Python, and a session fails on
-a failed measure, on any error line and on a value that is missing or not a number.
+reset, simulated, measured and echoed. egrv.ngspice runs the deck and reads the echoed values,
+and a session fails on a failed measure, on any error line and on a value that is missing or not
+a number.
 """
 
-import math
-import os
-import re
-import shutil
-import subprocess
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from egrv.kit import KIT, kit_file, kit_root
+from egrv.ngspice import NgspiceError
 
 # Inputs and outputs switch at 50%, slews run from 20% to 80%.
 THRESHOLD = 0.5
@@ -26,12 +21,9 @@ HISTORY_RAMP = 30e-12
 SETTLE_BASE = 0.4e-9
 SETTLE_OHMS = 25e3
 
-VALUE_LINE = re.compile(r"^egrv (\S+) (\S+) (\S+)\s*$")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 
-
-class SessionError(RuntimeError):
-    """A session that could not run, or whose log does not give every value."""
+class SessionError(NgspiceError):
+    """A session whose runs cannot be set up."""
 
 
 @dataclass(frozen=True)
@@ -168,7 +160,7 @@ def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, option
     for pin in outputs:
         lines.append(f"cload_{node(pin)} {node(pin)} 0 {{cl}}")
         lines.append(f".nodeset v({node(pin)})={{{node(pin)}_start}}")
-    lines += [f".option {options}", ".control", "set num_threads=1"]
+    lines += [f".option {options}", ".control"]
 
     for number, run in enumerate(runs):
         settings = [f"slot={run.slot:.6g}", f"cl={run.load:.6g}"]
@@ -197,64 +189,6 @@ def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, option
         lines.append("destroy all")
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines), names
-
-
-def run_ngspice(folder, deck):
-    """Run one deck in its own folder with one thread; returns the log text."""
-    if shutil.which("ngspice") is None:
-        raise SessionError("ngspice not found on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit_file("libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
-    (folder / "session.sp").write_text(deck)
-
-    # The kit's .spiceinit finds its models through $PDK_ROOT and $PDK.
-    environment = dict(os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1")
-    log = folder / "session.log"
-    with open(log, "w") as output:
-        try:
-            completed = subprocess.run(["ngspice", "-b", "session.sp"], cwd=folder, env=environment,
-                                       stdout=output, stderr=subprocess.STDOUT)
-        except OSError as error:
-            raise SessionError(f"cannot start ngspice: {error}") from error
-    text = log.read_text(errors="replace")
-    if completed.returncode != 0:
-        raise SessionError(f"ngspice exited with {completed.returncode}, see {log}")
-    return text
-
-
-def read_values(text, names, where="session"):
-    """{(run, measure): value} from a session log. Every name must be printed once as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        stripped = line.strip()
-        if re.search(r"\berror\b", stripped, re.IGNORECASE):
-            raise SessionError(f"{where}: ngspice reports an error: {stripped}")
-        if stripped.endswith("failed!"):
-            raise SessionError(f"{where}: a measure failed: {stripped}")
-        match = VALUE_LINE.match(stripped)
-        if not match:
-            if stripped.startswith("egrv "):
-                raise SessionError(f"{where}: cannot read the value line {stripped!r}")
-            continue
-        if not match.group(1).isdigit():
-            raise SessionError(f"{where}: {match.group(1)!r} is no run number, in {stripped!r}")
-        key = (int(match.group(1)), match.group(2))
-        if key in found:
-            raise SessionError(f"{where}: run {key[0]} printed {key[1]} twice")
-        if not NUMBER.match(match.group(3)):
-            raise SessionError(f"{where}: run {key[0]} {key[1]} is not a number: {match.group(3)}")
-        value = float(match.group(3))
-        if not math.isfinite(value):
-            raise SessionError(f"{where}: run {key[0]} {key[1]} is not finite")
-        found[key] = value
-    missing = [key for key in names if key not in found]
-    if missing:
-        raise SessionError(f"{where}: {len(missing)} values missing from the log, first run {missing[0][0]} {missing[0][1]}")
-    extra = [key for key in found if key not in set(names)]
-    if extra:
-        raise SessionError(f"{where}: the log prints values that no run asked for: {extra[0]}")
-    return found
 
 
 @dataclass(frozen=True)

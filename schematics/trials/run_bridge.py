@@ -1,22 +1,19 @@
 """Bridge trial of eg_c2sym_1: hold droop and delay for each candidate bridge width."""
 
 import argparse
-import concurrent.futures
 import math
-import os
 import re
-import shutil
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-# The log reader, corner rewriting and hold figures are the keeper trial's.
+from egrv.ngspice import NgspiceError, map_jobs, read_measures, run_deck
+
+# The corner rewriting and hold figures are the keeper trial's.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run_keeper import (HOLD_MEASURES, HOLD_SHARE_OF_LIMIT, HOLD_STATES, Corner, TrialError,  # noqa: E402
-                        hold_figures, parse_log, pct, run_ngspice, set_corner, state_label, worst_of)
-
-from egrv.kit import kit_file  # noqa: E402
+                        hold_figures, pct, set_corner, state_label, worst_of)
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIALS = ROOT / "schematics" / "trials"
@@ -187,46 +184,39 @@ def choose(results, spec):
 
 # Runs
 
-def prepare(folder, deck_name, corner, width, spiceinit):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "eg_c2sym_1.spice").write_text(set_bridges(SCHEMATIC.read_text(), width))
-    (folder / deck_name).write_text(set_corner((TRIALS / deck_name).read_text(), corner))
+def job_files(deck_name, corner, width):
+    """The deck at the corner, and the files beside it: the schematic with the bridges set."""
+    deck = set_corner((TRIALS / deck_name).read_text(), corner)
+    return deck, {SCHEMATIC.name: set_bridges(SCHEMATIC.read_text(), width)}
 
 
-def run_job(job, spiceinit):
+def run_job(job):
     kind, corner, width = job
     folder = RUN_ROOT / f"{kind}_{corner.name}_w{width:.2f}".replace(".", "p")
-    deck = DELAY_DECK if kind == "delay" else HOLD_DECK
-    prepare(folder, deck, corner, width, spiceinit)
-    text = run_ngspice(folder, deck)
+    deck_name = DELAY_DECK if kind == "delay" else HOLD_DECK
+    deck, files = job_files(deck_name, corner, width)
     try:
+        text = run_deck(folder, deck, deck_name, files)
         if kind == "delay":
-            return job, delay_figures(parse_log(text, DELAY_MEASURES + DELAY_CHECKS), corner.vdd)
-        return job, hold_figures(parse_log(text, HOLD_MEASURES), corner.vdd)
-    except TrialError as error:
+            return delay_figures(read_measures(text, DELAY_MEASURES + DELAY_CHECKS), corner.vdd)
+        return hold_figures(read_measures(text, HOLD_MEASURES), corner.vdd)
+    except (NgspiceError, TrialError) as error:
         raise TrialError(f"{folder}: {error}") from error
 
 
-def run_all(spec, jobs_count):
-    spiceinit = kit_file("libs.tech/ngspice/.spiceinit")
-    if shutil.which("ngspice") is None:
-        raise TrialError("ngspice not found on PATH")
+def run_all(spec, workers=None):
     jobs = [("delay", spec.delay_corner, width) for width in CANDIDATES]
     jobs += [("hold", corner, width) for width in CANDIDATES for corner in spec.hold_corners]
     results = {width: Result(width) for width in CANDIDATES}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_count) as pool:
-        futures = [pool.submit(run_job, job, spiceinit) for job in jobs]
-        for future in concurrent.futures.as_completed(futures):
-            (kind, corner, width), figures = future.result()
-            result = results[width]
-            if kind == "delay":
-                result.delay.update(figures)
-            else:
-                worst, end = figures
-                for state in HOLD_STATES:
-                    result.hold[(corner.name, state)] = worst[state]
-                    result.hold_end[(corner.name, state)] = end[state]
+    for (kind, corner, width), figures in zip(jobs, map_jobs(run_job, jobs, workers)):
+        result = results[width]
+        if kind == "delay":
+            result.delay.update(figures)
+        else:
+            worst, end = figures
+            for state in HOLD_STATES:
+                result.hold[(corner.name, state)] = worst[state]
+                result.hold_end[(corner.name, state)] = end[state]
     return [results[width] for width in CANDIDATES]
 
 
@@ -326,12 +316,12 @@ def write_report(results, spec, chosen, notes, path=REPORT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
-                        help="ngspice sessions at a time, each single-threaded")
+    parser.add_argument("--jobs", type=int, help="ngspice sessions at a time, each single-threaded "
+                        "(default: one per core)")
     args = parser.parse_args(argv)
     try:
         spec = load_spec()
-        results = run_all(spec, max(1, args.jobs))
+        results = run_all(spec, args.jobs)
         chosen, notes = choose(results, spec)
         write_report(results, spec, chosen, notes)
     except TrialError as error:

@@ -1,18 +1,14 @@
 """Keeper trial of eg_c2wk_1: contention and hold droop for each candidate keeper."""
 
 import argparse
-import concurrent.futures
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egrv.kit import KIT, kit_file, kit_root
+from egrv.ngspice import NgspiceError, map_jobs, read_measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIALS = ROOT / "schematics" / "trials"
@@ -52,11 +48,6 @@ HOLD_MEASURES = tuple(
     for state in HOLD_STATES
     for kind in ("y_set", "y_end", "y_min" if state.startswith("high") else "y_max")
 )
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})(?:\s|$)")
-FAILED_LINE = re.compile(r"^\s*\.meas\w*\s+tran\s+(\w+)\s.*failed!\s*$", re.IGNORECASE)
-MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
 
 
 class TrialError(RuntimeError):
@@ -193,47 +184,6 @@ def read_keeper(schematic_text):
     return sizes["XKN"], sizes["XKP"]
 
 
-# Log parsing
-
-def parse_log(text, names, may_fail=()):
-    """Return {name: value or None}. Only names in may_fail may fail."""
-    values, failed = {}, set()
-    for line in text.splitlines():
-        match = VALUE_LINE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in values:
-                raise TrialError(f"measure {match.group(1)} printed twice")
-            values[match.group(1)] = float(match.group(2))
-            continue
-        match = FAILED_LINE.match(line)
-        if match:
-            failed.add(match.group(1).lower())
-            continue
-        match = MEASURE_ERROR.match(line)
-        if match and match.group(1).lower() in {name.lower() for name in names}:
-            continue
-        if "error" in line.lower():
-            raise TrialError(f"ngspice error: {line.strip()}")
-
-    if "Measurements for Transient Analysis" not in text:
-        raise TrialError("no transient measurements in the log")
-    result = {}
-    for name in names:
-        if name in values and name.lower() in failed:
-            raise TrialError(f"measure {name} both printed and failed")
-        if name in values:
-            if not math.isfinite(values[name]):
-                raise TrialError(f"measure {name} is not a number")
-            result[name] = values[name]
-        elif name.lower() in failed and name in may_fail:
-            result[name] = None
-        elif name.lower() in failed:
-            raise TrialError(f"measure {name} failed")
-        else:
-            raise TrialError(f"measure {name} missing from the log")
-    return result
-
-
 # Figures
 
 def contention_figures(values, vdd):
@@ -322,55 +272,30 @@ def choose(results, spec):
 
 # Runs
 
-def prepare(folder, deck_name, corner, width, length, spiceinit):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "eg_c2wk_1.spice").write_text(
-        set_keeper(SCHEMATIC.read_text(), width, length)
-    )
-    (folder / deck_name).write_text(set_corner((TRIALS / deck_name).read_text(), corner))
+def job_files(deck_name, corner, width, length):
+    """The deck at the corner, and the files beside it: the schematic with the keeper set."""
+    deck = set_corner((TRIALS / deck_name).read_text(), corner)
+    return deck, {SCHEMATIC.name: set_keeper(SCHEMATIC.read_text(), width, length)}
 
 
-def run_ngspice(folder, deck_name):
-    # The kit's .spiceinit finds the models through $PDK_ROOT and $PDK.
-    environment = dict(
-        os.environ, PDK_ROOT=str(kit_root().parent), PDK=KIT, OMP_NUM_THREADS="1"
-    )
-    log = folder / "run.log"
-    with open(log, "w") as output:
-        try:
-            completed = subprocess.run(
-                ["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                stdout=output, stderr=subprocess.STDOUT,
-            )
-        except OSError as error:
-            raise TrialError(f"cannot start ngspice: {error}") from error
-    if completed.returncode != 0:
-        raise TrialError(f"ngspice exited with {completed.returncode}, see {log}")
-    return log.read_text(errors="replace")
-
-
-def run_job(job, spiceinit):
+def run_job(job):
     kind, corner, width, length = job
     folder = RUN_ROOT / f"{kind}_{corner.name}_w{width:.2f}_l{length:.2f}".replace(".", "p")
-    deck = CONTENTION_DECK if kind == "contention" else HOLD_DECK
-    prepare(folder, deck, corner, width, length, spiceinit)
-    text = run_ngspice(folder, deck)
+    deck_name = CONTENTION_DECK if kind == "contention" else HOLD_DECK
+    deck, files = job_files(deck_name, corner, width, length)
     try:
+        text = run_deck(folder, deck, deck_name, files)
         if kind == "contention":
-            values = parse_log(
+            values = read_measures(
                 text, CONTENTION_MEASURES + CONTENTION_CHECKS, may_fail=CONTENTION_MEASURES
             )
-            return job, contention_figures(values, corner.vdd)
-        return job, hold_figures(parse_log(text, HOLD_MEASURES), corner.vdd)
-    except TrialError as error:
+            return contention_figures(values, corner.vdd)
+        return hold_figures(read_measures(text, HOLD_MEASURES), corner.vdd)
+    except (NgspiceError, TrialError) as error:
         raise TrialError(f"{folder}: {error}") from error
 
 
-def run_all(spec, jobs_count):
-    spiceinit = kit_file("libs.tech/ngspice/.spiceinit")
-    if shutil.which("ngspice") is None:
-        raise TrialError("ngspice not found on PATH")
+def run_all(spec, workers=None):
     jobs = [
         (kind, corner, width, length)
         for width, length in CANDIDATES
@@ -380,19 +305,16 @@ def run_all(spec, jobs_count):
         for corner in corners
     ]
     results = {keeper: Result(*keeper) for keeper in CANDIDATES}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs_count) as pool:
-        futures = [pool.submit(run_job, job, spiceinit) for job in jobs]
-        for future in concurrent.futures.as_completed(futures):
-            (kind, corner, width, length), (first, second) = future.result()
-            result = results[(width, length)]
-            if kind == "contention":
-                for edge in first:
-                    result.contention[(corner.name, edge)] = first[edge]
-                    result.y_end[(corner.name, edge)] = second[edge]
-            else:
-                for state in first:
-                    result.hold[(corner.name, state)] = first[state]
-                    result.hold_end[(corner.name, state)] = second[state]
+    for (kind, corner, width, length), (first, second) in zip(jobs, map_jobs(run_job, jobs, workers)):
+        result = results[(width, length)]
+        if kind == "contention":
+            for edge in first:
+                result.contention[(corner.name, edge)] = first[edge]
+                result.y_end[(corner.name, edge)] = second[edge]
+        else:
+            for state in first:
+                result.hold[(corner.name, state)] = first[state]
+                result.hold_end[(corner.name, state)] = second[state]
     return [results[keeper] for keeper in CANDIDATES]
 
 
@@ -611,12 +533,12 @@ def write_report(results, spec, chosen, notes, path=REPORT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=min(4, len(os.sched_getaffinity(0))),
-                        help="ngspice sessions at a time, each single-threaded")
+    parser.add_argument("--jobs", type=int, help="ngspice sessions at a time, each single-threaded "
+                        "(default: one per core)")
     args = parser.parse_args(argv)
     try:
         spec = load_spec()
-        results = run_all(spec, max(1, args.jobs))
+        results = run_all(spec, args.jobs)
         chosen, notes = choose(results, spec)
         write_report(results, spec, chosen, notes)
     except TrialError as error:

@@ -16,7 +16,7 @@ Run the whole trial from the repository root:
 .venv/bin/python schematics/trials/run_keeper.py
 ```
 
-It reads the corners and limits from signoff/egrv.limits.toml, writes one run folder per keeper, deck and corner under build/keeper_c2wk_1/, and runs up to four single-threaded ngspice sessions at a time (`--jobs N` changes that). The full trial is 88 sessions and took about 27 CPU minutes here, 7 minutes with four at a time. It exits with an error when a run folder's log has an ngspice error, a missing or unparsed measure, or a start state that was not reached. A contention measure that fails inside its 10 ns window is the result "does not switch".
+It reads the corners and limits from signoff/egrv.limits.toml, writes one run folder per keeper, deck and corner under build/keeper_c2wk_1/, and runs one single-threaded ngspice session for each core it may use (`--jobs N` changes that). The full trial is 88 sessions and took about 27 CPU minutes here, 7 minutes with four at a time. It exits with an error when a run folder's log has an ngspice error, a missing or unparsed measure, or a start state that was not reached. A contention measure that fails inside its 10 ns window is the result "does not switch".
 
 To run one deck by hand, copy it beside the schematic and the kit's .spiceinit in a scratch folder. As written the contention deck runs at ss, 1.08 V, -40 C and the hold deck at tt, 1.20 V, 150 C, both with the keeper that the schematic holds.
 
@@ -43,6 +43,6 @@ Run the whole trial from the repository root:
 .venv/bin/python schematics/trials/run_bridge.py
 ```
 
-Both bridges, XNY and XPY, take each candidate width in turn. The runner reads the hold corners and limit from the rows hold_c2sym_1_high and _low of signoff/egrv.limits.toml and the delay corner from the slow corner at the temperature of the contention rows, and it uses the keeper trial's log reader, so the same errors stop it. It writes one run folder per width, deck and corner under build/bridge_c2sym_1/. The full trial is 30 sessions and took about 6 CPU minutes here, 72 s with six at a time under `taskset -c 2-7`.
+Both bridges, XNY and XPY, take each candidate width in turn. The runner reads the hold corners and limit from the rows hold_c2sym_1_high and _low of signoff/egrv.limits.toml and the delay corner from the slow corner at the temperature of the contention rows, and it reads its logs with read_measures of egrv/ngspice.py, as the keeper trial does, so the same errors stop it. It writes one run folder per width, deck and corner under build/bridge_c2sym_1/. The full trial is 30 sessions and took about 6 CPU minutes here, 72 s with six at a time under `taskset -c 2-7`.
 
 As written, the delay deck runs at ss, 1.08 V, -40 C and the hold deck at tt, 1.20 V, 150 C, both with the bridges that the schematic holds.
