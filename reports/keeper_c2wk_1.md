@@ -78,7 +78,7 @@ Margin is 400 ps less the worst contention time. A keeper is eligible when it sw
 
 | keeper | worst contention ps | at | margin ps | worst droop % | at | droop at 10 us % | status |
 |---|---|---|---|---|---|---|---|
-| W=1.20u L=0.13u | does not switch | fs fall | none | not set | slow, low, A=1 B=0 | not set | does not switch |
+| W=1.20u L=0.13u | does not switch | slow fall | none | not set | typ, low, A=1 B=0 | not set | does not switch |
 | W=0.15u L=0.30u | 167 | slow fall | 233 | 0.94 | fs, high, A=0 B=1 | 0.00 | eligible |
 | W=0.15u L=0.40u | 165 | slow fall | 235 | 1.02 | fs, high, A=0 B=1 | 0.00 | eligible |
 | W=0.15u L=0.50u | 163 | slow fall | 237 | 1.09 | fs, high, A=0 B=1 | 0.00 | eligible |
