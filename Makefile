@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 # Each step prints its wall time.
 step = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all lib test venv template build views block check pytest signoff pending keeper-trial flexcell-trial clean
+.PHONY: all lib test venv template build views block temps check pytest signoff pending keeper-trial flexcell-trial clean
 
 all: lib
 
@@ -58,6 +58,10 @@ test: lib
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff
+
+# every bench at every corner from -40 to 150 C; not part of make test
+temps: venv
+	@$(call step,temps,python -m egrv.temps)
 
 keeper-trial: venv
 	python schematics/trials/run_keeper.py

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from egrv.char.run import load_corner
-from egrv.char.session import run_ngspice
+from egrv.ngspice import run_deck
 from test_char_hand import card_of, junction, model_gate, oxide, read_netlist, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,7 +87,7 @@ def run_bench(name, corner, folder, netlists, control=()):
         ".end",
         "",
     ]
-    return run_ngspice(folder, "\n".join(deck))
+    return run_deck(folder, "\n".join(deck))
 
 
 def read_figures(log, names):
@@ -304,7 +304,7 @@ def leakage(tmp_path_factory):
         ".end",
         "",
     ])
-    read_figures(run_ngspice(folder, deck), [])
+    read_figures(run_deck(folder, deck), [])
     sweep, columns = read_waveforms(folder / "leakage.txt", ["i(vyb)", "v(y)"], scale="v-sweep")
     return corner, sweep, columns["i(vyb)"], columns["v(y)"]
 

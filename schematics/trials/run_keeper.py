@@ -349,8 +349,9 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         "# Keeper of eg_c2wk_1",
         "",
         "These are schematic-level ngspice trials of schematics/eg_c2wk_1.spice with "
-        "only the keeper (XKN, XKP) changed. They include no layout parasitics, so the "
-        "extracted cell will be somewhat slower and its margins smaller.",
+        "only the keeper (XKN, XKP) changed. Their devices take the model's pre-layout estimate "
+        "of their diffusion parasitics, and they include no wiring. The specification's contention "
+        "and hold benches measure the extracted cell.",
         "",
         "## Benches",
         "",

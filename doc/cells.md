@@ -134,7 +134,24 @@ signoff's arcs item simulates every table again at drawn grid points and compare
 
 The study starts the keeper at eight times the minimum width at minimum length (1.2/0.13 um). In the schematic-level trial of reports/keeper_c2wk_1.md (`make keeper-trial`) that keeper does not let Y fall at the slow, sf and fs corners at -40 C: the two PB-PA chains cannot lift YB past the output inverter's threshold against an N keeper of that size. We take W 0.30 um and L 0.50 um, as narrow as the kit's own bus keeper sg13g2_sighold (0.30/0.70 um), so that its contacts need no dog-bone. The trial's figures for this keeper are in the report's table: the later input to Y takes at most 205 ps at the three contention corners against the 400 ps limit, and Y droops by at most 1.23% of vdd over 10 us at 150 C.
 
-These are schematic figures without layout parasitics. The contention and hold benches of the specification (rows contention_c2wk_1_rise and _fall, hold_c2wk_1_high and _low) will measure the extracted cell.
+These are schematic figures. The specification's benches measure the extracted cell, as the next section shows, and find it faster: 139 ps rising and 179 ps falling at the slow corner at -40 C, against the trial's 154 and 205 ps. The schematic devices take the model's pre-layout estimate of their diffusion parasitics, which the extracted netlist replaces with the drawn ones (pre_layout=0). We have not run a trial that separates this effect from the wiring.
+
+## Contention and hold
+
+The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, and eg_c2rst_1 with RESET_B high) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml --only spec` on this machine.
+
+| row | worst figure | at | limit |
+|---|---|---|---|
+| contention_c2wk_1_rise | 138.9 ps | slow, -40 C | 400 ps |
+| contention_c2wk_1_fall | 179.3 ps | slow, -40 C | 400 ps |
+| hold_c2wk_1_high, _low | 1.05%, 0.82% | fs, sf, 150 C | 10% |
+| hold_c2_1_high, _low | 0.99%, 1.14% | fs, slow, 150 C | 10% |
+| hold_c2sym_1_high, _low | 0.90%, 0.81% | fs, slow, 150 C | 10% |
+| hold_c2rst_1_high, _low | 1.08%, 1.10% | fs, sf, 150 C | 10% |
+| hold_c2asym_1_high, _low | 1.04%, 1.41% | fs, slow, 150 C | 10% |
+
+The keeper of eg_c2wk_1 loses its fight with 221 ps of margin on a falling Y. Every cell holds its output within 1.5% of vdd. A hand estimate of leakage alone gives about a fifth of the eg_c2wk_1 figure (a listed miss in tests/test_benches.py), so most of the droop comes at the parting edge itself. With the keeper cut from YB (the fault keeper_cut_design) Y droops by nearly 100% at four corners.
+
 
 ## Layout
 
