@@ -93,8 +93,8 @@ until then.
      - minor
      - A layout fault that names no build step leaves the old GDS in place, so the fault is never caught.
      - Each [[fault]] names the build step that remakes what it touches.
-     - signoff faults, for keeper_cut with build = "egrv build --cells eg_c2wk_1".
-     - Built for keeper_cut. The other three faults come with the hold benches, eg_c2asym_1 and the sweep, pending unbuilt:fault:keeper_cut_design, unbuilt:fault:c2asym_ab_swapped and unbuilt:fault:worst_order_reversed.
+     - signoff faults, for keeper_cut, keeper_cut_design and c2asym_ab_swapped, each with its ``egrv build --cells`` step.
+     - Built for three faults. worst_order_reversed comes with the sweep, pending unbuilt:fault:worst_order_reversed.
    * - m4
      - minor
      - Pin text alone on 8/2 gives the LEF no pin shapes, since the kit draws shapes on 8/2 and labels on 8/25.
@@ -105,8 +105,8 @@ until then.
      - minor
      - The hold rows had no hold state for eg_rbit_1, eg_arb_1 and eg_c2asym_1.
      - Each cell has its own hold-state inputs.
-     - Planned: the hold rows.
-     - Not built yet (contention and hold benches). Pending egrv:spec:hold_CELL_high and egrv:spec:hold_CELL_low for each cell.
+     - benches/hold_CELL.sp of the five drawn cells, which hold eg_c2asym_1 with A=1 and B=0 only and eg_c2rst_1 with RESET_B high, and their rows in signoff's spec item.
+     - Built for the drawn cells. The hold rows of eg_arb_1, eg_rbit_1 and the other undrawn cells stay pending.
    * - m6
      - minor
      - At dim 0.75 a scaled keeper would be 0.11 um wide, below the kit minimum and the model's range, and ngspice does not warn.
@@ -117,8 +117,8 @@ until then.
      - minor
      - Near a tie the skewed corners are worse than ss for the keeper fight, and a keeper that flips at ss never flips at fs.
      - The sf and fs corners are added, and the contention rows run at slow, sf and fs.
-     - reports/keeper_c2wk_1.md, which runs slow, sf and fs. Planned: the contention rows.
-     - Partly built. The contention bench is not built yet (contention and hold benches), pending egrv:spec:contention_c2wk_1_rise and egrv:spec:contention_c2wk_1_fall.
+     - reports/keeper_c2wk_1.md, which runs slow, sf and fs on the schematic, and the rows contention_c2wk_1_rise and _fall, which run benches/contention_c2wk_1.sp on the extracted cell at the same corners at -40 C.
+     - Built for eg_c2wk_1. The rows of eg_c2wk_2 stay pending until that cell is drawn.
    * - m8
      - minor
      - A micropipeline whose stages lack reset cannot start empty, because each stage sees (0, 1) after reset and holds its power-up value.

@@ -12,6 +12,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from egrv.kit import KIT, kit_file, kit_root
@@ -22,6 +23,22 @@ MEASURE_LINE = re.compile(r"^(\w+)\s*=\s*(\S*)")
 FAILED_LINE = re.compile(r"^\.?meas\w*\s+\w+\s+(\w+)\s.*failed!$", re.IGNORECASE)
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(\w+)\s")
 TRANSIENT_HEADER = "Measurements for Transient Analysis"
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process corner of the specification at one temperature."""
+
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def library_name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"{self.temp:g}".replace("-", "m")
+        return f"egrv_{self.name}_{volts}V_{temp}C"
 
 
 class NgspiceError(RuntimeError):

@@ -10,7 +10,8 @@ from egrv.char.cells import LOGIC
 from egrv.char.characterise import (CharError, CellResult, assemble, characterise_constraints, constraint_searches,
                                     main_runs, shortfall, slots_for)
 from egrv.char.plan import LOADS_PF, plan_cell
-from egrv.char.session import Corner, Run, node, place
+from egrv.char.session import Run, node, place
+from egrv.ngspice import Corner
 
 CORNER = Corner("typ", "tt", 1.2, 27.0)
 VDD = CORNER.vdd

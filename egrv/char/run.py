@@ -9,7 +9,7 @@ from pathlib import Path
 from egrv.char.cells import LOGIC
 from egrv.char.characterise import CharError, characterise
 from egrv.char.liberty import lef_area, write_liberty
-from egrv.char.session import Corner
+from egrv.ngspice import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/egrv.toml"

@@ -27,20 +27,6 @@ class SessionError(NgspiceError):
 
 
 @dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def library_name(self):
-        volts = f"{self.vdd:.2f}".replace(".", "p")
-        temp = f"{self.temp:g}".replace("-", "m")
-        return f"egrv_{self.name}_{volts}V_{temp}C"
-
-
-@dataclass(frozen=True)
 class Event:
     """One edge of an input after the history, timed at its 50% crossing (s)."""
 

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egrv.ngspice import NgspiceError, map_jobs, read_measures, run_deck
+from egrv.ngspice import Corner, NgspiceError, map_jobs, read_measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 TRIALS = ROOT / "schematics" / "trials"
@@ -52,14 +52,6 @@ HOLD_MEASURES = tuple(
 
 class TrialError(RuntimeError):
     """A trial run could not be made or its log cannot be read."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 @dataclass
