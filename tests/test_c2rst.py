@@ -12,6 +12,8 @@ from egrv.layout.columns import load_template
 from egrv.schematic import SchematicError, read_schematic
 from egrv.views.verilog import level_outputs
 
+import plan_cases
+
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "schematics" / "eg_c2rst_1.spice"
 TEMPLATE = load_template()
@@ -19,40 +21,18 @@ FOOTER = ("XNR1", "XNR2", "XNR3")
 
 
 def copied(tmp_path, change):
-    """The schematic with each device line passed through change(name, line); None drops it."""
-    lines = []
-    for line in SOURCE.read_text().splitlines():
-        name = line.split()[0] if line.strip() else ""
-        if name.startswith("X"):
-            line = change(name, line)
-            if line is None:
-                continue
-        lines.append(line)
-    path = tmp_path / "eg_c2rst_1.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return plan_cases.copied(tmp_path, "eg_c2rst_1", change)
 
 
 def with_width(width, names=FOOTER):
-    return lambda name, line: re.sub(r"w=[0-9.]+u", f"w={width}u", line) if name in names else line
+    return plan_cases.with_width(width, names)
 
 
-def drawn(folder, schematic_path=SOURCE):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = c2rst.draw(read_schematic(schematic_path, "eg_c2rst_1")).write(folder / "eg_c2rst_1.gds")
-    layout = db.Layout()
-    layout.read(str(path))
-    return layout, layout.cell("eg_c2rst_1")
+def drawn(folder, schematic_path=None):
+    return plan_cases.drawn(folder, "eg_c2rst_1", schematic_path)
 
 
-def region(layout, top, name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*TEMPLATE["layers"][name]))).merged()
-
-
-def gate_widths(layout, top):
-    """Width of every drawn gate in nm: the height of GatPoly over Activ, as all gates are vertical."""
-    gates = region(layout, top, "GatPoly") & region(layout, top, "Activ")
-    return sorted(gate.bbox().height() for gate in gates.each())
+region, gate_widths = plan_cases.region, plan_cases.gate_widths
 
 
 # Schematic
