@@ -152,6 +152,8 @@ The specification's benches in benches/ run on the extracted netlists at the loc
 
 The keeper of eg_c2wk_1 loses its fight with 221 ps of margin on a falling Y. Every cell holds its output within 1.5% of vdd. A hand estimate of leakage alone gives about a fifth of the eg_c2wk_1 figure (a listed miss in tests/test_benches.py), so most of the droop comes at the parting edge itself. With the keeper cut from YB (the fault keeper_cut_design) Y droops by nearly 100% at four corners.
 
+The rows judge contention at -40 C and hold at 150 C. reports/temps.md, written by `make temps`, runs every bench at every corner from -40 to 150 C in 10 C steps. There the falling contention delay of eg_c2wk_1, the binding one, is worst at -40 C as the rows assume, while the rising delay grows slightly with temperature, to 140 ps at the slow corner at 150 C. The hold droops peak at various temperatures, since they come mostly from the parting edge, and the largest of them is 1.67% of vdd (eg_c2asym_1 holding low, slow corner, 0 C).
+
 
 ## Layout
 
