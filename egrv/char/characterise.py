@@ -416,7 +416,7 @@ def characterise(names, netlists, corner, folder, workers=None):
 
     def run_job(job):
         name, part = job
-        return characterise_cell(name, netlists[name], corner, Path(folder) / name / part, part)
+        return characterise_cell(name, netlists[name], corner, Path(folder) / name, part)
 
     jobs.sort(key=runs_of, reverse=True)
     try:
