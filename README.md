@@ -64,21 +64,24 @@ ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the mach
 
 ## Step times
 
-Each step prints its wall time. The table holds the times that `.ci/run` printed on clean clones of main, with an empty HOME, on this 8-core machine. The `taskset -c 0,1` column is one run at commit 4f0d9e9. The all-cores column is one run at commit 8077d02, which had no block step yet. Its block time is that of `egrv block pipeline` run alone at 4f0d9e9 on six cores (`taskset -c 2-7`), while another run held the other two.
+Each step prints its wall time. The table holds the times that `.ci/run` printed on clean clones of main, with an empty HOME, on this 8-core machine: one run with all cores at commit 1433e9c and one under `taskset -c 0,1` at commit 2c979d8, which differ only in the layout of the characteriser's run folders.
 
 | step | all cores | taskset -c 0,1 |
 |---|---|---|
-| install (venv and pinned packages) | 43 s | 50 s |
-| build (three cells) | 3 s | 3 s |
-| char typ (three cells) | 242 s | 230 s |
-| char slow (three cells) | 197 s | 241 s |
-| views | 1 s | 2 s |
-| block (testbench and flow) | 67 s | 60 s |
-| pytest | 23 s | 31 s |
-| signoff run | 27 s | 79 s |
-| total of .ci/run | 536 s, without the block | 696 s |
+| install (venv and pinned packages) | 40 s | 45 s |
+| build (five cells) | 2 s | 3 s |
+| char typ (five cells) | 211 s | 259 s |
+| char slow (five cells) | 243 s | 217 s |
+| views | 1 s | 1 s |
+| block (testbench and flow) | 60 s | 54 s |
+| pytest | 65 s | 60 s |
+| signoff run, with the contention and hold benches and three faults | 120 s | 299 s |
+| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 76 s | 218 s |
+| total of .ci/run | 742 s | 938 s |
 
-Characterisation is bound by its longest ngspice session, that of eg_c2rst_1 (887 runs), which takes 190 to 240 s on one core whatever the number of cores. Its constraint searches (546 runs) and the sessions of the other cells (239 runs each) run beside it. One corner of the three cells costs about 400 CPU seconds, both corners about 13 CPU minutes, at 0.1 to 0.27 s a run. For eleven cells we count about 5,200 runs a corner (five two-input elements of about 240 runs, eg_c2asym_1 about 250, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,430 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.2 s a run that is about 35 CPU minutes for both corners, so about 18 minutes on two cores, within the 60-minute budget with the other steps.
+Characterisation is bound by its longest ngspice session, that of eg_c2rst_1 (887 runs), which takes 190 to 260 s on one core whatever the number of cores. Its constraint searches (546 runs) and the sessions of the other cells (about 240 runs each) run beside it, so on two cores the five cells take about as long as one. For eleven cells we count about 5,200 runs a corner (five two-input elements of about 240 runs, eg_c2asym_1 about 250, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,430 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.1 to 0.27 s a run, as measured here, that is about 35 CPU minutes for both corners, so about 18 minutes on two cores, within the 60-minute budget with the other steps.
+
+`make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
 ## Repository
 

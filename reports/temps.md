@@ -2,7 +2,7 @@
 
 # Benches over temperature
 
-Every bench of signoff/egrv.toml ran at each of the 5 corners of the specification from -40 to 150 C in 10 C steps, on the netlists of `signoff extract`, with the kit's sg13g2_inv_1 as signoff extracts it. That is 600 ngspice runs, which took 24.4 minutes on 6 cores in the `make temps` run that wrote this file. The specification's rows judge only their own corners and temperatures; this table covers every combination. In each column the worst value is in bold.
+Every bench of signoff/egrv.toml ran at each of the 5 corners of the specification from -40 to 150 C in 10 C steps, on the netlists of `signoff extract`, with the kit's sg13g2_inv_1 as signoff extracts it. That is 600 ngspice runs, which took 17.1 minutes on 8 cores in the `make temps` run that wrote this file. The specification's rows judge only their own corners and temperatures; this table covers every combination. In each column the worst value is in bold.
 
 ## contention_c2wk_1
 
