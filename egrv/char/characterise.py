@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from egrv.char.cells import LOGIC
 from egrv.char.plan import (CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS,
                             plan_cell)
 from egrv.char.session import Event, Measure, Run, deck_text, node, place, settle_time
@@ -130,7 +131,6 @@ def slots_for(runs):
 
 def simulate(cell, ports, netlist, corner, runs, folder):
     """{run key: {measure: value}} from one ngspice session."""
-    from egrv.char.cells import LOGIC
     function = LOGIC[cell].function
     slots = slots_for(runs)
     for run in runs:
@@ -148,7 +148,6 @@ def simulate(cell, ports, netlist, corner, runs, folder):
 
 
 def session_pins(cell, ports):
-    from egrv.char.cells import LOGIC
     function = LOGIC[cell].function
     missing = [pin for pin in (*function.inputs, function.output) if pin not in ports]
     if missing:
@@ -386,7 +385,6 @@ def characterise_constraints(result, netlist, corner, folder):
 # Whole library
 
 def characterise_cell(name, netlist, corner, folder, part="all"):
-    from egrv.char.cells import LOGIC
     logic = LOGIC[name]
     plan = plan_cell(name, logic.function, logic.asynchronous)
     ports = netlist_ports(netlist, name)
@@ -402,7 +400,6 @@ def characterise_cell(name, netlist, corner, folder, part="all"):
 
 def characterise(names, netlists, corner, folder, workers=None):
     """{cell: CellResult}, with one worker per core over the main sessions and the constraint searches."""
-    from egrv.char.cells import LOGIC
     jobs = [(name, "main") for name in names]
     jobs += [(name, "constraints") for name in names if LOGIC[name].asynchronous]
 
