@@ -4,7 +4,6 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -12,7 +11,7 @@ from egrv.ngspice import NgspiceError, map_jobs, read_measures, run_deck
 
 # The corner rewriting and hold figures are the keeper trial's.
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from run_keeper import (HOLD_MEASURES, HOLD_SHARE_OF_LIMIT, HOLD_STATES, Corner, TrialError,  # noqa: E402
+from run_keeper import (HOLD_MEASURES, HOLD_SHARE_OF_LIMIT, HOLD_STATES, Corner, Limits, TrialError,  # noqa: E402
                         hold_figures, pct, set_corner, state_label, worst_of)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -65,29 +64,8 @@ def load_spec(path=LIMITS):
     The specification judges delay against a holding device at the slow corner and the
     temperature of the contention rows of eg_c2wk_1, so the bridge delay is taken there too.
     """
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TrialError(f"cannot read {path}: {error}") from error
-
-    corners = {}
-    for entry in data.get("corner", []):
-        try:
-            corners[entry["name"]] = (entry["process"], float(entry["vdd"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise TrialError(f"garbled corner in {path}: {entry!r}") from error
-    rows = {row.get("name"): row for row in data.get("spec", [])}
-
-    def row(name):
-        if name not in rows:
-            raise TrialError(f"spec row {name} missing from {path}")
-        return rows[name]
-
-    def single_temp(entry):
-        temps = entry.get("at", {}).get("temp")
-        if not isinstance(temps, list) or len(temps) != 1:
-            raise TrialError(f"spec row {entry['name']} needs one temperature")
-        return float(temps[0])
+    limits = Limits(path)
+    corners, row, single_temp = limits.corners, limits.row, limits.single_temp
 
     high, low = row("hold_c2sym_1_high"), row("hold_c2sym_1_low")
     for key in ("max", "corners", "at"):

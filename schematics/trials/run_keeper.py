@@ -80,30 +80,40 @@ def keeper_label(width, length):
 
 # Specification
 
-def load_spec(path=LIMITS):
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TrialError(f"cannot read {path}: {error}") from error
+class Limits:
+    """The corners and rows of the locked specification, as both schematic trials read them."""
 
-    corners = {}
-    for entry in data.get("corner", []):
+    def __init__(self, path):
+        self.path = path
         try:
-            corners[entry["name"]] = (entry["process"], float(entry["vdd"]))
-        except (KeyError, TypeError, ValueError) as error:
-            raise TrialError(f"garbled corner in {path}: {entry!r}") from error
-    rows = {row.get("name"): row for row in data.get("spec", [])}
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise TrialError(f"cannot read {path}: {error}") from error
 
-    def row(name):
-        if name not in rows:
-            raise TrialError(f"spec row {name} missing from {path}")
-        return rows[name]
+        self.corners = {}
+        for entry in data.get("corner", []):
+            try:
+                self.corners[entry["name"]] = (entry["process"], float(entry["vdd"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise TrialError(f"garbled corner in {path}: {entry!r}") from error
+        self.rows = {row.get("name"): row for row in data.get("spec", [])}
 
+    def row(self, name):
+        if name not in self.rows:
+            raise TrialError(f"spec row {name} missing from {self.path}")
+        return self.rows[name]
+
+    @staticmethod
     def single_temp(entry):
         temps = entry.get("at", {}).get("temp")
         if not isinstance(temps, list) or len(temps) != 1:
             raise TrialError(f"spec row {entry['name']} needs one temperature")
         return float(temps[0])
+
+
+def load_spec(path=LIMITS):
+    limits = Limits(path)
+    corners, row, single_temp = limits.corners, limits.row, limits.single_temp
 
     def corner_list(names, temp):
         missing = [name for name in names if name not in corners]
