@@ -1,8 +1,8 @@
 """Layout plan of eg_c2asym_1, the asymmetric C-element Y = A&(B|Y)."""
 
 from egrv.cells.celement import PINS, supply_straps, upper_track, y_return
-from egrv.cells.common import (Row, devices, gate_poly, low_line, metal2_path, new_cell, pad_reach, pad_size, pin_pad,
-                               strap, strip_width, via_pad)
+from egrv.cells.common import (Row, devices, gate_length, gate_poly, low_line, metal2_path, new_cell, pad_reach,
+                               pad_size, pin_pad, strap, strip_width, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -53,11 +53,11 @@ def network_island(d, schematic, row):
     network.contact("f3")
     network.gate("b2", d["XNB2"].l, "B")
     network.contact("f2")
-    network.gate("b1", d["XNB1"].l, "B")
+    network.gate("b1", gate_length(schematic, "XNB1", "XPB"), "B")
     network.contact("f1")
 
     # Y's low pad keeps a Metal1 space from the n1 strap of f1
-    length_y = d["XNY"].l
+    length_y = gate_length(schematic, "XNY", "XPY")
     network.gate("y", length_y, "Y", before=max(r.contact_to_gate, r.metal1_space + pad_reach() - length_y / 2))
     network.contact("f0")
     network.end()
@@ -70,7 +70,7 @@ def output_island(d, schematic, row, left):
     output = Island(left, {"n": row.n_strip(strip_width(schematic, OUTPUT_N)),
                            "p": row.p_strip(strip_width(schematic, OUTPUT_P))})
     output.contact("d0")
-    output.gate("yb", d["XNO"].l, "YB")
+    output.gate("yb", gate_length(schematic, "XNO", "XPO"), "YB")
     output.contact("d1")
     output.gate("a3", d["XPA"].l, "A", before=round(r.contact_in_activ + r.poly_to_activ, 4))
     output.contact("d2")

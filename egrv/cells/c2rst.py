@@ -2,7 +2,8 @@
 
 from egrv.cells.celement import (chain_columns, draw_chains, draw_feedback, draw_inverter_gate, feedback_island,
                                  inverter_columns, supply_straps)
-from egrv.cells.common import Row, devices, gate_poly, new_cell, pad_size, pin_pad, strap, strip_width, via_pad
+from egrv.cells.common import (Row, devices, gate_length, gate_poly, new_cell, pad_size, pin_pad, strap, strip_width,
+                               via_pad)
 from egrv.layout.rules import rules
 
 PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("RESET_B", "INPUT", "SIGNAL"),
@@ -34,7 +35,7 @@ def draw(schematic, row=None):
     clear = round(r.contact_in_activ + r.poly_to_activ, 4)
 
     stack = chain_columns(schematic, row)
-    stack.gate("r1", d["XNR1"].l, "RESET_B", before=clear)
+    stack.gate("r1", gate_length(schematic, "XNR1", "XPR"), "RESET_B", before=clear)
     stack.contact("x1")
     stack.gate("r2", d["XNR2"].l, "RESET_B", before=clear)
     stack.contact("x2")

@@ -3,8 +3,8 @@
 import math
 
 from egrv.cells.celement import PINS, supply_straps, upper_track, y_return
-from egrv.cells.common import (Row, clear_of_pad, devices, gate_contact, gate_poly, low_line, metal2_path, new_cell,
-                               pad_reach, pad_size, pin_pad, strap, strip_width, via_pad)
+from egrv.cells.common import (Row, clear_of_pad, devices, gate_contact, gate_length, gate_poly, low_line,
+                               metal2_path, new_cell, pad_reach, pad_size, pin_pad, strap, strip_width, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -16,14 +16,6 @@ BRIDGE_GATE = ("XNY", "XPY", "Y")
 # devices that share one strip
 N_STRIP = ("XNB1", "XNA1", "XNB2", "XNA2", "XNO")
 P_STRIP = ("XPB1", "XPA1", "XPB2", "XPA2", "XPO")
-
-
-def gate_length(schematic, n_name, p_name):
-    """The length of a gate column, which its N and P devices share."""
-    d = devices(schematic, (n_name, p_name))
-    if d[n_name].l != d[p_name].l:
-        raise ValueError(f"{schematic.cell}: {n_name} and {p_name} share a gate column, so they need one length")
-    return d[n_name].l
 
 
 class Tracks:

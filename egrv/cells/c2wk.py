@@ -2,22 +2,23 @@
 
 from egrv.cells.celement import (PINS, draw_stack, stack_island, supply_straps, through_channel, upper_track,
                                  y_return, yb_line)
-from egrv.cells.common import Row, clear_of_pad, new_cell, strip_width
+from egrv.cells.common import Row, clear_of_pad, gate_length, new_cell, strip_width
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
+
 
 def draw(schematic, row=None):
     """The stack island, then the narrow keeper, whose gate carries Y across the channel."""
     r, row = rules(), row or Row()
-    d = schematic.devices
     stack = stack_island(schematic, row)
+    length = gate_length(schematic, "XKN", "XKP")
 
     keeper = Island(round(stack.right + r.activ_space, 4),
                     {"n": row.n_strip(strip_width(schematic, ("XKN",))),
                      "p": row.p_strip(strip_width(schematic, ("XKP",)))})
     keeper.contact("e0")
-    k = keeper.gate("k", d["XKN"].l, "Y")
-    keeper.contact("e1", before=max(r.contact_to_gate, clear_of_pad(d["XKN"].l)))
+    k = keeper.gate("k", length, "Y")
+    keeper.contact("e1", before=max(r.contact_to_gate, clear_of_pad(length)))
     keeper.end()
 
     cell = new_cell(schematic.cell, keeper.right, row)

@@ -1,7 +1,7 @@
 """The parts that the two-input C-elements share: the YB chains, the output inverter, Y's return and the feedback."""
 
-from egrv.cells.common import (clear_of_pad, gate_contact, gate_poly, low_line, metal2_path, pad_reach, pad_size,
-                               pin_pad, strap, strip_width, via_pad)
+from egrv.cells.common import (clear_of_pad, gate_contact, gate_length, gate_poly, low_line, metal2_path, pad_reach,
+                               pad_size, pin_pad, strap, strip_width, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -15,6 +15,11 @@ STACK_P = ("XPA1", "XPB1", "XPA2", "XPB2", "XPO")
 FEEDBACK_N = ("XNY", "XNA3", "XNB3")
 FEEDBACK_P = ("XPY", "XPA3", "XPB3")
 
+# the N and P device of each gate column
+CHAIN_GATES = {"c1": ("XNB1", "XPB1"), "c2": ("XNA1", "XPA1"), "c3": ("XNA2", "XPA2"), "c4": ("XNB2", "XPB2")}
+INVERTER_GATE = ("XNO", "XPO")
+FEEDBACK_GATES = {"fy": ("XNY", "XPY"), "fa": ("XNA3", "XPA3"), "fb": ("XNB3", "XPB3")}
+
 
 def chain_columns(schematic, row):
     """Columns d0 to d4 of the two YB chains, in the gate order B A A B.
@@ -22,24 +27,25 @@ def chain_columns(schematic, row):
     The gate order B A A B puts both A gates side by side, joined by a poly bridge in the
     channel, while the outer B gates meet on the low track under the N strip.
     """
-    r, d = rules(), schematic.devices
+    r = rules()
     poly_pad = r.contact / 2 + r.contact_in_poly
     stack = Island(row.margin, {"n": row.n_strip(strip_width(schematic, STACK_N)),
                                 "p": row.p_strip(strip_width(schematic, STACK_P))})
+    length = {name: gate_length(schematic, *pair) for name, pair in CHAIN_GATES.items()}
     stack.contact("d0")
-    c1 = stack.gate("c1", d["XNB1"].l, "B", before=clear_of_pad(d["XNB1"].l))
+    c1 = stack.gate("c1", length["c1"], "B", before=clear_of_pad(length["c1"]))
 
     # A's pin pad sits left of c2, clear of both the YB strap and B's pad
-    length_a = d["XNA1"].l
+    length_a = length["c2"]
     stack.a_offset = round(r.metal1_space + r.via1 / 2 + r.via1_side - r.contact_to_gate - length_a / 2, 4)
     c2_centre = c1.centre + 2 * poly_pad + r.poly_space + stack.a_offset
     stack.bare("d1", c2_centre - length_a / 2 - c1.x1)
     stack.gate("c2", length_a, "A")
     stack.contact("d2")
-    stack.gate("c3", d["XNA2"].l, "A")
+    stack.gate("c3", length["c3"], "A")
 
     # B's low pad at c4 keeps a poly space from c3
-    length_b = d["XNB2"].l
+    length_b = length["c4"]
     stack.bare("d3", r.poly_space + poly_pad - length_b / 2)
     stack.gate("c4", length_b, "B")
     stack.contact("d4", before=clear_of_pad(length_b))
@@ -48,7 +54,7 @@ def chain_columns(schematic, row):
 
 def inverter_columns(stack, schematic, before=None):
     """The output inverter's gate c5 and drain d5, after a source column of the island."""
-    stack.gate("c5", schematic.devices["XNO"].l, "YB", before=before)
+    stack.gate("c5", gate_length(schematic, *INVERTER_GATE), "YB", before=before)
     stack.contact("d5")
 
 
@@ -157,17 +163,18 @@ def feedback_island(schematic, row, left):
 
     The feedback's Y gate carries Y across the channel as the keeper of eg_c2wk_1 does.
     """
-    r, d = rules(), schematic.devices
+    r = rules()
     pad_half, _ = pad_size()
     feedback = Island(left, {"n": row.n_strip(strip_width(schematic, FEEDBACK_N)),
                              "p": row.p_strip(strip_width(schematic, FEEDBACK_P))})
+    length = {name: gate_length(schematic, *pair) for name, pair in FEEDBACK_GATES.items()}
     feedback.contact("f0")
-    feedback.gate("fy", d["XNY"].l, "Y")
+    feedback.gate("fy", length["fy"], "Y")
     feedback.contact("f1")
-    feedback.gate("fa", d["XNA3"].l, "A")
-    feedback.contact("f2", before=max(r.contact_to_gate, r.metal1_space + pad_half - d["XNA3"].l / 2))
-    feedback.gate("fb", d["XNB3"].l, "B", before=max(r.contact_to_gate,
-                                                     r.metal1_space + pad_half - d["XNB3"].l / 2))
+    feedback.gate("fa", length["fa"], "A")
+    feedback.contact("f2", before=max(r.contact_to_gate, r.metal1_space + pad_half - length["fa"] / 2))
+    feedback.gate("fb", length["fb"], "B", before=max(r.contact_to_gate,
+                                                      r.metal1_space + pad_half - length["fb"] / 2))
     feedback.contact("f3")
     feedback.end()
     return feedback

@@ -96,6 +96,20 @@ def strip_width(schematic, names, tolerance=STRIP_TOLERANCE):
     return widths[names[0]]
 
 
+def gate_length(schematic, n_name, p_name):
+    """Length of a gate column that crosses both strips, which its N and P devices must share exactly.
+
+    A plan draws one poly length for both devices, so an L changed in the schematic for only one
+    of them would go undrawn and only LVS would notice it. The reader rounds lengths to 0.1 nm, so
+    they are compared exactly, and a difference of 1 nm fails.
+    """
+    n_device, p_device = devices(schematic, (n_name, p_name)).values()
+    if n_device.l != p_device.l:
+        raise ValueError(f"{schematic.cell}: {n_name} and {p_name} share a gate column, so they need one length; "
+                         f"the schematic has {n_name} {n_device.l:g} um and {p_name} {p_device.l:g} um")
+    return n_device.l
+
+
 def new_cell(name, right_edge, row):
     cell = CellLayout(name, row.sites_for(right_edge), row.template)
     cell.frame()
