@@ -33,8 +33,9 @@ template: venv
 	egrv template
 
 views:
-	mkdir -p lib
+	mkdir -p lib cdl
 	cp build/lef/*.lef lef/
+	cp build/cdl/*.cdl cdl/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 

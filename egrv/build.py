@@ -1,4 +1,4 @@
-"""egrv build: GDS, LEF and the functional Verilog of each cell, written under build/."""
+"""egrv build: GDS, LEF, CDL and the functional Verilog of each cell, written under build/."""
 
 import sys
 import time
@@ -6,6 +6,7 @@ from pathlib import Path
 
 from egrv.cells import CELLS
 from egrv.schematic import read_schematic
+from egrv.views.cdl import write_cdl
 from egrv.views.lef import write_lef
 from egrv.views.verilog import write_verilog
 
@@ -24,9 +25,11 @@ def selected(names):
 
 def build_cell(name, root=ROOT):
     plan, function = CELLS[name]
-    schematic = read_schematic(root / "schematics" / f"{name}.spice", name)
+    source = Path("schematics") / f"{name}.spice"
+    schematic = read_schematic(root / source, name)
     gds = plan.draw(schematic).write(root / "build" / "gds" / f"{name}.gds")
     write_lef(gds, name, plan.PINS, root / "build" / "lef" / f"{name}.lef")
+    write_cdl(schematic, plan.PINS, root / "build" / "cdl" / f"{name}.cdl", source.as_posix())
     write_verilog(name, plan.PINS, function, root / "build" / "verilog" / f"{name}.v")
     return gds
 

@@ -27,7 +27,7 @@ def main(argv=None):
     template.add_argument("--kit", default="ihp-sg13g2")
     template.add_argument("--out", default="template/sg13g2_row.toml")
 
-    build = commands.add_parser("build", help="draw cells and write GDS, LEF and Verilog under build/")
+    build = commands.add_parser("build", help="draw cells and write GDS, LEF, CDL and Verilog under build/")
     build.add_argument("--cells", default="all", help="comma-separated cell names, or all")
 
     commands.add_parser("views", help="write build/verilog/ with delays from the typical Liberty, after egrv char")

@@ -22,6 +22,8 @@ class Device:
     model: str
     w: float
     l: float
+    ng: int = 1
+    m: int = 1
 
 
 @dataclass(frozen=True)
@@ -42,6 +44,15 @@ def _length_um(text, where):
     if value <= 0:
         raise SchematicError(f"{where}: length {text!r} is not positive")
     return value
+
+
+def _count(params, name, where):
+    text = params.get(name, "1")
+    if not re.fullmatch(r"\d+", text):
+        raise SchematicError(f"{where}: cannot read {name} {text!r}")
+    if int(text) < 1:
+        raise SchematicError(f"{where}: {name} {text!r} is not positive")
+    return int(text)
 
 
 def read_schematic(path, cell=None):
@@ -72,7 +83,8 @@ def read_schematic(path, cell=None):
                 raise SchematicError(f"{where}: a device needs four nodes, a model, w and l")
             drain, gate, source, bulk, model = fields
             devices[words[0]] = Device(words[0], drain, gate, source, bulk, model,
-                                       _length_um(params["w"], where), _length_um(params["l"], where))
+                                       _length_um(params["w"], where), _length_um(params["l"], where),
+                                       _count(params, "ng", where), _count(params, "m", where))
         elif inside:
             raise SchematicError(f"{where}: unexpected line {line.strip()!r}")
 

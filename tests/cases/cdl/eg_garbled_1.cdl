@@ -1,0 +1,6 @@
+* eg_garbled_1: MN1 has w=abc
+.SUBCKT eg_garbled_1 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN1 Y A VSS VSS sg13_lv_nmos m=1 w=abc l=130.00n ng=1
+MP1 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
+.ENDS
