@@ -5,8 +5,9 @@ from pathlib import Path
 import pytest
 
 from egrv.char.cells import LOGIC
-from egrv.char.characterise import CharError, delay_runs, netlist_ports, simulate
-from egrv.char.plan import plan_cell
+from egrv.char.characterise import (CharError, delay_runs, netlist_ports, settled_leakage, settled_runs, simulate,
+                                    switching_energy)
+from egrv.char.plan import LOADS_PF, SLEWS_NS, plan_cell
 from egrv.char.run import load_corner
 from egrv.char.session import settle_time
 from egrv.ngspice import NgspiceError
@@ -83,3 +84,51 @@ def test_middle_point_cut_short_fails(tmp_path):
 
     with pytest.raises(NgspiceError, match=f"r{middle}_d"):
         simulate("eg_c2wk_1", netlist_ports(netlist, "eg_c2wk_1"), netlist, load_corner("typ"), runs, tmp_path)
+
+
+# Switching energy against a long window
+
+LONG_WINDOW = 50e-9
+SLOWEST_SLEW_NS = (SLEWS_NS[-1],)
+LARGEST_LOAD_PF = (LOADS_PF[-1],)
+
+
+def energies(cell, corner, window, folder):
+    """{run key: internal energy} of the A arcs of a cell at the slowest slew and the largest load."""
+    netlist = extracted(cell)
+    plan = plan_cell(cell, LOGIC[cell].function)
+    plan.timing = [group for group in plan.timing if group.related == "A"]
+    runs = delay_runs(plan, load_axis=LARGEST_LOAD_PF, slew_axis=SLOWEST_SLEW_NS)
+    for run in runs:
+        run.window = window
+    runs += settled_runs(plan, runs)
+
+    values = simulate(cell, netlist_ports(netlist, cell), netlist, corner, runs, folder)
+
+    settled = settled_leakage(cell, plan, runs, values, corner.vdd)
+    return {run.key: switching_energy(cell, run, values[run.key], settled, corner.vdd) for run in runs if run.trace}
+
+
+def test_energy_at_the_slowest_slew_and_largest_load_matches_a_long_window(tmp_path):
+    corner = load_corner("slow")
+    table = energies("eg_c2sym_1", corner, 0.0, tmp_path / "table")
+    long = energies("eg_c2sym_1", corner, LONG_WINDOW, tmp_path / "long")
+
+    assert sorted(table) == sorted(long) and len(table) >= 2
+    assert {key[2] for key in table} == {0, 1}
+    for key in table:
+        print(f"{key}: table {table[key] * 1e15:.4f} fJ, long window {long[key] * 1e15:.4f} fJ "
+              f"({table[key] / long[key] - 1:+.2%})")
+        assert table[key] == pytest.approx(long[key], rel=0.02, abs=0)
+
+
+def test_traces_of_an_earlier_session_are_removed(tmp_path):
+    netlist = extracted("eg_c2wk_1")
+    runs = rise_runs()[:2]
+    runs[0].trace = ""
+    (tmp_path / "trace0.txt").write_text("time i(vvdd) v(y) i(vload_y)\n0 0 0 0\n1e-9 0 0 0\n")
+
+    values = simulate("eg_c2wk_1", netlist_ports(netlist, "eg_c2wk_1"), netlist, load_corner("typ"), runs, tmp_path)
+
+    assert not (tmp_path / "trace0.txt").exists()
+    assert "trace" not in values[runs[0].key] and "trace" in values[runs[1].key]

@@ -8,7 +8,8 @@ import pytest
 from egrv.char import characterise
 from egrv.char.cells import LOGIC
 from egrv.char.characterise import (CharError, CellResult, assemble, characterise_constraints, constraint_searches,
-                                    main_runs, shortfall, slots_for)
+                                    end_state, main_runs, shortfall, slots_for)
+from egrv.char.energy import Trace
 from egrv.char.plan import LOADS_PF, plan_cell
 from egrv.char.session import Run, node, place
 from egrv.ngspice import Corner
@@ -23,15 +24,35 @@ def reset_plan():
     return plan_cell("eg_c2rst_1", logic.function, logic.asynchronous)
 
 
+def traced(run, levels, charge):
+    """A trace that draws `charge` from VDD over the run's window besides what a rising output's load takes."""
+    before, after = (level * VDD for level in levels)
+    middle = (run.start + run.stop) / 2
+    time = np.array([0.0, run.start, middle, middle + 1e-12, run.stop])
+    span = run.stop - run.start
+    load = np.full(time.size, run.load * VDD / span if levels == (0, 1) else 0.0)
+    current = charge / span + load
+    return Trace(time, current, np.array([before, before, before, after, after]), load)
+
+
+def run_levels(plan, run):
+    if run.key[0] == "delay":
+        return (1 - run.key[2], run.key[2])
+    stored = end_state(plan.function, run).stored
+    return (stored, stored)
+
+
 def plain_values(plan, runs):
     """Values that assemble accepts for every run: one delay, slew and charge everywhere, held leakage states."""
     values = {}
     for run in runs:
         kind = run.key[0]
         if kind == "delay":
-            values[run.key] = {"d": 100e-12, "s": 50e-12, "q": -0.2e-12, "i": 0.0}
+            values[run.key] = {"d": 100e-12, "s": 50e-12, "trace": traced(run, run_levels(plan, run), 0.2e-12)}
         elif kind == "power":
-            values[run.key] = {"q": -1e-15, "i": 0.0, "y": 0.0}
+            values[run.key] = {"trace": traced(run, run_levels(plan, run), 1e-15)}
+        elif kind == "settled":
+            values[run.key] = {"i": 0.0, "y": run.key[2] * VDD}
         elif kind == "cap":
             values[run.key] = {"q": 5e-15 * VDD}
         elif kind == "leak":
@@ -91,8 +112,8 @@ def test_run_without_values_fails(cell):
 
 # Slowest history of a table entry
 
-SLOW = {"d": 300e-12, "s": 60e-12, "q": -0.10e-12, "i": 0.0}
-QUICK = {"d": 200e-12, "s": 90e-12, "q": -0.12e-12, "i": 0.0}
+SLOW = {"d": 300e-12, "s": 60e-12, "charge": 0.10e-12}
+QUICK = {"d": 200e-12, "s": 90e-12, "charge": 0.12e-12}
 
 
 @pytest.mark.parametrize("order", [(SLOW, QUICK), (QUICK, SLOW)], ids=["slow first", "slow second"])
@@ -101,16 +122,17 @@ def test_slowest_history_sets_the_entry(cell, order):
     number = next(at for at, group in enumerate(plan.timing) if group.related == "A" and group.when == "B&RESET_B")
     assert len(plan.timing[number].ways[1]) == 2
     i, j = 2, 3
+    runs_by_key = {run.key: run for run in runs}
     for way, found in enumerate(order):
-        values[("delay", number, 1, i, j, way)] = dict(found)
+        key = ("delay", number, 1, i, j, way)
+        values[key] = {"d": found["d"], "s": found["s"], "trace": traced(runs_by_key[key], (0, 1), found["charge"])}
 
     tables = assembled(plan, runs, values).timing[(number, 1)]
 
     # the quick history has the larger slew and energy, and neither may be taken
-    load = LOADS_PF[j] * 1e-12
     assert tables["delay"][i, j] == SLOW["d"]
     assert tables["transition"][i, j] == SLOW["s"]
-    assert tables["energy"][i, j] == pytest.approx(-VDD * SLOW["q"] - load * VDD ** 2)
+    assert tables["energy"][i, j] == pytest.approx(VDD * SLOW["charge"], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("charges", [(3, 12, 5, 7), (7, 5, 12, 3)], ids=["rising", "falling"])
@@ -123,8 +145,64 @@ def test_pin_capacitance_is_geometric_mean_of_extremes(cell, charges):
 
     capacitance, spread = assembled(plan, runs, values).capacitance["A"]
 
-    assert capacitance == pytest.approx(math.sqrt(3 * 12) * 1e-15)
-    assert spread == pytest.approx(sorted(femtofarads * 1e-15 for femtofarads in charges))
+    assert capacitance == pytest.approx(math.sqrt(3 * 12) * 1e-15, rel=1e-9, abs=0)
+    assert spread == pytest.approx(sorted(femtofarads * 1e-15 for femtofarads in charges), rel=1e-9, abs=0)
+
+
+# Settled leakage of switching energy
+
+def rise_entry(plan):
+    number = next(at for at, group in enumerate(plan.timing) if group.related == "A" and group.when == "B&RESET_B")
+    return number, ("delay", number, 1, 2, 3, 0)
+
+
+@pytest.mark.parametrize("currents", [(1e-9, 5e-9), (5e-9, 1e-9)], ids=["rise end leaks less", "rise end leaks more"])
+def test_energy_takes_the_leakage_of_its_own_final_state(cell, currents):
+    plan, runs, values = cell
+    number, key = rise_entry(plan)
+    run = next(run for run in runs if run.key == key)
+    end = end_state(plan.function, run)
+    other = next(state for state in {end_state(plan.function, run) for run in runs if run.trace} if state != end)
+    values[("settled", end.vector, end.stored)]["i"] = -currents[0]
+    values[("settled", other.vector, other.stored)]["i"] = -currents[1]
+
+    energy = assembled(plan, runs, values).timing[(number, 1)]["energy"][2, 3]
+
+    plain = VDD * 0.2e-12
+    assert energy == pytest.approx(plain - VDD * currents[0] * (run.stop - run.start), rel=1e-9, abs=0)
+
+
+def test_missing_settled_run_fails(cell):
+    plan, runs, values = cell
+    runs = [run for run in runs if run.key[0] != "settled" or run.key[1:] != ((1, 1, 1), 1)]
+    with pytest.raises(CharError, match="no settled run"):
+        assembled(plan, runs, values)
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_settled_state_that_does_not_hold_fails(cell, stored):
+    plan, runs, values = cell
+    key = next(run.key for run in runs if run.key[0] == "settled" and run.key[2] == stored)
+    values[key]["y"] = (1 - stored) * VDD
+    with pytest.raises(CharError, match="did not hold"):
+        assembled(plan, runs, values)
+
+
+def test_window_that_has_not_settled_fails(cell):
+    plan, runs, values = cell
+    _, key = rise_entry(plan)
+    trace = values[key]["trace"]
+    values[key]["trace"] = Trace(trace.time, trace.current, trace.output * 0.99, trace.load)
+    with pytest.raises(CharError, match=r"run \('delay'.*not settled"):
+        assembled(plan, runs, values)
+
+
+def test_run_without_trace_fails(cell):
+    plan, runs, values = cell
+    _, key = rise_entry(plan)
+    del values[key]["trace"]
+    with pytest.raises(CharError, match="trace"):
+        assembled(plan, runs, values)
 
 
 # Leakage checks
@@ -169,7 +247,7 @@ def test_leakage_counts_the_input_sources(cell):
 
     condition, watts = assembled(plan, runs, values).leakage[1]
 
-    assert watts == pytest.approx(VDD * 50e-12)
+    assert watts == pytest.approx(VDD * 50e-12, rel=1e-9, abs=0)
 
 
 # Limits of a constraint run

@@ -3,6 +3,7 @@
 import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -68,3 +69,31 @@ def test_kit_gate_c_element_against_opensta(kit, tmp_path):
     assert rise == pytest.approx(arrivals[0], rel=0.05)
     assert fall == pytest.approx(arrivals[1], rel=0.05)
     assert fall > 1.3 * rise
+
+
+# Internal energy rows
+
+CASES = Path(__file__).resolve().parent / "cases" / "summary"
+
+
+def case_cell(name, file="power_groups.lib"):
+    library = read_library(CASES / file)
+    return next(cell for cell in library.get_groups("cell") if summary.name_of(cell) == name)
+
+
+@pytest.mark.parametrize("name", ["larger_first", "larger_second"])
+def test_power_rows_keep_the_larger_group(name):
+    rows = summary.power_rows(case_cell(name))
+
+    # the Verilog point is the second slew and the second load, the heaviest the last of both
+    assert rows == {("A", "rise"): (0.009, 0.008), ("A", "fall"): (0.07, 0.09)}
+
+
+def test_cell_without_output_power_fails():
+    with pytest.raises(SpecifyError, match="no internal power"):
+        summary.power_rows(case_cell("no_power"))
+
+
+def test_short_power_row_fails():
+    with pytest.raises(SpecifyError):
+        summary.power_rows(case_cell("short_row", "power_short_row.lib"))

@@ -37,10 +37,10 @@ module eg_c2_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.152066, 0.150701);
-		(negedge A => (Y : A)) = (0.152066, 0.150701);
-		(posedge B => (Y : B)) = (0.147857, 0.146191);
-		(negedge B => (Y : B)) = (0.147857, 0.146191);
+		(posedge A => (Y : A)) = (0.152058, 0.150694);
+		(negedge A => (Y : A)) = (0.152058, 0.150694);
+		(posedge B => (Y : B)) = (0.148003, 0.146352);
+		(negedge B => (Y : B)) = (0.148003, 0.146352);
 	endspecify
 
 endmodule

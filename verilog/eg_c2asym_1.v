@@ -47,10 +47,10 @@ module eg_c2asym_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.155276, 0.160885);
-		(negedge A => (Y : A)) = (0.155276, 0.160885);
-		(posedge B => (Y : B)) = (0.145287, 0.145287);
-		(negedge B => (Y : B)) = (0.145287, 0.145287);
+		(posedge A => (Y : A)) = (0.155277, 0.160885);
+		(negedge A => (Y : A)) = (0.155277, 0.160885);
+		(posedge B => (Y : B)) = (0.145245, 0.145245);
+		(negedge B => (Y : B)) = (0.145245, 0.145245);
 	endspecify
 
 endmodule

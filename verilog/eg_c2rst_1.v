@@ -79,12 +79,12 @@ module eg_c2rst_1 (A, B, RESET_B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.163222, 0.155401);
-		(negedge A => (Y : A)) = (0.163222, 0.155401);
-		(posedge B => (Y : B)) = (0.161278, 0.150642);
-		(negedge B => (Y : B)) = (0.161278, 0.150642);
-		(posedge RESET_B => (Y : RESET_B)) = (0.161149, 0.26169);
-		(negedge RESET_B => (Y : RESET_B)) = (0.161149, 0.26169);
+		(posedge A => (Y : A)) = (0.163219, 0.155393);
+		(negedge A => (Y : A)) = (0.163219, 0.155393);
+		(posedge B => (Y : B)) = (0.161276, 0.150803);
+		(negedge B => (Y : B)) = (0.161276, 0.150803);
+		(posedge RESET_B => (Y : RESET_B)) = (0.161145, 0.261691);
+		(negedge RESET_B => (Y : RESET_B)) = (0.161145, 0.261691);
 	endspecify
 
 endmodule

@@ -37,10 +37,10 @@ module eg_c2sym_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.141676, 0.138219);
-		(negedge A => (Y : A)) = (0.141676, 0.138219);
-		(posedge B => (Y : B)) = (0.142171, 0.138806);
-		(negedge B => (Y : B)) = (0.142171, 0.138806);
+		(posedge A => (Y : A)) = (0.141784, 0.138349);
+		(negedge A => (Y : A)) = (0.141784, 0.138349);
+		(posedge B => (Y : B)) = (0.142287, 0.138966);
+		(negedge B => (Y : B)) = (0.142287, 0.138966);
 	endspecify
 
 endmodule

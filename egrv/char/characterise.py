@@ -7,9 +7,11 @@ from pathlib import Path
 import numpy as np
 
 from egrv.char.cells import LOGIC
+from egrv.char.energy import TraceError, internal_energy, read_trace
+from egrv.char.function import State
 from egrv.char.plan import (CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS,
                             plan_cell)
-from egrv.char.session import Event, Measure, Run, deck_text, node, place, settle_time
+from egrv.char.session import Event, Measure, Run, deck_text, node, place, settle_time, trace_name
 from egrv.ngspice import NgspiceError, map_jobs, read_echoed, run_deck
 
 NS, PF = 1e-9, 1e-12
@@ -82,8 +84,8 @@ def delay_runs(plan, load_axis=LOADS_PF, slew_axis=SLEWS_NS):
                             key=("delay", number, out_edge, i, j, way), path=path,
                             events=(Event(group.related, 0.0, slew * NS, pin_edge),), load=load * PF,
                             measures=[Measure("d", "delay", group.related, pin_edge, output, out_edge),
-                                      Measure("s", "transition", output, out_edge),
-                                      Measure("q", "charge", "vvdd"), Measure("i", "current", "vvdd")]))
+                                      Measure("s", "transition", output, out_edge)],
+                            trace=output))
     return runs
 
 
@@ -95,8 +97,7 @@ def power_runs(plan):
                 runs.append(Run(
                     key=("power", number, edge, i), path=path,
                     events=(Event(group.pin, 0.0, slew * NS, edge),), load=LOADS_PF[0] * PF,
-                    measures=[Measure("q", "charge", "vvdd"), Measure("i", "current", "vvdd"),
-                              Measure("y", "level", plan.function.output)]))
+                    trace=plan.function.output))
     return runs
 
 
@@ -121,8 +122,35 @@ def leakage_runs(plan):
             for number, (state, _, _) in enumerate(plan.leakage)]
 
 
+def end_state(function, run):
+    """The state that a run's path and events leave: its input vector and stored value."""
+    levels = dict(zip(function.inputs, run.path[0]))
+    stored = function.decided(levels)
+    if stored is None:
+        raise CharError(f"run {run.key} starts at {run.path[0]}, which does not decide the state")
+    steps = [dict(zip(function.inputs, vector)) for vector in run.path[1:]]
+    steps += [{event.pin: event.level} for event in sorted(run.events, key=lambda event: event.time)]
+    for step in steps:
+        levels.update(step)
+        stored = function.settle(levels, stored)
+    return State(tuple(levels[pin] for pin in function.inputs), stored)
+
+
+def settled_runs(plan, runs):
+    """An operating point in the final state of every traced run, whose supply current is the
+    leakage that the run's switching energy leaves out."""
+    output = plan.function.output
+    states = sorted({end_state(plan.function, run) for run in runs if run.trace},
+                    key=lambda state: (state.vector, state.stored))
+    return [Run(key=("settled", state.vector, state.stored), path=(state.vector,), events=(), load=LOADS_PF[0] * PF,
+                analysis="op", start_level=state.stored,
+                measures=[Measure("i", "current", "vvdd"), Measure("y", "level", output)])
+            for state in states]
+
+
 def main_runs(plan):
-    return delay_runs(plan) + power_runs(plan) + capacitance_runs(plan) + leakage_runs(plan)
+    runs = delay_runs(plan) + power_runs(plan)
+    return runs + settled_runs(plan, runs) + capacitance_runs(plan) + leakage_runs(plan)
 
 
 def slots_for(runs):
@@ -139,11 +167,24 @@ def simulate(cell, ports, netlist, corner, runs, folder):
             run.start_level = function.decided(dict(zip(function.inputs, run.path[0])))
     inputs, outputs = session_pins(cell, ports)
     deck, names = deck_text(cell, ports, inputs, outputs, Path(netlist).resolve(), corner, slots, runs, OPTIONS)
+
+    # traces of an earlier session in this folder must not stand in for missing ones
+    folder = Path(folder)
+    for old in folder.glob(trace_name("*")):
+        old.unlink()
+
+    where = f"{cell} at {corner.name} ({folder})"
     text = run_deck(folder, deck, "session.sp")
-    values = read_echoed(text, names, where=f"{cell} at {corner.name} ({folder})")
+    values = read_echoed(text, names, where=where)
     results = {}
     for (number, name), value in values.items():
         results.setdefault(runs[number].key, {})[name] = value
+    for number, run in enumerate(runs):
+        if run.trace:
+            try:
+                results.setdefault(run.key, {})["trace"] = read_trace(folder / trace_name(number), run.trace)
+            except TraceError as error:
+                raise CharError(f"{where}: run {run.key}: {error}") from error
     return results
 
 
@@ -157,10 +198,45 @@ def session_pins(cell, ports):
 
 # Tables
 
-def supply_energy(values, run, vdd):
-    """Energy drawn from VDD over the run's window, less the leakage at its end (J)."""
-    span = run.stop - run.start
-    return -vdd * (values["q"] - values["i"] * span)
+def run_energy(name, run, found, settled, vdd, levels):
+    """Internal energy of a run's window from its trace (J), see egrv.char.energy."""
+    if "trace" not in found:
+        raise CharError(f"{name}: run {run.key} has no trace")
+    try:
+        return internal_energy(found["trace"], run.start, run.stop, vdd, settled[run.key], levels)
+    except TraceError as error:
+        raise CharError(f"{name}: run {run.key}: {error}") from error
+
+
+def switching_energy(name, run, found, settled, vdd):
+    """Internal energy of a delay run, whose output moves from one rail to the other (J)."""
+    out_edge = run.key[2]
+    return run_energy(name, run, found, settled, vdd, (1 - out_edge, out_edge))
+
+
+def settled_leakage(name, plan, runs, values, vdd):
+    """{run key: current drawn from VDD in the run's final state} for every traced run."""
+    currents = {}
+    for run in runs:
+        if run.key[0] != "settled":
+            continue
+        found = values.get(run.key)
+        if found is None:
+            raise CharError(f"{name}: run {run.key} gave no values")
+        stored = run.key[2]
+        level = found["y"] / vdd
+        if abs(level - stored) > 0.1:
+            raise CharError(f"{name}: the settled state {run.key[1]} with {plan.function.output}={stored} "
+                            f"did not hold its output ({level:.2f} vdd)")
+        currents[run.key[1:]] = -found["i"]
+    leakage = {}
+    for run in runs:
+        if run.trace:
+            state = end_state(plan.function, run)
+            if (state.vector, state.stored) not in currents:
+                raise CharError(f"{name}: no settled run for the final state of run {run.key}")
+            leakage[run.key] = currents[(state.vector, state.stored)]
+    return leakage
 
 
 def assemble(result, runs, values, corner):
@@ -174,6 +250,7 @@ def assemble(result, runs, values, corner):
         for edge in group.paths:
             result.power[(number, edge)] = np.full(len(INPUT_POWER_SLEWS_NS), np.nan)
     charges = {}
+    settled = settled_leakage(result.name, plan, runs, values, vdd)
 
     for run in runs:
         found = values.get(run.key)
@@ -186,7 +263,7 @@ def assemble(result, runs, values, corner):
             delay = found["d"]
             if delay <= 0:
                 raise CharError(f"{result.name}: run {run.key} gives a delay of {delay:.4g} s")
-            energy = supply_energy(found, run, vdd) - (run.load * vdd ** 2 if out_edge else 0.0)
+            energy = switching_energy(result.name, run, found, settled, vdd)
             # the slowest history sets the delay; its slew and energy go with it
             if math.isnan(tables["delay"][i, j]) or delay > tables["delay"][i, j]:
                 tables["delay"][i, j] = delay
@@ -194,7 +271,8 @@ def assemble(result, runs, values, corner):
                 tables["energy"][i, j] = energy
         elif kind == "power":
             _, number, edge, i = run.key
-            result.power[(number, edge)][i] = supply_energy(found, run, vdd)
+            stored = end_state(plan.function, run).stored
+            result.power[(number, edge)][i] = run_energy(result.name, run, found, settled, vdd, (stored, stored))
         elif kind == "cap":
             charges.setdefault(run.key[1], []).append(abs(found["q"]) / vdd)
         elif kind == "leak":

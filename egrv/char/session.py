@@ -2,9 +2,10 @@
 
 Every run of a session is the same circuit. Each input is a PWL source whose levels over the
 history slots and whose last four points are parameters, so a run is set up with alterparam and
-reset, simulated, measured and echoed. egrv.ngspice runs the deck and reads the echoed values,
-and a session fails on a failed measure, on any error line and on a value that is missing or not
-a number.
+reset, simulated, measured and echoed, and a run that needs its energy writes the traces of its
+supply current, output and load current with wrdata. egrv.ngspice runs the deck and reads the
+echoed values, and a session fails on a failed measure, on any error line and on a value that is
+missing or not a number.
 """
 
 from dataclasses import dataclass, field
@@ -16,10 +17,13 @@ THRESHOLD = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
 
-# History edges are quick and spaced so that the heaviest load settles between them.
+# History edges are quick and spaced so that the heaviest load settles between them. Each window
+# must end, and the next begin, with the output within the energy's settled share of vdd
+# (egrv.char.energy); at the slow corner a 0.4 ns base left the reset of eg_c2rst_1 short of it,
+# and 25 kohm a 0.3 pF load.
 HISTORY_RAMP = 30e-12
-SETTLE_BASE = 0.4e-9
-SETTLE_OHMS = 25e3
+SETTLE_BASE = 1.0e-9
+SETTLE_OHMS = 33e3
 
 
 class SessionError(NgspiceError):
@@ -53,6 +57,8 @@ class Run:
     analysis: str = "tran"
     # the output's level at power-up, given to ngspice as a nodeset
     start_level: int = 0
+    # an output whose voltage and load current are written with the supply current to trace{number}.txt
+    trace: str = ""
 
     def __post_init__(self):
         # set by place()
@@ -118,6 +124,10 @@ def node(pin):
     return pin.lower()
 
 
+def trace_name(number):
+    return f"trace{number}.txt"
+
+
 def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, options):
     """The session deck: models, netlist, parameterised sources and one block of lines per run."""
     names = []
@@ -144,9 +154,11 @@ def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, option
         points += [f"{{{low}_t{at}}} {{{low}_v{at}}}" for at in range(1, 5)]
         lines.append(f"vin_{low} {low} 0 pwl(" + " ".join(points) + ")")
     for pin in outputs:
-        lines.append(f"cload_{node(pin)} {node(pin)} 0 {{cl}}")
+        # the load hangs from a zero-volt source, whose current the energy takes off on a rise
+        lines.append(f"vload_{node(pin)} {node(pin)} {node(pin)}_load 0")
+        lines.append(f"cload_{node(pin)} {node(pin)}_load 0 {{cl}}")
         lines.append(f".nodeset v({node(pin)})={{{node(pin)}_start}}")
-    lines += [f".option {options}", ".control"]
+    lines += [f".option {options}", ".control", "set wr_singlescale", "set wr_vecnames"]
 
     for number, run in enumerate(runs):
         settings = [f"slot={run.slot:.6g}", f"cl={run.load:.6g}"]
@@ -161,8 +173,11 @@ def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, option
         if run.analysis == "op":
             lines += ["reset", "op"]
         else:
-            step = (run.stop - run.start) / 100
+            # the step follows the edges and their settling, so an added window keeps it
+            step = (run.stop - run.start - run.window) / 100
             lines += ["reset", f"tran {step:.4g} {run.stop:.9g} 0 {step:.4g}"]
+            if run.trace:
+                lines.append(f"wrdata {trace_name(number)} i(vvdd) v({node(run.trace)}) i(vload_{node(run.trace)})")
         for measure in run.measures:
             name = f"r{number}_{measure.name}"
             if run.analysis == "op":

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from egrv.char.plan import LOADS_PF, SLEWS_NS
 from egrv.kit import kit_root
 from egrv.views.specify import SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, SpecifyError, read_library
 
@@ -13,6 +14,7 @@ COMMAND = "python -m egrv.char.summary"
 CORNERS = (("typ", "egrv_typ_1p20V_27C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
            ("slow", "egrv_slow_1p08V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"))
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+SLOWEST_NS, LARGEST_PF = max(SLEWS_NS), max(LOADS_PF)
 
 
 def name_of(group):
@@ -99,6 +101,40 @@ def cell_rows(cell):
     return rows
 
 
+def grid(table):
+    """(slews, loads, values) of a two-dimensional table, whose values must match its index."""
+    try:
+        slews = np.array([float(number) for number in table.get_array("index_1")[0]])
+        loads = np.array([float(number) for number in table.get_array("index_2")[0]])
+        values = np.array(table.get_array("values"), dtype=float)
+    except (ValueError, TypeError, KeyError, IndexError) as error:
+        raise SpecifyError(f"cannot read a {table.group_name} table: {error}") from error
+    if values.shape != (slews.size, loads.size):
+        raise SpecifyError(f"a {table.group_name} table is {values.shape}, its index {slews.size} x {loads.size}")
+    return slews, loads, values
+
+
+def power_rows(cell):
+    """{(related pin, edge): (energy at the Verilog point, energy at the slowest slew and largest load)}
+    of the output's internal power in pJ, each the largest over the groups of that pin and edge."""
+    rows = {}
+    for pin in cell.get_groups("pin"):
+        if str(pin["direction"]).strip('"') != "output":
+            continue
+        for group in pin.get_groups("internal_power"):
+            related = str(group["related_pin"]).strip('"')
+            for edge in ("rise", "fall"):
+                for table in group.get_groups(f"{edge}_power"):
+                    slews, loads, values = grid(table)
+                    point = values[np.abs(slews - SPECIFY_SLEW_NS).argmin(), np.abs(loads - SPECIFY_LOAD_PF).argmin()]
+                    heavy = values[slews.argmax(), loads.argmax()]
+                    found = rows.get((related, edge), (point, heavy))
+                    rows[(related, edge)] = (max(found[0], point), max(found[1], heavy))
+    if not rows:
+        raise SpecifyError(f"{name_of(cell)} has no internal power table on its output")
+    return rows
+
+
 def constraint_rows(cell):
     rows = []
     for pin in cell.get_groups("pin"):
@@ -135,6 +171,13 @@ def summary(root=ROOT):
             caps = ", ".join(f"{name_of(pin)} {float(pin['capacitance']) * 1000:.2f}" for pin in cell.get_groups("pin")
                              if str(pin["direction"]).strip('"') == "input")
             lines.append(f"| {name_of(cell)} | {float(cell['area']):.2f} | {float(cell['cell_leakage_power']):.1f} | {caps} |")
+        lines += ["", "Internal energy of the output for each input and edge, the largest over the `when` conditions, "
+                  f"at the same point and at the heaviest grid point ({SLOWEST_NS * 1000:g} ps input slew, "
+                  f"{LARGEST_PF * 1000:g} fF):", "",
+                  "| cell | input | edge | energy (fJ) | at the heaviest point (fJ) |", "|---|---|---|---|---|"]
+        for cell in [*cells, *sorted(kit_cells, key=name_of)]:
+            for (related, edge), (point, heavy) in sorted(power_rows(cell).items()):
+                lines.append(f"| {name_of(cell)} | {related} | {edge} | {point * 1000:.2f} | {heavy * 1000:.2f} |")
         rise, fall = kit_gate_c_element(kit)
         lines += ["", "The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and "
                   "sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two "

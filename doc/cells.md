@@ -1,6 +1,6 @@
 # egrv cell datasheet
 
-This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2asym_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Figures name the run that made them.
+This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2asym_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Each cell also has a LEF view in lef/, a CDL netlist in cdl/ in the kit's form, written from the hand schematic, and a Verilog model in verilog/. Figures name the run that made them.
 
 ## Function
 
@@ -105,8 +105,8 @@ The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each a
 | figure | how egrv char measures it |
 |---|---|
 | delay and slew | the input ramps linearly over its 20% to 80% slew divided by 0.6, into a capacitor load |
-| output energy (internal_power of Y) | energy drawn from VDD over the edge, less leakage and, on a rising output, less the load's C V squared |
-| input energy (internal_power of an input) | energy drawn from VDD when the input moves and Y stands, one table for each state of the other pins |
+| output energy (internal_power of Y) | energy drawn from VDD over the edge, less the leakage of the state that the edge settles in (an operating point of that state) and, on a rising output, less the charge that the load takes, times vdd. The output must lie on its rails within a small share of vdd at both ends of the window, or the run fails |
+| input energy (internal_power of an input) | energy drawn from VDD when the input moves and Y stands, less the settled leakage as above, one table for each state of the other pins |
 | pin capacitance | charge that the input source delivers over its swing, at a 50 ps slew, over the edges of the pin that do and do not move Y. The figure is the geometric mean of the largest and the smallest |
 | leakage | DC operating point in three states (all inputs low, all high, and a held 1 with the inputs parted), from VDD and the input sources |
 | recovery, removal and pulse width of RESET_B | the shortest time at which Y still ends right with its delay pushed out by at most 10%, or at which a Y that must stand moves by at most 10% of vdd |
@@ -119,14 +119,16 @@ The table gives the delay from the later input to Y at the point that the Verilo
 
 | cell | typ rise (ps) | typ fall (ps) | slow rise (ps) | slow fall (ps) | area (um2) |
 |---|---|---|---|---|---|
-| eg_c2wk_1 | 157.3 | 177.1 | 229.6 | 254.5 | 18.14 |
-| eg_c2_1 | 152.1 | 150.7 | 222.9 | 224.8 | 21.77 |
-| eg_c2sym_1 | 142.2 | 138.8 | 209.4 | 208.4 | 16.33 |
+| eg_c2wk_1 | 157.3 | 177.1 | 229.5 | 254.5 | 18.14 |
+| eg_c2_1 | 152.1 | 150.7 | 222.9 | 224.9 | 21.77 |
+| eg_c2sym_1 | 142.3 | 139.0 | 209.6 | 208.7 | 16.33 |
 | eg_c2rst_1 | 163.2 | 155.4 | 240.5 | 232.0 | 27.22 |
 | eg_c2asym_1, fall from A alone | 155.3 | 160.9 | 230.6 | 236.6 | 18.14 |
 | kit gates: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 172.0 | 276.2 | 253.8 | 418.1 | 23.59 |
 
-Every element of ours is faster than the kit-gate C-element, at typ by 9 to 30 ps on a rise and by 99 to 137 ps on a fall, and at slow by 13 to 44 ps and 164 to 210 ps. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
+Every element of ours is faster than the kit-gate C-element, at typ by 9 to 30 ps on a rise and by 99 to 137 ps on a fall, and at slow by 13 to 44 ps and 164 to 209 ps. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
+
+The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 9.9 fJ on a rise and 13.6 to 23.8 fJ on a fall at typ, the largest over the `when` conditions of each input. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
 
 signoff's arcs item simulates every table again at drawn grid points and compares delays and slews within 5% or 2 ps, capacitance, leakage and energy within a factor of 1.35, and checks that the cell works at each recovery, removal and pulse width and is disturbed 30% short of it. Our own tests in tests/test_char_*.py compare OpenSTA's interpolation between grid points with fresh runs, pin capacitance and internal energy with hand estimates from the extracted netlists, and the growth of the energy tables with load.
 
