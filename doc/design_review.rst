@@ -162,3 +162,53 @@ benches are built.
      - Each filtered grant is gated by the other grant pin, a NOR-like interlock, so it rises only once that pin is low. The arbiter bench adds a release handover with unequal loads, in both orders, to the arb_overlap sweep.
      - Planned: row arb_overlap with the release handover.
      - Not built yet (eg_arb_1). Pending unbuilt:cell:eg_arb_1 and egrv:spec:arb_overlap.
+
+Cases from the third reading
+----------------------------
+
+A third reading covered the work left after the first release: the remaining
+C-elements, the security cells and the complete block. Its four cases concern
+cells and block parts that are not built yet, so each stays open under the
+pending rows named below. The same turn ran our characteriser on extracted kit
+cells and found the energy fault in row t5, which is mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 27 20 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - t1
+     - serious
+     - The router sets the PUF bits. A chain that gets 10 um more wire than its partner is about 4.7 ps slower, more than the arbiter's 2 ps balance and the spread of an eight-buffer pair, so most dies read the same bit while DRC, LVS and the netlist check pass.
+     - Each bit is a fixed mirror-image group placed before global placement, on the track period of 8 rows and 7 sites, with both chains on the same layers. An own check reads the routed parasitics into OpenSTA and holds the two chains of every bit within 0.5 ps at typ and slow, and fails on any instance added to a chain net.
+     - Planned: the chain skew check with its tests (one buffer moved, parasitics missing or garbled), run on every routed block.
+     - Not built yet (PUF array). Pending unbuilt:block:puf_array and unbuilt:cell:eg_arb_1.
+   * - t2
+     - serious
+     - Two UDPs that each read the other grant give G1 = G2 = 1 when R1 and R2 rise in the same time step, as every bit of a zero-delay PUF array does, and eg_rbit_1 built the same way gives Q = QB = 1. The logic check moves one input at a time and misses it.
+     - Each two-output cell is one behavioural state with a tie rule (a tie grants G1, and sets Q), named in the datasheet. The block testbench monitors every grant pair and Q with QB.
+     - Planned: model tests that move both inputs in one step, and the mutual-exclusion monitor in the block testbench.
+     - Not built yet (arbiter, random-bit cell, block). Pending unbuilt:cell:eg_arb_1, unbuilt:cell:eg_rbit_1, unbuilt:block:puf_array and unbuilt:block:rbit.
+   * - t3
+     - minor
+     - The release handover of eg_arb_1 slows with the other grant's load, which Liberty cannot express, and a table made with equal loads still passes the arcs check.
+     - The arbiter is characterised with equal grant loads, the Liberty file and the datasheet say so, and the block loads each grant pair alike.
+     - Planned: the arbiter's Liberty and datasheet entries, and the matched loads of the PUF array.
+     - Not built yet (arbiter). Pending unbuilt:cell:eg_arb_1, unbuilt:block:puf_array and unbuilt:doc:datasheet.
+   * - t4
+     - minor
+     - The handover reading of arb_overlap had no end, and at sf, 1.08 V and 150 C a correct arbiter could fail a reading taken to the released grant's 10% point.
+     - The waiting grant's highest level is read until the released grant falls through 50% of vdd, as the locked row now says.
+     - Planned: the arbiter bench's handover window.
+     - Not built yet (arbiter). Pending unbuilt:cell:eg_arb_1 and egrv:spec:arb_overlap.
+   * - t5
+     - serious
+     - The characteriser took the supply current at the end of each window as the leakage. At a slow slew into a heavy load the output still charges there, so that current is mostly load current, and a kit a21oi_1 came out with a negative rise energy at 0.3 pF.
+     - The leakage taken off is that of the run's settled final state, from an operating point of that state. A window whose output is not settled on its rail at either end, within the share that egrv/char/energy.py states, fails the run. The load's current is taken off a rise before the integral, so the C V squared of a heavy load leaves no integration error in the internal energy.
+     - tests/test_char_energy.py: a trace still drawing ten times the settled leakage at the end of its window agrees with the full integral within 1% (the old rule misses by more), the settling share just inside and just past at both ends, and a missing trace and garbled ones, which fail. tests/test_char_tables.py: each run takes the leakage of its own final state, and a missing or unheld settled state fails. tests/test_char_session.py: eg_c2sym_1 at the slowest slew and largest load against a long window of the same runs, within 2%.
+     - Built.
