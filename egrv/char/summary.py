@@ -7,7 +7,7 @@ import numpy as np
 
 from egrv.char.plan import LOADS_PF, SLEWS_NS
 from egrv.kit import kit_root
-from egrv.views.specify import SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, SpecifyError, read_library
+from egrv.views.specify import SPECIFY_LOAD_PF, SPECIFY_SLEW_NS, SpecifyError, read_library, table_grid
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMAND = "python -m egrv.char.summary"
@@ -101,19 +101,6 @@ def cell_rows(cell):
     return rows
 
 
-def grid(table):
-    """(slews, loads, values) of a two-dimensional table, whose values must match its index."""
-    try:
-        slews = np.array([float(number) for number in table.get_array("index_1")[0]])
-        loads = np.array([float(number) for number in table.get_array("index_2")[0]])
-        values = np.array(table.get_array("values"), dtype=float)
-    except (ValueError, TypeError, KeyError, IndexError) as error:
-        raise SpecifyError(f"cannot read a {table.group_name} table: {error}") from error
-    if values.shape != (slews.size, loads.size):
-        raise SpecifyError(f"a {table.group_name} table is {values.shape}, its index {slews.size} x {loads.size}")
-    return slews, loads, values
-
-
 def power_rows(cell):
     """{(related pin, edge): (energy at the Verilog point, energy at the slowest slew and largest load)}
     of the output's internal power in pJ, each the largest over the groups of that pin and edge."""
@@ -125,7 +112,7 @@ def power_rows(cell):
             related = str(group["related_pin"]).strip('"')
             for edge in ("rise", "fall"):
                 for table in group.get_groups(f"{edge}_power"):
-                    slews, loads, values = grid(table)
+                    slews, loads, values = table_grid(table)
                     point = values[np.abs(slews - SPECIFY_SLEW_NS).argmin(), np.abs(loads - SPECIFY_LOAD_PF).argmin()]
                     heavy = values[slews.argmax(), loads.argmax()]
                     found = rows.get((related, edge), (point, heavy))

@@ -25,7 +25,8 @@ def read_library(path):
         raise SpecifyError(f"cannot read {path}: {error}") from error
 
 
-def _table_value(group, slew, load):
+def table_grid(group):
+    """(index_1, index_2, values) of a two-dimensional table, whose values must match its index."""
     try:
         index_1 = np.array([float(value) for value in group.get_array("index_1")[0]])
         index_2 = np.array([float(value) for value in group.get_array("index_2")[0]])
@@ -34,6 +35,11 @@ def _table_value(group, slew, load):
         raise SpecifyError(f"cannot read a {group.group_name} table: {error}") from error
     if values.shape != (len(index_1), len(index_2)):
         raise SpecifyError(f"a {group.group_name} table is {values.shape}, its index {len(index_1)} x {len(index_2)}")
+    return index_1, index_2, values
+
+
+def _table_value(group, slew, load):
+    index_1, index_2, values = table_grid(group)
     return float(values[np.abs(index_1 - slew).argmin(), np.abs(index_2 - load).argmin()])
 
 
