@@ -153,7 +153,7 @@ benches are built.
    * - s1
      - serious
      - Before the latch of eg_rbit_1 decides, both latch nodes sit near vdd/2, where the plain output inverters switch, so Q and QB both rise part-way, v(Q)+v(QB) reaches 90% of vdd on an undecided bit, and rbit_loser, read only after settling, misses it.
-     - A metastability filter on Q and QB, as in eg_arb_1. The locked rbit_settle row times v(Q)+v(QB) and cannot be timed to the winner at 90% of vdd instead, so the design adds the rule that the filter keeps each output below 10% of vdd until the latch has decided. Our bench reads rbit_loser from the rise of EN.
+     - A metastability filter on Q and QB, as in eg_arb_1, so neither output rises while the latch is undecided. The locked rbit_settle row now times the output that rises, at 90% of vdd, and rbit_loser reads the other output from the rise of EN.
      - Planned: rows rbit_settle and rbit_loser, with rbit_loser read from the rise of EN.
      - Not built yet (eg_rbit_1). Pending unbuilt:cell:eg_rbit_1, egrv:spec:rbit_settle and egrv:spec:rbit_loser.
    * - s2
