@@ -64,22 +64,22 @@ ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the mach
 
 ## Step times
 
-Each step prints its wall time. The table holds the times that `.ci/run` printed on clean clones of main, with an empty HOME, on this 8-core machine: one run with all cores at commit 1433e9c and one under `taskset -c 0,1` at commit 2c979d8, which differ only in the layout of the characteriser's run folders.
+Each step prints its wall time. The table holds the times that `.ci/run` printed on two clean clones of main at commit d026753, with an empty HOME, on this 8-core machine, one with all cores and one under `taskset -c 0,1`.
 
 | step | all cores | taskset -c 0,1 |
 |---|---|---|
-| install (venv and pinned packages) | 40 s | 45 s |
-| build (five cells) | 2 s | 3 s |
-| char typ (five cells) | 211 s | 259 s |
-| char slow (five cells) | 243 s | 217 s |
-| views | 1 s | 1 s |
-| block (testbench and flow) | 60 s | 54 s |
-| pytest | 65 s | 60 s |
-| signoff run, with the contention and hold benches and three faults | 120 s | 299 s |
-| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 76 s | 218 s |
-| total of .ci/run | 742 s | 938 s |
+| install (venv and pinned packages) | 74 s | 54 s |
+| build (five cells) | 4 s | 3 s |
+| char typ (five cells) | 301 s | 282 s |
+| char slow (five cells) | 279 s | 250 s |
+| views | 2 s | 1 s |
+| block (testbench and flow) | 81 s | 60 s |
+| pytest | 100 s | 75 s |
+| signoff run, with the contention and hold benches and three faults | 167 s | 398 s |
+| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 104 s | 311 s |
+| total of .ci/run | 1008 s | 1123 s |
 
-Characterisation is bound by its longest ngspice session, that of eg_c2rst_1 (887 runs), which takes 190 to 260 s on one core whatever the number of cores. Its constraint searches (546 runs) and the sessions of the other cells (about 240 runs each) run beside it, so on two cores the five cells take about as long as one. For eleven cells we count about 5,200 runs a corner (five two-input elements of about 240 runs, eg_c2asym_1 about 250, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,430 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.1 to 0.27 s a run, as measured here, that is about 35 CPU minutes for both corners, so about 18 minutes on two cores, within the 60-minute budget with the other steps.
+Characterisation is bound by its longest ngspice session, the main session of eg_c2rst_1 (897 runs, 272 to 293 s in the all-core run), whatever the number of cores. Its constraint searches (546 runs in eleven rounds, about 150 s) and the main sessions of the other cells (245 runs each, 480 for eg_c2asym_1, 41 to 88 s) run beside it, so on two cores the five cells take about as long as on eight. A run takes 0.17 to 0.33 s, the longest those of eg_c2rst_1, whose paths have the most history. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.25 s a run that is about 46 CPU minutes for both corners, so about 23 minutes on two cores, within the 60-minute budget with the other steps.
 
 `make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
