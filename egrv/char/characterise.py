@@ -11,7 +11,7 @@ from egrv.char.energy import TraceError, internal_energy, read_trace
 from egrv.char.function import State
 from egrv.char.plan import (CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS,
                             plan_cell)
-from egrv.char.session import Event, Measure, Run, deck_text, node, place, settle_time, trace_name
+from egrv.char.session import Event, Measure, Run, deck_text, node, place, trace_name
 from egrv.ngspice import NgspiceError, map_jobs, read_echoed, run_deck
 
 NS, PF = 1e-9, 1e-12
@@ -214,6 +214,13 @@ def switching_energy(name, run, found, settled, vdd):
     return run_energy(name, run, found, settled, vdd, (1 - out_edge, out_edge))
 
 
+def held(name, what, found, stored, vdd):
+    """Fail unless an operating point kept the output within a tenth of vdd of its stored value."""
+    level = found["y"] / vdd
+    if abs(level - stored) > 0.1:
+        raise CharError(f"{name}: {what} did not hold its output ({level:.2f} vdd)")
+
+
 def settled_leakage(name, plan, runs, values, vdd):
     """{run key: current drawn from VDD in the run's final state} for every traced run."""
     currents = {}
@@ -224,10 +231,7 @@ def settled_leakage(name, plan, runs, values, vdd):
         if found is None:
             raise CharError(f"{name}: run {run.key} gave no values")
         stored = run.key[2]
-        level = found["y"] / vdd
-        if abs(level - stored) > 0.1:
-            raise CharError(f"{name}: the settled state {run.key[1]} with {plan.function.output}={stored} "
-                            f"did not hold its output ({level:.2f} vdd)")
+        held(name, f"the settled state {run.key[1]} with {plan.function.output}={stored}", found, stored, vdd)
         currents[run.key[1:]] = -found["i"]
     leakage = {}
     for run in runs:
@@ -278,9 +282,7 @@ def assemble(result, runs, values, corner):
         elif kind == "leak":
             number = run.key[1]
             state, _, condition = plan.leakage[number]
-            level = found["y"] / vdd
-            if abs(level - state.stored) > 0.1:
-                raise CharError(f"{result.name}: the leakage state {condition} did not hold its output ({level:.2f} vdd)")
+            held(result.name, f"the leakage state {condition}", found, state.stored, vdd)
             # every source, the inputs' gate leakage too
             watts = -vdd * found["i"] - sum(vdd * level * found[f"i_{node(pin)}"]
                                              for pin, level in zip(plan.function.inputs, state.vector))
