@@ -210,5 +210,5 @@ cells and found the energy fault in row t5, which is mended.
      - serious
      - The characteriser took the supply current at the end of each window as the leakage. At a slow slew into a heavy load the output still charges there, so that current is mostly load current, and a kit a21oi_1 came out with a negative rise energy at 0.3 pF.
      - The leakage taken off is that of the run's settled final state, from an operating point of that state. A window whose output is not settled on its rail at either end, within the share that egrv/char/energy.py states, fails the run. The load's current is taken off a rise before the integral, so the C V squared of a heavy load leaves no integration error in the internal energy.
-     - tests/test_char_energy.py: a trace still drawing ten times the settled leakage at the end of its window agrees with the full integral within 1% (the old rule misses by more), the settling share just inside and just past at both ends, and a missing trace and garbled ones, which fail. tests/test_char_tables.py: each run takes the leakage of its own final state, and a missing or unheld settled state fails. tests/test_char_session.py: eg_c2sym_1 at the slowest slew and largest load against a long window of the same runs, within 2%.
+     - tests/test_char_energy.py: a trace still drawing ten times the settled leakage at the end of its window agrees with the full integral within 1% (the old rule misses by more), the settling share just inside and just past at both ends, and a missing trace and garbled ones, which fail. tests/test_char_tables.py: each run takes the leakage of its own final state, and a missing or unheld settled state fails. tests/test_char_session.py: eg_c2sym_1 at the slowest slew and largest load against a long window of the same runs, within 2%. The fault energy_end_current plants the old rule, and the still-charging test catches it.
      - Built.
