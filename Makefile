@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 # Each step prints its wall time.
 step = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all lib test venv template build views block temps check pytest signoff pending keeper-trial flexcell-trial clean
+.PHONY: all lib test venv template build views block temps check pytest signoff pending keeper-trial flexcell-trial sweep sweep-ci clean
 
 all: lib
 
@@ -56,9 +56,18 @@ block: venv
 
 test: lib
 	@$(MAKE) --no-print-directory block
+	@$(MAKE) --no-print-directory sweep-ci
 	@$(MAKE) --no-print-directory pytest
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff
+
+# the study's energy-delay sweep on the full grid, into reports/; not part of make test
+sweep: venv
+	@$(call step,sweep,egrv sweep c2 --dim 0.75:6 && cp build/sweep/c2/sweep_c2.md build/sweep/c2/sweep_c2.png reports/)
+
+# the same at two dims, which keeps the sweep alive in CI
+sweep-ci: venv
+	@$(call step,sweep at two dims,egrv sweep c2 --dim 1,1.73)
 
 # every bench at every corner from -40 to 150 C; not part of make test
 temps: venv

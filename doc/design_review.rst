@@ -45,8 +45,8 @@ until then.
      - serious
      - With the starting keeper (1.2/0.13 um) the weak-feedback element never switches at dim 0.75 and 1, and a selector that fails on a missing delay would stop ``egrv sweep`` in CI.
      - dim leaves the keeper alone, and "does not switch in the window" is a result of its own. A missing or garbled number still fails.
-     - reports/keeper_c2wk_1.md, the schematic-level keeper trial for eg_c2wk_1. Planned: a sweep test deck in which Y never switches.
-     - Not built yet (sweep). Pending unbuilt:sweep:c2.
+     - reports/keeper_c2wk_1.md, the schematic-level keeper trial for eg_c2wk_1. tests/test_sweep_bench.py reads a genuine log of the weak-feedback element with the study's keeper at dim 0.75, in which Y never switches, and gets "does not switch" for every run; garbled and missing measures in the same logs fail. tests/test_sweep_select.py treats "does not switch" as the worst result and a missing delay as an error. The full sweep (reports/sweep_c2.md) finds no switch with that keeper below dim 4 at typ and dim 5 at slow.
+     - Built.
    * - R6
      - serious
      - On two cores the CI run would take 63 to 115 minutes against its 60-minute bound.
@@ -94,7 +94,7 @@ until then.
      - A layout fault that names no build step leaves the old GDS in place, so the fault is never caught.
      - Each [[fault]] names the build step that remakes what it touches.
      - signoff faults, for keeper_cut, keeper_cut_design and c2asym_ab_swapped, each with its ``egrv build --cells`` step.
-     - Built for three faults. worst_order_reversed comes with the sweep, pending unbuilt:fault:worst_order_reversed.
+     - Built. worst_order_reversed is an own-test fault, which needs no build step.
    * - m4
      - minor
      - Pin text alone on 8/2 gives the LEF no pin shapes, since the kit draws shapes on 8/2 and labels on 8/25.
@@ -111,8 +111,8 @@ until then.
      - minor
      - At dim 0.75 a scaled keeper would be 0.11 um wide, below the kit minimum and the model's range, and ngspice does not warn.
      - The keeper is not scaled. Any device below 0.15 um is held at 0.15 um and its point is marked.
-     - reports/keeper_c2wk_1.md, the keeper trial for eg_c2wk_1. Planned: a sweep unit test.
-     - Not built yet (sweep). Pending unbuilt:sweep:c2.
+     - tests/test_sweep_topology.py: the keeper keeps its size at every dim, widths just above and below 0.15 um are held or kept as they should be, and a keeper below the kit minimum fails. No point of the sweep's grid holds a device at 0.15 um.
+     - Built.
    * - m7
      - minor
      - Near a tie the skewed corners are worse than ss for the keeper fight, and a keeper that flips at ss never flips at fs.

@@ -44,6 +44,12 @@ def main(argv=None):
     char.add_argument("--cells", default="all", help="comma-separated cell names, or all listed cells")
     char.add_argument("--jobs", type=int, help="parallel ngspice sessions (default: one per core)")
 
+    sweep = commands.add_parser("sweep", help="the study's energy-delay sweep of the two-input C-element topologies")
+    sweep.add_argument("family", choices=["c2"])
+    sweep.add_argument("--dim", default="0.75:6", help="LOW:HIGH for the grid's points in that range, or a list such as 1,1.73")
+    sweep.add_argument("--jobs", type=int, help="parallel ngspice runs (default: one per core)")
+    sweep.add_argument("--out", help="folder for results.json, the report and the plot (default: build/sweep/c2)")
+
     args = parser.parse_args(argv)
 
     if args.command == "template":
@@ -65,6 +71,13 @@ def main(argv=None):
             return char(args.corner, args.temp, args.cells, args.jobs)
         except CharError as error:
             print(f"egrv char: {error}", file=sys.stderr)
+            return 1
+    if args.command == "sweep":
+        from egrv.sweep.c2 import SweepError, sweep
+        try:
+            return sweep(args.dim, workers=args.jobs, out=args.out)
+        except SweepError as error:
+            print(f"egrv sweep: {error}", file=sys.stderr)
             return 1
     if args.command == "check":
         from egrv.check import check

@@ -1,10 +1,5 @@
 """Hand estimates from the extracted netlists against the typ Liberty: pin capacitance and internal energy."""
 
-import ast
-import functools
-import math
-import re
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,13 +8,14 @@ from liberty.parser import parse_liberty
 
 from egrv.char.cells import LOGIC
 from egrv.char.plan import plan_cell
-from egrv.kit import kit_file
+from hand import Device, drawn_gate, junction, model_gate, number
+
+# A band that a factor of two either way falls outside
+LOW, HIGH = 0.65, 1.5
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTY = ROOT / "build" / "lib" / "egrv_typ_1p20V_27C.lib"
 EXTRACTED = ROOT / "build" / "extracted"
-MODELS = "libs.tech/ngspice/models"
-SECTION = "mos_tt"
 SUPPLIES = ("VDD", "VSS")
 CELLS = tuple(LOGIC)
 PINS = [(cell, pin) for cell in CELLS for pin in LOGIC[cell].function.inputs]
@@ -36,19 +32,8 @@ def both_edges(cell):
 
 ENERGY_PINS = [(cell, pin) for cell in CELLS for pin in both_edges(cell)]
 
-# A band that a factor of two either way falls outside
-LOW, HIGH = 0.65, 1.5
-
 # The load's own energy must stay out of the table: growth with load below this share of C V squared.
 GROWTH = 0.3
-
-EPSILON_0 = 8.8541878128e-12
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)[a-zA-Z]*")
-
-# PSP parameters read from the kit's cards: oxide and overlap, the CV geometry and the junctions
-CARD_PARAMETERS = ("toxo", "epsroxo", "toxovo", "lov", "lap", "dlq", "wot", "dwq", "lvaro", "lvarl", "lvarw", "wvaro",
-                   "cjorbot", "cjorsti", "cjorgat", "vbirbot", "vbirsti", "vbirgat", "pbot", "psti", "pgat")
 
 
 def needed(path):
@@ -57,73 +42,7 @@ def needed(path):
     return path
 
 
-def number(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        pytest.fail(f"not a SPICE number: {text}")
-    suffix = match.group(2).lower()
-    if suffix and suffix not in SCALE:
-        pytest.fail(f"unknown scale in SPICE number {text}")
-    return float(match.group(1)) * (SCALE[suffix] if suffix else 1.0)
-
-
-# Model cards
-
-def evaluate(expression, names):
-    """Value of a card expression such as '2.2404e-09*sg13g2_lv_nmos_toxo'."""
-    def value(node):
-        if isinstance(node, ast.Expression):
-            return value(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
-            return float(node.value)
-        if isinstance(node, ast.Name) and node.id in names:
-            return names[node.id]
-        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
-            return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
-        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
-            left, right = value(node.left), value(node.right)
-            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
-                    ast.Div: left / right if right else math.nan}[type(node.op)]
-        pytest.fail(f"cannot evaluate {expression!r}")
-
-    return value(ast.parse(expression.strip().strip("'"), mode="eval"))
-
-
-def corner_parameters():
-    text = kit_file(f"{MODELS}/cornerMOSlv.lib").read_text()
-    section = re.search(rf"^\.LIB {SECTION}\s*$(.*?)^\.ENDL {SECTION}", text, re.MULTILINE | re.DOTALL)
-    if not section:
-        pytest.fail(f"cornerMOSlv.lib has no section {SECTION}")
-    return {name: float(value) for name, value in re.findall(r"\.param\s+(\w+)\s*=\s*(\S+)", section.group(1))}
-
-
-@functools.cache
-def model_card(kind, pre_layout):
-    text = kit_file(f"{MODELS}/sg13g2_moslv_parm.lib").read_text()
-    card = re.search(rf"^\.model sg13g2_lv_{kind}_psp .*$((?:\n\+.*)*)", text, re.MULTILINE)
-    if not card:
-        pytest.fail(f"sg13g2_moslv_parm.lib has no card sg13g2_lv_{kind}_psp")
-    names = dict(corner_parameters(), pre_layout=pre_layout)
-    given = dict(re.findall(r"(\w+)\s*=\s*('[^']*'|\S+)", card.group(1)))
-    missing = [name for name in CARD_PARAMETERS if name not in given]
-    if missing:
-        pytest.fail(f"the {kind} card has no {', '.join(missing)}")
-    return {name: evaluate(given[name], names) for name in CARD_PARAMETERS}
-
-
 # Extracted netlist
-
-@dataclass
-class Device:
-    drain: str
-    gate: str
-    source: str
-    kind: str
-    parameters: dict
-
-    def __getitem__(self, name):
-        return self.parameters[name]
-
 
 def read_netlist(cell):
     """Devices and wiring capacitors of an extracted netlist; any other line fails."""
@@ -149,47 +68,6 @@ def read_netlist(cell):
     if not devices:
         pytest.fail(f"{path}: no devices")
     return devices, capacitors
-
-
-def card_of(device):
-    # the kit's subcircuit takes pre_layout=1 unless the extracted line says otherwise
-    return model_card(device.kind, device.parameters.get("pre_layout", 1.0))
-
-
-# Capacitances
-
-def oxide(card, thickness):
-    return EPSILON_0 * card["epsroxo"] / card[thickness]
-
-
-def drawn_gate(device):
-    """Drawn W*L*Cox plus the overlap on both sides."""
-    card = card_of(device)
-    return (device["w"] * device["l"] * oxide(card, "toxo")
-            + 2 * device["w"] * card["lov"] * oxide(card, "toxovo"))
-
-
-def model_gate(device):
-    """The same over PSP's CV channel, LEcv = L + dLPS - 2 LAP + DLQ and WEcv = W + dWOD - 2 WOT + DWQ."""
-    card = card_of(device)
-    shift = card["lvaro"] * (1 + card["lvarl"] * 1e-6 / device["l"]) * (1 + card["lvarw"] * 1e-6 / device["w"])
-    length = device["l"] + shift - 2 * card["lap"] + card["dlq"]
-    width = device["w"] + card["wvaro"] - 2 * card["wot"] + card["dwq"]
-    return width * length * oxide(card, "toxo") + 2 * width * card["lov"] * oxide(card, "toxovo")
-
-
-def swing_average(zero_bias, built_in, grading, vdd):
-    """Charge over a reverse swing from 0 to vdd, divided by vdd, of C0 / (1 + V/Vbi)^P."""
-    return zero_bias * built_in / ((1 - grading) * vdd) * ((1 + vdd / built_in) ** (1 - grading) - 1)
-
-
-def junction(device, side, vdd):
-    """Bottom, STI edge and gate edge of one source or drain, as PSP splits them with SWJUNCAP 3."""
-    card = card_of(device)
-    area, perimeter, width = device[f"a{side}"], device[f"p{side}"], device["w"]
-    parts = (("bot", area), ("sti", max(perimeter - width, 0.0)), ("gat", width))
-    return sum(swing_average(card[f"cjor{part}"] * size, card[f"vbir{part}"], card[f"p{part}"], vdd)
-               for part, size in parts)
 
 
 def wiring(capacitors, net):

@@ -37,7 +37,7 @@ make lib
 make test
 ```
 
-`make lib` makes a venv in .venv with the pinned packages (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout, numpy, liberty-parser, matplotlib, pytest). It draws the cells into build/gds, build/lef, build/cdl and build/verilog, characterises them at the typical and slow corners into build/lib, and rewrites build/verilog with delays from the typical Liberty. `make test` builds again, places and routes the pipeline block (`egrv block pipeline`, which runs the block's handshake testbench first), runs pytest, prints signoff/pending and runs `signoff run signoff/egrv.toml`, whose spec item runs the contention and hold benches on the extracted cells. `.ci/run` calls the same command.
+`make lib` makes a venv in .venv with the pinned packages (PDKMaster 0.12.1, c4m-flexcell 0.4.7, c4m-pdk-ihpsg13g2 0.1.3, klayout, numpy, liberty-parser, matplotlib, pytest). It draws the cells into build/gds, build/lef, build/cdl and build/verilog, characterises them at the typical and slow corners into build/lib, and rewrites build/verilog with delays from the typical Liberty. `make test` builds again, places and routes the pipeline block (`egrv block pipeline`, which runs the block's handshake testbench first), runs the energy-delay sweep at two dims (`egrv sweep c2 --dim 1,1.73`), runs pytest, prints signoff/pending and runs `signoff run signoff/egrv.toml`, whose spec item runs the contention and hold benches on the extracted cells. `.ci/run` calls the same command.
 
 Other commands, from the project's root:
 
@@ -51,6 +51,8 @@ Other commands, from the project's root:
 | `egrv block pipeline` | runs the block's testbench, places and routes block/pipeline with the OpenROAD flow scripts into build/block/6_final.odb and .gds, and checks that the result holds the hand netlist (doc/block.md) |
 | `make views` | copies the built LEF, CDL, Liberty and Verilog into lef/, cdl/, lib/ and verilog/, to be committed |
 | `python -m egrv.char.summary` | writes reports/liberty_summary.md from lib/ and the kit's Liberty |
+| `egrv sweep c2 --dim 0.75:6` | runs the C-element study's energy-delay bench on every two-input topology over the grid of dims, and on the extracted cells beside the kit's, into build/sweep/c2 (doc/sweep.md) |
+| `make sweep` | the full sweep, with reports/sweep_c2.md and reports/sweep_c2.png copied into reports/; not part of `make test` |
 | `make temps` | runs every bench at every corner from -40 to 150 C in 10 C steps and writes reports/temps.md; not part of `make test` |
 | `make keeper-trial` | the schematic-level keeper trial of eg_c2wk_1 (reports/keeper_c2wk_1.md) |
 
@@ -87,7 +89,7 @@ Characterisation is bound by its longest ngspice session, the main session of eg
 
 | folder | contents |
 |---|---|
-| egrv/ | the package: cli.py, kit.py, template.py, schematic.py, build.py, check.py, block.py (the routed block), ngspice.py (the one ngspice runner), temps.py (make temps), cells/ (layout plans), layout/ (placer and rules), views/ (LEF, CDL and Verilog writers, Verilog delays from Liberty), char/ (characterisation and the Liberty writer) |
+| egrv/ | the package: cli.py, kit.py, template.py, schematic.py, build.py, check.py, block.py (the routed block), ngspice.py (the one ngspice runner), temps.py (make temps), sweep/ (the energy-delay sweep), cells/ (layout plans), layout/ (placer and rules), views/ (LEF, CDL and Verilog writers, Verilog delays from Liberty), char/ (characterisation and the Liberty writer) |
 | schematics/ | hand-written cell schematics, and trials/ with the keeper trial decks |
 | benches/ | the specification's contention and hold benches, which signoff runs on the extracted cells |
 | block/pipeline/ | the pipeline block: hand netlist, flow configuration, constraints, dont_touch hook and testbench |
@@ -95,5 +97,5 @@ Characterisation is bound by its longest ngspice session, the main session of eg
 | cdl/, lef/, lib/, verilog/ | committed copies of the built views |
 | signoff/ | egrv.toml, the locked egrv.limits.toml and pending |
 | tests/ | pytest, with tests/cases (our inputs) and tests/faults (planted faults) |
-| doc/ | cells.md (datasheet), block.md (the routed block) and design_review.rst |
+| doc/ | cells.md (datasheet), block.md (the routed block), sweep.md (the energy-delay sweep) and design_review.rst |
 | reports/ | short generated reports, each naming the command that made it |
