@@ -1,6 +1,7 @@
 """egrv sweep c2: the study's energy-delay bench over dim for every two-input topology, and the
 extracted cells beside the kit's."""
 
+import datetime
 import json
 import math
 import re
@@ -274,6 +275,7 @@ def sweep(dims_text="0.75:6", root=ROOT, workers=None, out=None):
         "runs": len(points),
         "cores": workers or cores(),
         "seconds": round(seconds, 1),
+        "date": datetime.date.today().isoformat(),
         "rows": rows,
     }
     from egrv.sweep import report

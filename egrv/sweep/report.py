@@ -69,7 +69,7 @@ def optimum(results, corner, key):
 
 def run_line(results):
     commit = results.get("commit", "unknown")
-    return (f"This report comes from `{results['command']}` at commit {commit}, run with "
+    return (f"This report comes from `{results['command']}` at commit {commit}, run on {results['date']} with "
             f"{results['cores']} parallel ngspice runs: {results['runs']} bench runs in {results['seconds']:.0f} s.")
 
 
