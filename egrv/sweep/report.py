@@ -234,13 +234,19 @@ def report_text(results, plot_name="sweep_c2.png"):
     return "\n".join(lines)
 
 
+def minor_label(value, _):
+    """Plain labels at 2, 3 and 5 times a power of ten."""
+    leading = round(value / 10 ** math.floor(math.log10(value)), 6)
+    return f"{value:g}" if leading in (2, 3, 5) else ""
+
+
 def plot(results, path):
     import matplotlib
     matplotlib.use("Agg")
-    from matplotlib import pyplot
+    from matplotlib import pyplot, ticker
 
     corners = results["corners"]
-    figure, panels = pyplot.subplots(1, len(corners), figsize=(6 * len(corners), 5))
+    figure, panels = pyplot.subplots(1, len(corners), figsize=(7 * len(corners), 6))
     colours = pyplot.get_cmap("tab10")
     for axes, corner in zip(panels, corners):
         missed = []
@@ -255,9 +261,11 @@ def plot(results, path):
                 continue
             xs, ys, labels = zip(*points)
             axes.plot(xs, ys, marker="o", markersize=3, color=colours(number), label=variant["label"])
+            # the ends of each curve and the study's optimum carry their dim
             for x, y, dim in points:
-                axes.annotate(f"{dim:g}", (x, y), fontsize=6, xytext=(2, 2), textcoords="offset points",
-                              color=colours(number))
+                if dim in (labels[0], labels[-1], 1.73):
+                    axes.annotate(f"{dim:g}", (x, y), fontsize=7, xytext=(3, 3), textcoords="offset points",
+                                  color=colours(number))
         for cell in (*EXTRACTED_CELLS, KIT_C_ELEMENT, *KIT_CELLS[:2]):
             row = rows_of(results, corner["name"], cell)[0]
             if not switched(row["delay"]):
@@ -272,10 +280,16 @@ def plot(results, path):
         if missed:
             axes.text(0.98, 0.02, "does not switch in the window:\n" + "\n".join(missed), transform=axes.transAxes,
                       fontsize=6, ha="right", va="bottom", bbox={"facecolor": "white", "edgecolor": "grey"})
+        # the weakest points lie an order of magnitude out, so both axes are logarithmic
+        axes.set_xscale("log")
+        axes.set_yscale("log")
+        for axis in (axes.xaxis, axes.yaxis):
+            axis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
+            axis.set_minor_formatter(ticker.FuncFormatter(minor_label))
         axes.set_title(corner_title(corner), fontsize=9)
         axes.set_xlabel("worst delay (ps)")
         axes.set_ylabel("energy per output transition (fJ)")
-        axes.grid(True, alpha=0.3)
+        axes.grid(True, which="both", alpha=0.3)
         axes.legend(fontsize=6, loc="upper left")
     figure.tight_layout()
     figure.savefig(path, dpi=90)
