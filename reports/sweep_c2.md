@@ -2,7 +2,7 @@
 
 # Energy-delay sweep of the two-input C-elements
 
-This is the bench of section 4.1 of the C-element study on SG13G2. doc/sweep.md describes the bench and explains the ranking. This report comes from `egrv sweep c2 --dim 0.75:6` at commit a819ce9, run on 2026-12-21 with 8 parallel ngspice runs: 158 bench runs in 108 s.
+This is the bench of section 4.1 of the C-element study on SG13G2. doc/sweep.md describes the bench and explains the ranking. This report comes from `egrv sweep c2 --dim 0.75:6` at commit b32fc73, run on 2026-12-21 with 8 parallel ngspice runs: 158 bench runs in 102 s.
 
 ## Bench
 
