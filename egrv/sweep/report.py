@@ -35,6 +35,9 @@ def rows_of(results, corner, row):
     found = [entry for entry in results["rows"] if entry["corner"] == corner and entry["row"] == row]
     if not found:
         raise SweepError(f"results: no {row} at {corner}")
+    dims = [entry["dim"] for entry in found]
+    if len(set(dims)) != len(dims):
+        raise SweepError(f"results: {row} at {corner} has two rows of one dim")
     return found
 
 
@@ -58,18 +61,20 @@ def energy_text(row):
 
 
 def optimum(results, corner, key):
-    """The row of least worst delay of one curve, or None where no dim switches."""
+    """The row of least worst delay of one curve, or None where no dim switches. Of equal delays
+    the first listed row is kept."""
     best = None
     for row in rows_of(results, corner, key):
-        delay = checked_number(row, "delay")
+        delay, energy = checked_number(row, "delay"), checked_number(row, "energy")
+        if switched(delay) != switched(energy):
+            raise SweepError(f"results: {key} at {corner} dim {row['dim']} has a delay or an energy, not both")
         if switched(delay) and (best is None or delay < best["delay"]):
             best = row
     return best
 
 
 def run_line(results):
-    commit = results.get("commit", "unknown")
-    return (f"This report comes from `{results['command']}` at commit {commit}, run on {results['date']} with "
+    return (f"This report comes from `{results['command']}` at commit {results['commit']}, run on {results['date']} with "
             f"{results['cores']} parallel ngspice runs: {results['runs']} bench runs in {results['seconds']:.0f} s.")
 
 
@@ -112,11 +117,6 @@ def ranking(results, corner):
             ranked.append((variant["key"], best))
     ranked.sort(key=lambda item: item[1]["delay"] * checked_number(item[1], "energy"))
     return ranked, never
-
-
-def study_place(results, key):
-    topology = next(variant["topology"] for variant in results["variants"] if variant["key"] == key)
-    return STUDY_RANKING.index(topology) + 1
 
 
 def optimum_lines(results, corners):
@@ -246,9 +246,9 @@ def plot(results, path):
     from matplotlib import pyplot, ticker
 
     corners = results["corners"]
-    figure, panels = pyplot.subplots(1, len(corners), figsize=(7 * len(corners), 6))
+    figure, panels = pyplot.subplots(1, len(corners), figsize=(7 * len(corners), 6), squeeze=False)
     colours = pyplot.get_cmap("tab10")
-    for axes, corner in zip(panels, corners):
+    for axes, corner in zip(panels[0], corners):
         missed = []
         for number, variant in enumerate(results["variants"]):
             rows = sorted(rows_of(results, corner["name"], variant["key"]), key=lambda row: row["dim"])
