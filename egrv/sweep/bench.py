@@ -13,7 +13,6 @@ before one event's earlier edge to just before the next.
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from egrv.char.energy import SETTLED_SHARE
 from egrv.kit import stdcell_spice
@@ -271,9 +270,3 @@ def read(dut, corner, text, where="sweep"):
             energy = vdd * (-values[f"q_{event}_{copy}"] - leakage[event] * (end - start))
             outcomes[(label, edge)] = Outcome(crossing - later, energy)
     return outcomes
-
-
-def folder_files(dut, folder):
-    """Write the element's netlists into its run folder."""
-    for name, text in dut.files.items():
-        (Path(folder) / name).write_text(text)

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from egrv.char.run import load_corner
+from egrv.kit import stdcell_lef
 from egrv.ngspice import NgspiceError, cores, map_jobs, run_deck
 from egrv.schematic import SchematicError, read_schematic
 from egrv.sweep import bench
@@ -171,7 +172,6 @@ def lef_sizes(path, names):
 
 
 def areas(root):
-    from egrv.kit import stdcell_lef
     found = {}
     for cell in EXTRACTED_CELLS:
         found.update(lef_sizes(Path(root) / "lef" / f"{cell}.lef", [cell]))
