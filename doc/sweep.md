@@ -69,9 +69,10 @@ A review bench found eg_c2_1 faster than eg_c2wk_1 after extraction (95 against 
 | figure | second measurement | test |
 |---|---|---|
 | delay | the later source's and Y's 50% crossings read from the waveform of the same run (conventional element, dim 1.73, typ), for all six runs, within 1 ps | tests/test_sweep_second.py |
-| energy | the rise plus fall of each order of the dynamic element at dim 1, typ, against the gate and junction capacitance of Y, YB and the inner nodes and the loads' gates times vdd squared, from the kit's PSP cards; the measured energy is 1.27 to 1.38 times the sum, within a band of 0.9 to 1.8 | tests/test_sweep_second.py |
-| worst case | unequal delays in both orders keep their own label; a missing or garbled measurement fails; "does not switch" is a result | tests/test_sweep_select.py |
+| energy | the rise plus fall of each order of the dynamic element at dim 1, typ, against vdd squared times the gate and junction capacitance of Y, YB, the inner nodes and the loads' gates, from the kit's PSP cards. The measured energy is 1.27 to 1.38 times the sum, inside a band of 0.9 to 1.8 | tests/test_sweep_second.py |
+| worst case | unequal delays in both orders keep their own label, a missing or garbled measurement fails, and "does not switch" is a result | tests/test_sweep_select.py |
 | bench log | genuine logs of a switching point and of a point that never switches, and edited copies just past each limit | tests/test_sweep_bench.py |
+| report | the optimum, the ranking and the ratios from small results in both orders, and garbled or missing results | tests/test_sweep_report.py |
 
 The hand sum leaves out the short-circuit current and the extra charge of the loads' gate-drain overlap, so the measured energy lies above it. We compared the 20 ps step once with steps of 5 and 1 ps at the slow corner, at -40 C, for the dynamic element and the RS latch at dim 1.73 and the weak-feedback element with our keeper at dim 1. The delays agreed within 3 ps (0.7%) and the energies within 0.5%.
 
