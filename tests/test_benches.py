@@ -9,7 +9,8 @@ import pytest
 
 from egrv.char.run import load_corner
 from egrv.ngspice import run_deck
-from test_char_hand import card_of, junction, model_gate, oxide, read_netlist, wiring
+from hand import card_of, junction, model_gate, oxide
+from test_char_hand import read_netlist, wiring
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"

@@ -85,6 +85,8 @@ Characterisation is bound by its longest ngspice session, the main session of eg
 
 `make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
+`make sweep` is not part of `.ci/run` either. It ran its 158 ngspice runs in 106 s with all eight cores, in the run at b32fc73 that wrote reports/sweep_c2.md.
+
 ## Repository
 
 | folder | contents |
