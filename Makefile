@@ -65,9 +65,11 @@ test: lib
 sweep: venv
 	@$(call step,sweep,egrv sweep c2 --dim 0.75:6 && cp build/sweep/c2/sweep_c2.md build/sweep/c2/sweep_c2.png reports/)
 
-# the same at two dims, which keeps the sweep alive in CI
+# the same at two dims, which keeps the sweep alive in CI; make's call splits its arguments at
+# commas, so the list's comma comes from a variable
+comma := ,
 sweep-ci: venv
-	@$(call step,sweep at two dims,egrv sweep c2 --dim 1,1.73)
+	@$(call step,sweep at two dims,egrv sweep c2 --dim 1$(comma)1.73)
 
 # every bench at every corner from -40 to 150 C; not part of make test
 temps: venv
