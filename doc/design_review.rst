@@ -51,8 +51,8 @@ until then.
      - serious
      - On two cores the CI run would take 63 to 115 minutes against its 60-minute bound.
      - The budget is set for two cores, with one ngspice session per cell and corner, windows from slew and load, grids of at most 7 points a side, the sweep at two dims, and a table of times measured under ``taskset -c 0,1``.
-     - The README's table of step times, measured with all cores and under ``taskset -c 0,1``, characterisation included, with a projection for eleven cells.
-     - Partly built. The block, the sweep and the spec benches are not in the budget yet.
+     - The README's table of step times, measured with all cores and under ``taskset -c 0,1`` for every step of ``.ci/run`` (characterisation, the block, the sweep at two dims and signoff's spec benches), with a projection of characterisation for eleven cells.
+     - Built for the five drawn cells. The six cells still to come are in the projection only.
    * - R7
      - serious
      - At 1 ps request skew the arbiter sits at its metastability limit, and 0.3 fF of layout imbalance on one latch node reverses the winner.

@@ -66,22 +66,23 @@ ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the mach
 
 ## Step times
 
-Each step prints its wall time. The table holds the times that `.ci/run` printed on two clean clones of main at commit d026753, with an empty HOME, on this 8-core machine, one with all cores and one under `taskset -c 0,1`.
+Each step prints its wall time. The table holds the times that `.ci/run` printed on two clean clones of main at commit 4101758, with an empty HOME, on this 8-core machine, one with all cores and one under `taskset -c 0,1`.
 
 | step | all cores | taskset -c 0,1 |
 |---|---|---|
-| install (venv and pinned packages) | 74 s | 54 s |
-| build (five cells) | 4 s | 3 s |
-| char typ (five cells) | 301 s | 282 s |
-| char slow (five cells) | 279 s | 250 s |
-| views | 2 s | 1 s |
-| block (testbench and flow) | 81 s | 60 s |
-| pytest | 100 s | 75 s |
-| signoff run, with the contention and hold benches and three faults | 167 s | 398 s |
-| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 104 s | 311 s |
-| total of .ci/run | 1008 s | 1123 s |
+| install (venv and pinned packages) | 64 s | 62 s |
+| build (five cells) | 3 s | 3 s |
+| char typ (five cells) | 263 s | 348 s |
+| char slow (five cells) | 266 s | 315 s |
+| views | 2 s | 2 s |
+| block (testbench and flow) | 75 s | 81 s |
+| sweep at two dims (38 ngspice runs) | 24 s | 66 s |
+| pytest | 96 s | 111 s |
+| signoff run, with the contention and hold benches and five faults | 180 s | 379 s |
+| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 92 s | 299 s |
+| total of .ci/run | 973 s | 1367 s |
 
-Characterisation is bound by its longest ngspice session, the main session of eg_c2rst_1 (897 runs, 272 to 293 s in the all-core run), whatever the number of cores. Its constraint searches (546 runs in eleven rounds, about 150 s) and the main sessions of the other cells (245 runs each, 480 for eg_c2asym_1, 41 to 88 s) run beside it, so on two cores the five cells take about as long as on eight. A run takes 0.17 to 0.33 s, the longest those of eg_c2rst_1, whose paths have the most history. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.25 s a run that is about 46 CPU minutes for both corners, so about 23 minutes on two cores, within the 60-minute budget with the other steps.
+Characterisation is bound by its longest ngspice session, the main session of eg_c2rst_1 (897 runs, 272 to 293 s in an all-core run at d026753), whatever the number of cores. Its constraint searches (546 runs in eleven rounds, about 150 s) and the main sessions of the other cells (245 runs each, 480 for eg_c2asym_1, 41 to 88 s) run beside it, so on two cores the five cells take only a fifth to a third longer than on eight. A run takes 0.17 to 0.33 s, the longest those of eg_c2rst_1, whose paths have the most history. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.25 s a run that is about 46 CPU minutes for both corners, so about 23 minutes on two cores, within the 60-minute budget with the other steps, which took about 12 minutes on two cores in the run above.
 
 `make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
