@@ -218,7 +218,7 @@ def run_point(point, trace=""):
 
 
 def as_json(value):
-    return "does not switch" if value is DOES_NOT_SWITCH else value
+    return str(value) if value is DOES_NOT_SWITCH else value
 
 
 def sweep(dims_text="0.75:6", root=ROOT, workers=None, out=None):

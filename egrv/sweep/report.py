@@ -5,8 +5,9 @@ import subprocess
 from pathlib import Path
 
 from egrv.sweep.c2 import EXTRACTED_CELLS, KIT_C_ELEMENT, KIT_CELLS, SweepError
+from egrv.sweep.select import DOES_NOT_SWITCH
 
-NOT_SWITCHED = "does not switch"
+NOT_SWITCHED = str(DOES_NOT_SWITCH)
 OPTIMUM_THEORY = math.sqrt(3)
 
 # the study's ranking, best first (its conclusion), by our curve keys
