@@ -2,12 +2,13 @@
 
 import math
 import re
-import subprocess
 import sys
 import time
 import tomllib
 from pathlib import Path
 
+from egrv.char.characterise import CharError
+from egrv.char.run import extract as extract_netlists
 from egrv.ngspice import NgspiceError, cores, map_jobs, read_measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -58,9 +59,10 @@ def deck_text(bench_deck, corner, temp, netlists):
 
 
 def extract(root, cells):
-    completed = subprocess.run(["signoff", "extract", CONFIG, *cells], cwd=root, capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise TempsError(f"signoff extract failed:\n{completed.stdout}{completed.stderr}")
+    try:
+        extract_netlists(root, cells)
+    except CharError as error:
+        raise TempsError(str(error)) from error
 
 
 def run_one(job):

@@ -46,10 +46,11 @@ def listed_cells(root=ROOT):
     return list(cells)
 
 
-def extract(root=ROOT):
+def extract(root=ROOT, cells=()):
+    """Run `signoff extract` on the listed cells and the named ones, kit cells too, into build/extracted/."""
     if shutil.which("signoff") is None:
         raise CharError("signoff is not on PATH; it writes the extracted netlists")
-    completed = subprocess.run(["signoff", "extract", CONFIG], cwd=root, capture_output=True, text=True)
+    completed = subprocess.run(["signoff", "extract", CONFIG, *cells], cwd=root, capture_output=True, text=True)
     if completed.returncode != 0:
         raise CharError(f"signoff extract failed:\n{completed.stdout}{completed.stderr}")
 

@@ -5,11 +5,12 @@ import datetime
 import json
 import math
 import re
-import subprocess
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from egrv.char.characterise import CharError
+from egrv.char.run import extract as extract_netlists
 from egrv.char.run import load_corner
 from egrv.kit import stdcell_lef
 from egrv.ngspice import NgspiceError, cores, map_jobs, run_deck
@@ -20,7 +21,6 @@ from egrv.sweep.select import DOES_NOT_SWITCH, SelectError, mean, worst
 from egrv.sweep.topology import PORTS, STUDY_KEEPER, TopologyError, element
 
 ROOT = Path(__file__).resolve().parents[2]
-CONFIG = "signoff/egrv.toml"
 
 # The full grid: at least 12 points from 0.75 to 6, with the study's optimum sqrt(3) as 1.73
 GRID = (0.75, 1.0, 1.25, 1.5, 1.73, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
@@ -182,10 +182,10 @@ def areas(root):
 
 
 def extract(root):
-    completed = subprocess.run(["signoff", "extract", CONFIG, *EXTRACTED_CELLS, *KIT_CELLS],
-                               cwd=root, capture_output=True, text=True)
-    if completed.returncode != 0:
-        raise SweepError(f"signoff extract failed:\n{completed.stdout}{completed.stderr}")
+    try:
+        extract_netlists(root, (*EXTRACTED_CELLS, *KIT_CELLS))
+    except CharError as error:
+        raise SweepError(str(error)) from error
 
 
 # Points
