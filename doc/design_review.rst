@@ -212,3 +212,58 @@ cells and found the energy fault in row t5, which is mended.
      - The leakage taken off is that of the run's settled final state, from an operating point of that state. A window whose output is not settled on its rail at either end, within the share that egrv/char/energy.py states, fails the run. The load's current is taken off a rise before the integral, so the C V squared of a heavy load leaves no integration error in the internal energy.
      - tests/test_char_energy.py: a trace still drawing ten times the settled leakage at the end of its window agrees with the full integral within 1% (the old rule misses by more), the settling share just inside and just past at both ends, and a missing trace and garbled ones, which fail. tests/test_char_tables.py: each run takes the leakage of its own final state, and a missing or unheld settled state fails. tests/test_char_session.py: eg_c2sym_1 at the slowest slew and largest load against a long window of the same runs, within 2%. The fault energy_end_current plants the old rule, and the still-charging test catches it.
      - Built.
+
+Cases from the fourth reading
+-----------------------------
+
+A fourth reading covered the later work: the fast corner, the three-input and
+dual-rail variants, the Monte Carlo study of the PUF bits and the 3.3 V set.
+Its five cases concern work that is not built yet. The same turn ran OpenSTA
+on our Liberty and found the fault in row f6, which is mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 27 20 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - f1
+     - serious
+     - The finished library misses the 60-minute CI bound on two cores. Three corners of eleven cells, the variants, the hv set and the hold runs come to about 95 minutes at today's rates, before the PUF study.
+     - A release budget in the plan. Runs are shortened first (a run ends once settled, sessions are split for balance, hold runs take larger steps after settling), the hv Liberty is made at typ and slow only, and the fast corner is added only if the budget holds.
+     - Planned: the repair of characterisation and bench run time, and the README's step table at each landing.
+     - Not built yet. Pending unbuilt:later:fast_liberty and the rows of the cells still to come.
+   * - f2
+     - serious
+     - A full transient of one die of 90-stage chains costs about 22 CPU minutes a temperature, so the PUF study at 200 dies and six conditions would take about 440 CPU hours.
+     - A bit's difference is summed from stage delays, all stages of a die side by side in one run that keeps its mismatch over the conditions, and the sum is checked statistically against 30 full transients of one bit. CI runs short chains.
+     - Planned: the PUF study's second measurement.
+     - Not built yet. Pending unbuilt:later:puf_monte_carlo.
+   * - f3
+     - minor
+     - ngspice draws mismatch in netlist order, so one seed is not one die, and a same-seed comparison of one bit alone against the same bit in a larger deck would disagree on about half the bits of a correct study.
+     - No same-seed comparison. The check compares the standard deviation over 30 dies within 20%.
+     - Planned: the PUF study's second measurement.
+     - Not built yet. Pending unbuilt:later:puf_monte_carlo.
+   * - f4
+     - serious
+     - The chain-length rule admitted a PUF that misses its goals. With a 2 ps arbiter offset and chains at exactly 10 ps, ones come out on 57.9% of dies, and 1 ps of drift over temperature flips about 4% of the bits.
+     - Chains long enough that sigma is at least 8 times the signed offset and 40 times its drift, sigma taken from short-chain Monte Carlo and scaled by the square root of the length. The offset is kept small by the mirror layout.
+     - Planned: the chain report and its test.
+     - Not built yet. Pending unbuilt:block:puf_array and unbuilt:later:puf_monte_carlo.
+   * - f5
+     - serious
+     - 3.3 V cells on CoreSite fail abutment with the kit's cells (TGO.b), and the flow fills hv rows with 1.2 V cells that signoff does not see.
+     - A site of its own (CoreSiteHV), its own cells in ``library.abuts``, and a hv block that uses eghv fill and port buffers, marks the kit's cells dont_use and allows eghv masters only.
+     - Planned: the hv block's netlist check and signoff's abutment on the hv library.
+     - Not built yet. Pending unbuilt:later:hv_set.
+   * - f6
+     - serious
+     - egrv char typed every arc whose input edge forces the output as ``clear`` or ``preset``. OpenSTA leaves such arcs untimed by default, so it found no path from A falling to Y falling through eg_c2asym_1, the completion element's return to zero in the pipeline block.
+     - Only a pin that the cell names as asynchronous (RESET_B) carries clear or preset arcs. A forced arc from any other pin is combinational with no condition.
+     - tests/test_char_arcs.py asks OpenSTA, as it comes, for a path through every data arc of both committed Liberty files, and a copy with the forced arc of eg_c2asym_1 typed ``clear`` loses that path. The fault data_arc_clear plants the old rule, and the plan test of the same file catches it.
+     - Built.

@@ -168,7 +168,7 @@ def test_arcs_follow_the_function():
     plan = plan_cell("eg_c2asym_1", logic.function, logic.asynchronous)
     groups = {(group.related, group.kind, group.when): set(group.ways) for group in plan.timing}
 
-    assert groups == {("A", "combinational", "B"): {1}, ("B", "combinational", "A"): {1}, ("A", "clear", "1"): {0}}
+    assert groups == {("A", "combinational", "B"): {1}, ("B", "combinational", "A"): {1}, ("A", "combinational", "1"): {0}}
     assert all(group.sense == "positive_unate" for group in plan.timing)
     assert logic.footprint == "eg_c2asym"
 

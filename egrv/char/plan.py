@@ -93,7 +93,7 @@ def plan_cell(name, function, asynchronous=()):
         name=name,
         function=function,
         machine=machine,
-        timing=timing_groups(machine),
+        timing=timing_groups(machine, asynchronous),
         power=power_groups(machine),
         capacitance=capacitance_paths(machine),
         leakage=leakage_states(machine),
@@ -102,12 +102,13 @@ def plan_cell(name, function, asynchronous=()):
     )
 
 
-def timing_groups(machine):
+def timing_groups(machine, asynchronous=()):
     """Output arcs, grouped as Liberty groups them.
 
-    An input edge that moves the output from every state that could move is an asynchronous
-    clear or preset with no condition. Any other arc gets one group per level of the other
-    inputs, and its table is the slowest history into that state.
+    An input edge that moves the output from every state that could move has no condition. It is
+    a clear or preset only from an asynchronous pin, and combinational from any other, because
+    OpenSTA leaves clear and preset arcs untimed by default. Any other arc gets one group per
+    level of the other inputs, and its table is the slowest history into that state.
     """
     function, groups = machine.function, {}
     for pin in function.inputs:
@@ -123,10 +124,12 @@ def timing_groups(machine):
             moves = [(before, after) for before, after in switching
                      if before.stored == start.stored and before.levels(function)[pin] == 1 - pin_edge]
             forced = len(moves) == len(could)
-            if forced:
+            if not forced:
+                kind, when = "combinational", minterm(others, start.levels(function))
+            elif pin in asynchronous:
                 kind, when = ("preset" if out_edge else "clear"), "1"
             else:
-                kind, when = "combinational", minterm(others, start.levels(function))
+                kind, when = "combinational", "1"
 
             group = groups.setdefault((pin, kind, sense, when), TimingGroup(pin, kind, sense, when))
             ways = group.ways.setdefault(out_edge, [])
