@@ -58,7 +58,7 @@ eg_c2sym_1 is the study's symmetric element (section 2.4). Its pull-down of YB i
 
 Take the hold state A=0, B=1 after a rise. While A and B were both 1, both N chains pulled YB to VSS, Y rose and XNY turned on. When A falls, XNA1 and XNA2 turn off, so neither chain reaches VSS by itself: the first has lost its upper device and the second its lower one. Their other devices and the bridge still form a path, from YB through XNB2 to n2, through XNY to n1 and through XNB1 to VSS, and all three gates are high (B, Y and B). On the P side XPA1 and XPA2 turn on, but XPA1 leads only to p1, which XPB1 (B high) and XPY (Y high) cut off from VDD, and XPB2 is off. So nothing pulls YB up, and a static path holds it low against leakage alone. A=1, B=0 is the mirror case through XNA1, XNY and XNA2, and after a fall XPY holds YB high in the same way. Without the bridge both chains would be open in this state and YB would float, as in the dynamic element.
 
-The chains are sized as in eg_c2_1, N 0.74 um and P 1.12 um. Two such devices in series pull like one of half the width, and the two chains in parallel like one device of the unit inverter's width. The bridges come from the schematic-level trial of reports/bridge_c2sym_1.md (`.venv/bin/python schematics/trials/run_bridge.py`), which holds each state for 10 us at 150 C at all five corners and times the later input to Y at the slow corner and -40 C, with inv_1 drivers and three inv_1 loads. We take the narrowest bridge that holds, W 0.30 um for both, the kit's narrowest device, whose contacts need no dog-bone. Its worst droop is 0.93% of vdd (fs, Y high, A=1 B=0) against the 10% limit, and its slowest later-input delay is 139 ps (Y falling), against 144 ps with 0.74 um bridges. A 0.15 um bridge also holds, but it would need a dog-bone at each contact. The droop grows with the bridge's width, from 0.75% at 0.15 um to 1.37% at 0.74 um at fs. It is set at the parting edge, not by leakage, since with the chosen bridge less than 0.01% of vdd is left at the end of the hold. We read the growth as coupling through the bridge's gate, which is Y, from the middle nodes that swing at that edge; the trial does not measure those nodes.
+The chains are sized as in eg_c2_1, N 0.74 um and P 1.12 um. Two such devices in series pull like one of half the width, and the two chains in parallel like one device of the unit inverter's width. The bridges come from the schematic-level trial of reports/bridge_c2sym_1.md (`make bridge-trial`), which holds each state for 10 us at 150 C at all five corners and times the later input to Y at the slow corner and -40 C, with inv_1 drivers and three inv_1 loads. We take the narrowest bridge that holds, W 0.30 um for both, the kit's narrowest device, whose contacts need no dog-bone. Its worst droop is 0.93% of vdd (fs, Y high, A=1 B=0) against the 10% limit, and its slowest later-input delay is 139 ps (Y falling), against 144 ps with 0.74 um bridges. A 0.15 um bridge also holds, but it would need a dog-bone at each contact. The droop grows with the bridge's width, from 0.75% at 0.15 um to 1.37% at 0.74 um at fs. It is set at the parting edge, not by leakage, since with the chosen bridge less than 0.01% of vdd is left at the end of the hold. We read the growth as coupling through the bridge's gate, which is Y, from the middle nodes that swing at that edge; the trial does not measure those nodes.
 
 These are schematic figures. The hold rows of the specification (hold_c2sym_1_high and _low) will measure the extracted cell.
 
@@ -100,7 +100,7 @@ These widths come from adding conductances by hand, not from a simulation. signo
 
 `egrv char` characterises each cell at the typical corner (tt, 1.20 V, 27 C) and the slow corner (ss, 1.08 V, 125 C) on the netlist that `signoff extract` writes, with the kit's device models. The Liberty header follows sg13g2_stdcell: times in ns, capacitance in pF, energy in pJ and leakage in pW, delays from 50% of the input to 50% of the output, and slews from 20% to 80%. The delay tables use the kit's own index of seven input slews (18.6 ps to 2.51 ns) and seven loads (1 fF to 300 fF), so our tables and the kit's line up in OpenSTA.
 
-The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each arc from A or B carries a `when` condition on the other input, because a C-element's input moves Y only when the other input already agrees. RESET_B falling is a `clear` arc with no condition, and RESET_B rising raises Y when A and B are both high. Where a state can be reached in several ways, the inner nodes hold different charges, so each table entry is the slowest of up to six ways into its start state. The clear arc of eg_c2rst_1 spreads by about 3% over its ways.
+The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each arc from A or B carries a `when` condition on the other input, because a C-element's input moves Y only when the other input already agrees. RESET_B falling is a `clear` arc with no condition, and RESET_B rising raises Y when A and B are both high. Only a pin that the cell names as asynchronous (RESET_B) carries clear or preset arcs, with its recovery and removal. Every other arc is combinational, so OpenSTA times it with its default settings (tests/test_char_arcs.py asks it for a path through every data arc of both Liberty files). Where a state can be reached in several ways, the inner nodes hold different charges, so each table entry is the slowest of up to six ways into its start state. The clear arc of eg_c2rst_1 spreads by about 3% over its ways.
 
 | figure | how egrv char measures it |
 |---|---|
@@ -111,7 +111,7 @@ The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each a
 | leakage | DC operating point in three states (all inputs low, all high, and a held 1 with the inputs parted), from VDD and the input sources |
 | recovery, removal and pulse width of RESET_B | the shortest time at which Y still ends right with its delay pushed out by at most 10%, or at which a Y that must stand moves by at most 10% of vdd |
 
-The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output arcs. Y rises from A when B is high and from B when A is high, and A falling is a `clear` arc with no condition, because it lowers Y from every state. B falling moves Y in no state, so it has no arc. The statetable has three rows: A low sets IQ low, A and B high set it high, and A high with B low holds it.
+The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output arcs. Y rises from A when B is high and from B when A is high, and A falling lowers Y from every state, so its arc has no condition. It is a combinational arc, not a `clear`, because A is a data pin and OpenSTA leaves clear arcs out of timing by default. B falling moves Y in no state, so it has no arc. The statetable has three rows: A low sets IQ low, A and B high set it high, and A high with B low holds it.
 
 A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
 
@@ -129,6 +129,8 @@ The table gives the delay from the later input to Y at the point that the Verilo
 Every element of ours is faster than the kit-gate C-element, at typ by 9 to 30 ps on a rise and by 99 to 137 ps on a fall, and at slow by 13 to 44 ps and 164 to 209 ps. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
 
 The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 9.9 fJ on a rise and 13.6 to 23.8 fJ on a fall at typ, the largest over the `when` conditions of each input. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
+
+Our output energy is split between the edges by where the charge from VDD goes. A rise carries what VDD gives over the window, so it holds the charge of the inner nodes and of Y's own capacitance, less the leakage of the settled final state and less what the load takes (the load's C V squared is left to the net). A fall carries only what VDD gives during the fall, less the same leakage, and at a fast input edge it can come out negative, because the input lifts Y above VDD through the gate-drain capacitance and the P device returns that charge to VDD. The kit's tables give the two edges about equal shares, so per edge ours differ from the kit's by a factor of two or more and only the sum of rise and fall compares. For sg13g2_inv_1 at typ and 25 C (the kit's corner), 18.6 ps and 1 fF, tests/test_char_kit.py measures 3.76 fJ on a rise and -0.54 fJ on a fall against the kit's 1.52 and 1.55 fJ, and a sum of 3.22 fJ against 3.07 fJ (ratio 1.05, checked within a factor of 1.2), and it keeps the negative fall as a listed miss.
 
 signoff's arcs item simulates every table again at drawn grid points and compares delays and slews within 5% or 2 ps, capacitance, leakage and energy within a factor of 1.35, and checks that the cell works at each recovery, removal and pulse width and is disturbed 30% short of it. Our own tests in tests/test_char_*.py compare OpenSTA's interpolation between grid points with fresh runs, pin capacitance and internal energy with hand estimates from the extracted netlists, and the growth of the energy tables with load.
 

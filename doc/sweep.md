@@ -76,7 +76,7 @@ A review bench found eg_c2_1 faster than eg_c2wk_1 after extraction (95 against 
 
 The hand sum leaves out the short-circuit current and the extra charge of the loads' gate-drain overlap, so the measured energy lies above it. We compared the 20 ps step once with steps of 5 and 1 ps at the slow corner, at -40 C, for the dynamic element and the RS latch at dim 1.73 and the weak-feedback element with our keeper at dim 1. The delays agreed within 3 ps (0.7%) and the energies within 0.5%.
 
-The fault worst_order_reversed plants a selector that pairs each delay with the label of the other order, and signoff's faults item requires tests/test_sweep_select.py to fail on it.
+The fault worst_order_reversed plants a selector that pairs each delay with the label of the other order. signoff/egrv.toml lists it twice, once for each order in which the unequal delays are presented, and signoff's faults item requires the matching case of tests/test_sweep_select.py to fail in each.
 
 ## Running it
 
