@@ -21,7 +21,7 @@ from pathlib import Path
 import pytest
 
 from egrv.sweep import report
-from egrv.sweep.c2 import EXTRACTED_CELLS, KIT_C_ELEMENT, KIT_CELLS, SweepError
+from egrv.sweep.cells import EXTRACTED_CELLS, KIT_C_ELEMENT, KIT_CELLS, SweepError
 
 CASE = Path(__file__).resolve().parent / "cases" / "sweep" / "results_two_dims.json"
 NO = report.NOT_SWITCHED

@@ -15,8 +15,9 @@ from egrv.char.run import load_corner
 from egrv.kit import stdcell_lef
 from egrv.ngspice import NgspiceError, cores, map_jobs, run_deck
 from egrv.schematic import SchematicError, read_schematic
-from egrv.sweep import bench
+from egrv.sweep import bench, report
 from egrv.sweep.bench import BenchError, Dut
+from egrv.sweep.cells import EXTRACTED_CELLS, KIT_C_ELEMENT, KIT_CELLS, SweepError
 from egrv.sweep.select import DOES_NOT_SWITCH, SelectError, mean, worst
 from egrv.sweep.topology import PORTS, STUDY_KEEPER, TopologyError, element
 
@@ -27,15 +28,6 @@ GRID = (0.75, 1.0, 1.25, 1.5, 1.73, 2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 
 # the typical corner, and the slow corner at the contention rows' -40 C
 CORNERS = (("typ", None), ("slow", -40.0))
-
-EXTRACTED_CELLS = ("eg_c2wk_1", "eg_c2_1", "eg_c2sym_1", "eg_c2rst_1")
-KIT_CELLS = ("sg13g2_inv_1", "sg13g2_a21oi_1", "sg13g2_nand2_1", "sg13g2_o21ai_1")
-KIT_C_ELEMENT = "kit_c2"
-
-
-class SweepError(RuntimeError):
-    """The sweep cannot run or cannot decide a point."""
-
 
 @dataclass(frozen=True)
 class Variant:
@@ -278,7 +270,6 @@ def sweep(dims_text="0.75:6", root=ROOT, workers=None, out=None):
         "date": datetime.date.today().isoformat(),
         "rows": rows,
     }
-    from egrv.sweep import report
     out.mkdir(parents=True, exist_ok=True)
     results["commit"] = report.commit(root)
     (out / "results.json").write_text(json.dumps(results, indent=1) + "\n")

@@ -4,7 +4,7 @@ import math
 import subprocess
 from pathlib import Path
 
-from egrv.sweep.c2 import EXTRACTED_CELLS, KIT_C_ELEMENT, KIT_CELLS, SweepError
+from egrv.sweep.cells import EXTRACTED_CELLS, KIT_C_ELEMENT, KIT_CELLS, SweepError
 from egrv.sweep.select import DOES_NOT_SWITCH
 
 NOT_SWITCHED = str(DOES_NOT_SWITCH)
