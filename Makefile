@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 # Each step prints its wall time.
 step = start=$$(date +%s); $(2); status=$$?; echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all lib test venv template build views block temps check pytest signoff pending keeper-trial flexcell-trial sweep sweep-ci clean
+.PHONY: all lib test venv template build views block temps check pytest signoff pending keeper-trial bridge-trial flexcell-trial sweep sweep-ci clean
 
 all: lib
 
@@ -76,7 +76,10 @@ temps: venv
 	@$(call step,temps,python -m egrv.temps)
 
 keeper-trial: venv
-	python schematics/trials/run_keeper.py
+	python studies/run_keeper.py
+
+bridge-trial: venv
+	python studies/run_bridge.py
 
 flexcell-trial: venv
 	python -m egrv.layout.flexcell_trial

@@ -7,10 +7,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-TRIALS = ROOT / "schematics" / "trials"
+STUDIES = ROOT / "studies"
 
-sys.path.insert(0, str(TRIALS))
-spec = importlib.util.spec_from_file_location("run_bridge", TRIALS / "run_bridge.py")
+sys.path.insert(0, str(STUDIES))
+spec = importlib.util.spec_from_file_location("run_bridge", STUDIES / "run_bridge.py")
 bridge = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bridge)
 

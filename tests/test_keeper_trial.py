@@ -9,7 +9,7 @@ from egrv.ngspice import read_measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 
-spec = importlib.util.spec_from_file_location("run_keeper", ROOT / "schematics" / "trials" / "run_keeper.py")
+spec = importlib.util.spec_from_file_location("run_keeper", ROOT / "studies" / "run_keeper.py")
 keeper = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(keeper)
 

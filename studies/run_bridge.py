@@ -14,13 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from run_keeper import (HOLD_MEASURES, HOLD_SHARE_OF_LIMIT, HOLD_STATES, Corner, Limits, TrialError,  # noqa: E402
                         hold_figures, pct, set_corner, state_label, worst_of)
 
-ROOT = Path(__file__).resolve().parents[2]
-TRIALS = ROOT / "schematics" / "trials"
+ROOT = Path(__file__).resolve().parents[1]
+STUDIES = ROOT / "studies"
 SCHEMATIC = ROOT / "schematics" / "eg_c2sym_1.spice"
 LIMITS = ROOT / "signoff" / "egrv.limits.toml"
 REPORT = ROOT / "reports" / "bridge_c2sym_1.md"
 RUN_ROOT = ROOT / "build" / "bridge_c2sym_1"
-COMMAND = ".venv/bin/python schematics/trials/run_bridge.py"
+COMMAND = ".venv/bin/python studies/run_bridge.py"
 
 DELAY_DECK = "bridge_c2sym_1.sp"
 HOLD_DECK = "bridge_hold_c2sym_1.sp"
@@ -164,7 +164,7 @@ def choose(results, spec):
 
 def job_files(deck_name, corner, width):
     """The deck at the corner, and the files beside it: the schematic with the bridges set."""
-    deck = set_corner((TRIALS / deck_name).read_text(), corner)
+    deck = set_corner((STUDIES / deck_name).read_text(), corner)
     return deck, {SCHEMATIC.name: set_bridges(SCHEMATIC.read_text(), width)}
 
 

@@ -10,13 +10,13 @@ from pathlib import Path
 
 from egrv.ngspice import Corner, NgspiceError, map_jobs, read_measures, run_deck
 
-ROOT = Path(__file__).resolve().parents[2]
-TRIALS = ROOT / "schematics" / "trials"
+ROOT = Path(__file__).resolve().parents[1]
+STUDIES = ROOT / "studies"
 SCHEMATIC = ROOT / "schematics" / "eg_c2wk_1.spice"
 LIMITS = ROOT / "signoff" / "egrv.limits.toml"
 REPORT = ROOT / "reports" / "keeper_c2wk_1.md"
 RUN_ROOT = ROOT / "build" / "keeper_c2wk_1"
-COMMAND = ".venv/bin/python schematics/trials/run_keeper.py"
+COMMAND = ".venv/bin/python studies/run_keeper.py"
 
 CONTENTION_DECK = "keeper_c2wk_1.sp"
 HOLD_DECK = "keeper_hold_c2wk_1.sp"
@@ -276,7 +276,7 @@ def choose(results, spec):
 
 def job_files(deck_name, corner, width, length):
     """The deck at the corner, and the files beside it: the schematic with the keeper set."""
-    deck = set_corner((TRIALS / deck_name).read_text(), corner)
+    deck = set_corner((STUDIES / deck_name).read_text(), corner)
     return deck, {SCHEMATIC.name: set_keeper(SCHEMATIC.read_text(), width, length)}
 
 
