@@ -48,7 +48,8 @@ xlfb1 lfb1 yfb vdd 0 sg13g2_inv_1
 xlfb2 lfb2 yfb vdd 0 sg13g2_inv_1
 xlfb3 lfb3 yfb vdd 0 sg13g2_inv_1
 
-.tran 1p 12n 0 1p
+* steps of at most 10 ps, with the time step control resolving the edges
+.tran 1p 12n 0 10p
 
 * later input at 50% to Y at 50%, in seconds
 .meas tran rise_a trig v(ara) val=half rise=1 targ v(yra) val=half rise=1

@@ -47,8 +47,10 @@ xllba1 llba1 ylba vdd 0 sg13g2_inv_1
 xllba2 llba2 ylba vdd 0 sg13g2_inv_1
 xllba3 llba3 ylba vdd 0 sg13g2_inv_1
 
-* Hold from the parting edge at 5 ns for 10 us, steps of at most 1 ns
-.tran 10p 10.005u 0 1n
+* Hold from the parting edge at 5 ns for 10 us. Once that edge has settled nothing moves
+* faster than the droop, so steps may grow to 50 ns. The sources' breakpoints still
+* resolve every edge.
+.tran 10p 10.005u 0 50n
 
 * Extremes of Y over the whole hold
 .meas tran yhab_min min v(yhab) from=5n to=10.005u

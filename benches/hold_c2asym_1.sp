@@ -28,8 +28,10 @@ xll1 ll1 yl vdd 0 sg13g2_inv_1
 xll2 ll2 yl vdd 0 sg13g2_inv_1
 xll3 ll3 yl vdd 0 sg13g2_inv_1
 
-* Hold from the parting edge at 5 ns for 10 us, steps of at most 1 ns
-.tran 10p 10.005u 0 1n
+* Hold from the parting edge at 5 ns for 10 us. Once that edge has settled nothing moves
+* faster than the droop, so steps may grow to 50 ns. The sources' breakpoints still
+* resolve every edge.
+.tran 10p 10.005u 0 50n
 
 * Extremes of Y over the whole hold
 .meas tran yh_min min v(yh) from=5n to=10.005u
