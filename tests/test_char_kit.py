@@ -58,7 +58,7 @@ def kit_cells():
         for cell in KIT_LOGIC:
             ports[cell] = netlist_ports(EXTRACTED / f"{cell}.spice", cell)
     except CharError as error:
-        # a CharError here would pass for the expected one of a listed miss
+        # a kit cell that cannot be extracted fails every test that uses it
         pytest.fail(f"no extracted kit cell: {error}")
 
     # simulate() takes a cell's function from LOGIC by name
@@ -201,28 +201,16 @@ def test_missing_kit_library_fails(tmp_path):
 
 # Settling window of a two-high stack at the slow corner
 
-# Every slew misses at 300 fF. From 174 ps on, the only runs that miss are the histories that
-# raise Y in the slot before the edge, so the first error is the one at the window's start.
+# With 1 ns plus 33 kohm a slot, every slew missed the settled share at 300 fF. From 174 ps on,
+# only the histories that raise Y in the slot before the edge missed, at the window's start.
 STACK_SLEW_NS = 0.174
 
-WINDOW_MISS = ("at slow, 174 ps and 300 fF the A2 fall of sg13g2_a21oi_1 stops at run ('delay', 1, 0, 2, 6, 2) "
-               "with 'the window starts with the output 9.18e-03 of vdd from 1': Y rose through two P devices in "
-               "series in the history slot (1 ns plus 33 kohm times the load) and has not settled when the "
-               "window opens")
 
-
-@pytest.mark.xfail(strict=True, raises=CharError, reason=WINDOW_MISS)
 def test_a21oi_settles_within_the_window_at_slow(kit_cells, tmp_path):
     plan = kit_plan("sg13g2_a21oi_1")
     runs = entry_runs(plan, "A2", 0, STACK_SLEW_NS, LOADS_PF[-1])
 
-    try:
-        found = measured(plan, kit_cells[plan.name], load_corner("slow"), runs, tmp_path)
-    except CharError as error:
-        print(f"{plan.name} at slow: {error}")
-        if "has not settled" not in str(error):
-            pytest.fail(f"a CharError other than the settling miss: {error}")
-        raise
+    found = measured(plan, kit_cells[plan.name], load_corner("slow"), runs, tmp_path)
 
     for key, (delay, energy) in found.items():
         print(f"{key}: delay {delay * 1e12:.1f} ps, energy {energy * 1e15:.4f} fJ")

@@ -1,5 +1,6 @@
-"""egrv char sessions: the extracted netlist check and a measure that cannot be met."""
+"""egrv char sessions: the extracted netlist check, a measure that cannot be met and runs that stop once settled."""
 
+import re
 from pathlib import Path
 
 import pytest
@@ -93,14 +94,18 @@ SLOWEST_SLEW_NS = (SLEWS_NS[-1],)
 LARGEST_LOAD_PF = (LOADS_PF[-1],)
 
 
-def energies(cell, corner, window, folder):
-    """{run key: internal energy} of the A arcs of a cell at the slowest slew and the largest load."""
+def energies(cell, corner, window, folder, slews=SLOWEST_SLEW_NS, loads=LARGEST_LOAD_PF, edges=(0, 1)):
+    """{run key: internal energy} of the A arcs of a cell, by default at the slowest slew and the largest load."""
     netlist = extracted(cell)
     plan = plan_cell(cell, LOGIC[cell].function)
     plan.timing = [group for group in plan.timing if group.related == "A"]
-    runs = delay_runs(plan, load_axis=LARGEST_LOAD_PF, slew_axis=SLOWEST_SLEW_NS)
+    for group in plan.timing:
+        group.ways = {edge: ways for edge, ways in group.ways.items() if edge in edges}
+    runs = delay_runs(plan, load_axis=loads, slew_axis=slews)
     for run in runs:
-        run.window = window
+        # a long window runs out, where a table run stops once settled
+        if window:
+            run.settles, run.window = None, window
     runs += settled_runs(plan, runs)
 
     values = simulate(cell, netlist_ports(netlist, cell), netlist, corner, runs, folder)
@@ -122,10 +127,70 @@ def test_energy_at_the_slowest_slew_and_largest_load_matches_a_long_window(tmp_p
         assert table[key] == pytest.approx(long[key], rel=0.02, abs=0)
 
 
+TAIL_MISS = ("after a falling Y of eg_c2asym_1 has settled, VDD goes on charging the cell's inner nodes for tens "
+             "of ns, so at typ, 18.6 ps and 1 fF the run that stops once settled gives 3.8% less than a 50 ns "
+             "window (16.04 against 16.67 fJ), where the fixed window of 1 ns after the edge gave 3.4% less "
+             "(16.10 fJ in the Liberty at 258873f)")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=TAIL_MISS)
+def test_asymmetric_fall_energy_at_the_quickest_point_matches_a_long_window(tmp_path):
+    corner = load_corner("typ")
+    point = {"slews": (SLEWS_NS[0],), "loads": (LOADS_PF[0],), "edges": (0,)}
+    table = energies("eg_c2asym_1", corner, 0.0, tmp_path / "table", **point)
+    long = energies("eg_c2asym_1", corner, LONG_WINDOW, tmp_path / "long", **point)
+
+    assert sorted(table) == sorted(long) and table
+    for key in table:
+        print(f"{key}: table {table[key] * 1e15:.4f} fJ, long window {long[key] * 1e15:.4f} fJ "
+              f"({table[key] / long[key] - 1:+.2%})")
+        assert table[key] == pytest.approx(long[key], rel=0.02, abs=0)
+
+
+# Runs that stop once settled
+
+def stopped_energies(runs, folder, corner):
+    netlist = extracted("eg_c2wk_1")
+    plan = plan_cell("eg_c2wk_1", LOGIC["eg_c2wk_1"].function)
+    runs = runs + settled_runs(plan, runs)
+    values = simulate("eg_c2wk_1", netlist_ports(netlist, "eg_c2wk_1"), netlist, corner, runs, folder)
+    settled = settled_leakage("eg_c2wk_1", plan, runs, values, corner.vdd)
+    return runs, values, {run.key: switching_energy("eg_c2wk_1", run, values[run.key], settled, corner.vdd)
+                          for run in runs if run.trace}
+
+
+def test_settling_runs_stop_before_their_window_ends(tmp_path):
+    runs, values, energies = stopped_energies(rise_runs(), tmp_path, load_corner("typ"))
+
+    traced = [run for run in runs if run.trace]
+    ends = [float(values[run.key]["trace"].time[-1]) for run in traced]
+    assert all(run.armed < end < run.stop for run, end in zip(traced, ends))
+    assert all(energy > 0 for energy in energies.values())
+
+
+def test_run_whose_window_passes_unsettled_fails_with_its_key(tmp_path):
+    runs = rise_runs()
+    heaviest = next(run for run in runs if run.key[3:5] == (0, len(GRID_LOADS_PF) - 1))
+
+    # The window runs out 1 ns after the edge, after Y has passed 80% and before it settles.
+    heaviest.window = -(settle_time(heaviest.load) - 1e-9)
+
+    with pytest.raises(CharError, match=rf"run {re.escape(str(heaviest.key))}: .*has not settled"):
+        stopped_energies(runs, tmp_path, load_corner("typ"))
+
+
+def test_settling_run_without_its_rail_fails(tmp_path):
+    runs = rise_runs()[:1]
+    runs[0].settles = 2
+
+    with pytest.raises(NgspiceError, match="rail"):
+        stopped_energies(runs, tmp_path, load_corner("typ"))
+
+
 def test_traces_of_an_earlier_session_are_removed(tmp_path):
     netlist = extracted("eg_c2wk_1")
     runs = rise_runs()[:2]
-    runs[0].trace = ""
+    runs[0].trace, runs[0].settles = "", None
     (tmp_path / "trace0.txt").write_text("time i(vvdd) v(y) i(vload_y)\n0 0 0 0\n1e-9 0 0 0\n")
 
     values = simulate("eg_c2wk_1", netlist_ports(netlist, "eg_c2wk_1"), netlist, load_corner("typ"), runs, tmp_path)

@@ -37,10 +37,10 @@ module eg_c2_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.152058, 0.150694);
-		(negedge A => (Y : A)) = (0.152058, 0.150694);
-		(posedge B => (Y : B)) = (0.148003, 0.146352);
-		(negedge B => (Y : B)) = (0.148003, 0.146352);
+		(posedge A => (Y : A)) = (0.152054, 0.150705);
+		(negedge A => (Y : A)) = (0.152054, 0.150705);
+		(posedge B => (Y : B)) = (0.148131, 0.146537);
+		(negedge B => (Y : B)) = (0.148131, 0.146537);
 	endspecify
 
 endmodule

@@ -47,10 +47,10 @@ module eg_c2asym_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.155277, 0.160885);
-		(negedge A => (Y : A)) = (0.155277, 0.160885);
-		(posedge B => (Y : B)) = (0.145245, 0.145245);
-		(negedge B => (Y : B)) = (0.145245, 0.145245);
+		(posedge A => (Y : A)) = (0.155304, 0.160887);
+		(negedge A => (Y : A)) = (0.155304, 0.160887);
+		(posedge B => (Y : B)) = (0.145278, 0.145278);
+		(negedge B => (Y : B)) = (0.145278, 0.145278);
 	endspecify
 
 endmodule

@@ -79,12 +79,12 @@ module eg_c2rst_1 (A, B, RESET_B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.163219, 0.155393);
-		(negedge A => (Y : A)) = (0.163219, 0.155393);
-		(posedge B => (Y : B)) = (0.161276, 0.150803);
-		(negedge B => (Y : B)) = (0.161276, 0.150803);
-		(posedge RESET_B => (Y : RESET_B)) = (0.161145, 0.261691);
-		(negedge RESET_B => (Y : RESET_B)) = (0.161145, 0.261691);
+		(posedge A => (Y : A)) = (0.163222, 0.1554);
+		(negedge A => (Y : A)) = (0.163222, 0.1554);
+		(posedge B => (Y : B)) = (0.161259, 0.151004);
+		(negedge B => (Y : B)) = (0.161259, 0.151004);
+		(posedge RESET_B => (Y : RESET_B)) = (0.161147, 0.261717);
+		(negedge RESET_B => (Y : RESET_B)) = (0.161147, 0.261717);
 	endspecify
 
 endmodule

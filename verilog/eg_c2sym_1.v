@@ -37,10 +37,10 @@ module eg_c2sym_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.141784, 0.138349);
-		(negedge A => (Y : A)) = (0.141784, 0.138349);
-		(posedge B => (Y : B)) = (0.142287, 0.138966);
-		(negedge B => (Y : B)) = (0.142287, 0.138966);
+		(posedge A => (Y : A)) = (0.141917, 0.138514);
+		(negedge A => (Y : A)) = (0.141917, 0.138514);
+		(posedge B => (Y : B)) = (0.142469, 0.139168);
+		(negedge B => (Y : B)) = (0.142469, 0.139168);
 	endspecify
 
 endmodule

@@ -37,10 +37,10 @@ module eg_c2wk_1 (A, B, Y);
 	// Timing
 
 	specify
-		(posedge A => (Y : A)) = (0.157313, 0.177128);
-		(negedge A => (Y : A)) = (0.157313, 0.177128);
-		(posedge B => (Y : B)) = (0.15275, 0.171856);
-		(negedge B => (Y : B)) = (0.15275, 0.171856);
+		(posedge A => (Y : A)) = (0.157296, 0.177131);
+		(negedge A => (Y : A)) = (0.157296, 0.177131);
+		(posedge B => (Y : B)) = (0.152873, 0.17199);
+		(negedge B => (Y : B)) = (0.152873, 0.17199);
 	endspecify
 
 endmodule

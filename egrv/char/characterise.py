@@ -26,6 +26,10 @@ PUSH_OUT = 0.10
 GLITCH = 0.10
 SEARCH_ROUNDS = 10
 
+# No job of the pool may hold more than this share of a corner's runs, so that a corner spreads
+# over eight cores and no cell's session is left to run alone at the end.
+SESSION_SHARE = 1 / 8
+
 
 class CharError(RuntimeError):
     """Characterisation could not finish."""
@@ -85,7 +89,7 @@ def delay_runs(plan, load_axis=LOADS_PF, slew_axis=SLEWS_NS):
                             events=(Event(group.related, 0.0, slew * NS, pin_edge),), load=load * PF,
                             measures=[Measure("d", "delay", group.related, pin_edge, output, out_edge),
                                       Measure("s", "transition", output, out_edge)],
-                            trace=output))
+                            trace=output, settles=out_edge))
     return runs
 
 
@@ -157,10 +161,14 @@ def slots_for(runs):
     return max(len(run.path) for run in runs) - 1
 
 
-def simulate(cell, ports, netlist, corner, runs, folder):
-    """{run key: {measure: value}} from one ngspice session."""
+def simulate(cell, ports, netlist, corner, runs, folder, slots=None):
+    """{run key: {measure: value}} from one ngspice session.
+
+    `slots` is the number of history slots, by default the longest path's. The parts of one
+    cell's runs give all of that cell's, so that a run is timed alike in whichever part it falls.
+    """
     function = LOGIC[cell].function
-    slots = slots_for(runs)
+    slots = slots_for(runs) if slots is None else slots
     for run in runs:
         place(run, slots)
         if run.analysis == "tran":
@@ -202,8 +210,13 @@ def run_energy(name, run, found, settled, vdd, levels):
     """Internal energy of a run's window from its trace (J), see egrv.char.energy."""
     if "trace" not in found:
         raise CharError(f"{name}: run {run.key} has no trace")
+
+    # A settling run ends where ngspice stopped it. One that ran its whole window out is judged
+    # there, and fails unless its output had settled after all.
+    trace = found["trace"]
+    stop = float(trace.time[-1]) if run.settles is not None else run.stop
     try:
-        return internal_energy(found["trace"], run.start, run.stop, vdd, settled[run.key], levels)
+        return internal_energy(trace, run.start, stop, vdd, settled[run.key], levels)
     except TraceError as error:
         raise CharError(f"{name}: run {run.key}: {error}") from error
 
@@ -402,55 +415,64 @@ def constraint_searches(plan):
     return searches
 
 
-def characterise_constraints(result, netlist, corner, folder):
-    """Bisect every constraint entry, one session for each round of all of them."""
-    plan, output, vdd = result.plan, result.plan.function.output, corner.vdd
+def search_constraints(name, ports, plan, netlist, corner, folder, chosen=None):
+    """{search number: Search} of the searches numbered in `chosen` (all by default), bisected
+    in rounds of one session each."""
+    output, vdd = plan.function.output, corner.vdd
     searches = constraint_searches(plan)
-    if not searches:
-        return result
+    chosen = range(len(searches)) if chosen is None else chosen
 
     # round 0: the reference delay and both ends of the bracket
-    states = []
+    states = {}
     runs = []
-    for number, (kind, index, entry, i, j, race, path, expect, pin_slew, related_slew) in enumerate(searches):
+    for number in chosen:
+        kind, index, entry, i, j, race, path, expect, pin_slew, related_slew = searches[number]
         ramps = (pin_slew + related_slew) * 1.0 / 0.6
         low = -ramps - 0.2e-9 if kind != "pulse" else pin_slew / 0.6 * 0.25
         high = ramps + 1.5e-9
-        states.append(Search((kind, index, i, j, race), path, expect, low, high))
+        states[number] = Search((kind, index, i, j, race), path, expect, low, high)
         runs.append(constraint_run((number, "reference"), kind, entry, path, pin_slew, related_slew, None, output, True))
         runs.append(constraint_run((number, "low"), kind, entry, path, pin_slew, related_slew, low, output))
         runs.append(constraint_run((number, "high"), kind, entry, path, pin_slew, related_slew, high, output))
-    values = simulate(result.name, result.ports, netlist, corner, runs, Path(folder) / "round0")
+    if not runs:
+        return states
+    values = simulate(name, ports, netlist, corner, runs, Path(folder) / "round0")
     by_key = {run.key: run for run in runs}
-    for number, (kind, *_rest) in enumerate(searches):
-        state, expect = states[number], states[number].expect
+    for number, state in states.items():
+        kind, expect = searches[number][0], state.expect
         reference_run = by_key[(number, "reference")]
         state.reference = crossing(values[(number, "reference")], reference_run, expect)
         for end in ("low", "high"):
             found = shortfall(kind, values[(number, end)], by_key[(number, end)], expect, state.reference, vdd)
             ok = found is not None and found <= 0
             if ok != (end == "high"):
-                raise CharError(f"{result.name}: {kind} search {state.key} {'passes' if ok else 'fails'} at its {end} end "
+                raise CharError(f"{name}: {kind} search {state.key} {'passes' if ok else 'fails'} at its {end} end "
                                 f"({getattr(state, end) * 1e12:.0f} ps)")
             setattr(state, f"{end}_shortfall", found)
 
     for round_number in range(1, SEARCH_ROUNDS + 1):
         runs = []
-        gaps = [next_gap(state) for state in states]
-        for number, (kind, index, entry, i, j, race, path, expect, pin_slew, related_slew) in enumerate(searches):
+        gaps = {number: next_gap(state) for number, state in states.items()}
+        for number in states:
+            kind, index, entry, i, j, race, path, expect, pin_slew, related_slew = searches[number]
             runs.append(constraint_run((number, "middle"), kind, entry, path, pin_slew, related_slew, gaps[number], output))
-        values = simulate(result.name, result.ports, netlist, corner, runs, Path(folder) / f"round{round_number}")
-        for number, run in enumerate(runs):
+        values = simulate(name, ports, netlist, corner, runs, Path(folder) / f"round{round_number}")
+        for run in runs:
+            number = run.key[0]
             kind, state = searches[number][0], states[number]
             narrow(state, gaps[number], shortfall(kind, values[(number, "middle")], run, state.expect, state.reference, vdd))
+    return states
 
-    # the slowest race sets each entry
+
+def constraint_tables(result, states):
+    """Fill the constraint and pulse tables; the slowest race sets each entry."""
+    plan = result.plan
     size = len(CONSTRAINT_SLEWS_NS)
     for number, entry in enumerate(plan.constraints):
         result.constraints[number] = np.full((size, size), np.nan)
     for number, entry in enumerate(plan.pulses):
         result.pulses[number] = np.full(size, np.nan)
-    for state in states:
+    for state in states.values():
         kind, index, i, j, _ = state.key
         table = result.pulses[index] if kind == "pulse" else result.constraints[index]
         spot = (i,) if kind == "pulse" else (i, j)
@@ -462,52 +484,91 @@ def characterise_constraints(result, netlist, corner, folder):
     return result
 
 
+def characterise_constraints(result, netlist, corner, folder):
+    """Bisect every constraint entry of one cell in one chain of rounds."""
+    if not constraint_searches(result.plan):
+        return result
+    states = search_constraints(result.name, result.ports, result.plan, netlist, corner, folder)
+    return constraint_tables(result, states)
+
+
 # Whole library
 
-def characterise_cell(name, netlist, corner, folder, part="all"):
-    logic = LOGIC[name]
-    plan = plan_cell(name, logic.function, logic.asynchronous)
-    ports = netlist_ports(netlist, name)
-    result = CellResult(name, plan, ports)
-    if part in ("all", "main"):
-        runs = main_runs(plan)
-        values = simulate(name, ports, netlist, corner, runs, Path(folder) / "main")
-        assemble(result, runs, values, corner)
-    if part in ("all", "constraints"):
-        characterise_constraints(result, netlist, corner, Path(folder) / "constraints")
-    return result
+@dataclass
+class Job:
+    """One part of a cell's work for the pool: main runs, or a group of constraint searches."""
+
+    name: str
+    part: str
+    number: int
+    runs: list = field(default_factory=list)
+    searches: list = field(default_factory=list)
+
+    @property
+    def cost(self):
+        """Runs, a search counted once for each of its sessions."""
+        return len(self.runs) + (SEARCH_ROUNDS + 3) * len(self.searches)
+
+    @property
+    def folder(self):
+        return f"{self.part}{self.number + 1}"
+
+
+def split(items, parts):
+    """Items dealt into parts in turn, so that every part takes some of each kind."""
+    return [items[at::parts] for at in range(parts)]
+
+
+def plan_jobs(plans):
+    """Jobs of every cell, none longer than SESSION_SHARE of the corner's runs."""
+    mains = {name: main_runs(plan) for name, plan in plans.items()}
+    searches = {name: list(range(len(constraint_searches(plan)))) for name, plan in plans.items()}
+    total = sum(Job(name, "", 0, mains[name], searches[name]).cost for name in plans)
+    limit = max(1, math.floor(total * SESSION_SHARE))
+
+    jobs = []
+    for name in plans:
+        parts = math.ceil(len(mains[name]) / limit)
+        jobs += [Job(name, "main", number, runs) for number, runs in enumerate(split(mains[name], parts))]
+        if searches[name]:
+            groups = math.ceil(Job(name, "", 0, searches=searches[name]).cost / limit)
+            jobs += [Job(name, "constraints", number, searches=chosen)
+                     for number, chosen in enumerate(split(searches[name], groups))]
+
+    # longest first, so that the last job to start is a short one
+    jobs.sort(key=lambda job: job.cost, reverse=True)
+    return mains, jobs
 
 
 def characterise(names, netlists, corner, folder, workers=None):
-    """{cell: CellResult}, with one worker per core over the main sessions and the constraint searches."""
-    jobs = [(name, "main") for name in names]
-    jobs += [(name, "constraints") for name in names if LOGIC[name].asynchronous]
-
-    # longest first, counted in runs, so that the last job to start is a short one
-    def runs_of(job):
-        name, part = job
-        plan = plan_cell(name, LOGIC[name].function, LOGIC[name].asynchronous)
-        if part == "main":
-            return len(main_runs(plan))
-        return (SEARCH_ROUNDS + 3) * len(constraint_searches(plan))
+    """{cell: CellResult}, with one worker per core over the parts of every cell."""
+    plans = {name: plan_cell(name, LOGIC[name].function, LOGIC[name].asynchronous) for name in names}
+    ports = {name: netlist_ports(netlists[name], name) for name in names}
+    mains, jobs = plan_jobs(plans)
 
     def run_job(job):
-        name, part = job
-        return characterise_cell(name, netlists[name], corner, Path(folder) / name, part)
+        where = Path(folder) / job.name / job.folder
+        if job.part == "main":
+            return simulate(job.name, ports[job.name], netlists[job.name], corner, job.runs, where,
+                            slots=slots_for(mains[job.name]))
+        return search_constraints(job.name, ports[job.name], plans[job.name], netlists[job.name], corner, where,
+                                  job.searches)
 
-    jobs.sort(key=runs_of, reverse=True)
     try:
         found = map_jobs(run_job, jobs, workers)
     except NgspiceError as error:
         raise CharError(str(error)) from error
 
+    values = {name: {} for name in names}
+    states = {name: {} for name in names}
+    for job, part in zip(jobs, found):
+        (values if job.part == "main" else states)[job.name].update(part)
+
     results = {}
-    for (name, part), result in zip(jobs, found):
-        if name not in results:
-            results[name] = result
-        elif part == "constraints":
-            results[name].constraints, results[name].pulses = result.constraints, result.pulses
-        else:
-            result.constraints, result.pulses = results[name].constraints, results[name].pulses
-            results[name] = result
+    for name in names:
+        result = CellResult(name, plans[name], ports[name])
+        assemble(result, mains[name], values[name], corner)
+        if plans[name].constraints or plans[name].pulses:
+            constraint_tables(result, states[name])
+        results[name] = result
     return results

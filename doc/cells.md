@@ -105,7 +105,7 @@ The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each a
 | figure | how egrv char measures it |
 |---|---|
 | delay and slew | the input ramps linearly over its 20% to 80% slew divided by 0.6, into a capacitor load |
-| output energy (internal_power of Y) | energy drawn from VDD over the edge, less the leakage of the state that the edge settles in (an operating point of that state) and, on a rising output, less the charge that the load takes, times vdd. The output must lie on its rails within a small share of vdd at both ends of the window, or the run fails |
+| output energy (internal_power of Y) | energy drawn from VDD over the edge, less the leakage of the state that the edge settles in (an operating point of that state) and, on a rising output, less the charge that the load takes, times vdd. The run stops once the input ramp has ended and Y lies within half the settled share of vdd (egrv/char/energy.py) of its new rail. It must lie on its rail within that share at the start of the window, and a run that is not settled one history slot after its edge fails |
 | input energy (internal_power of an input) | energy drawn from VDD when the input moves and Y stands, less the settled leakage as above, one table for each state of the other pins |
 | pin capacitance | charge that the input source delivers over its swing, at a 50 ps slew, over the edges of the pin that do and do not move Y. The figure is the geometric mean of the largest and the smallest |
 | leakage | DC operating point in three states (all inputs low, all high, and a held 1 with the inputs parted), from VDD and the input sources |
@@ -128,7 +128,7 @@ The table gives the delay from the later input to Y at the point that the Verilo
 
 Every element of ours is faster than the kit-gate C-element, at typ by 9 to 30 ps on a rise and by 99 to 137 ps on a fall, and at slow by 13 to 44 ps and 164 to 209 ps. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
 
-The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 9.9 fJ on a rise and 13.6 to 23.8 fJ on a fall at typ, the largest over the `when` conditions of each input. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
+The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 9.9 fJ on a rise and 13.7 to 23.8 fJ on a fall at typ, the largest over the `when` conditions of each input. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
 
 Our output energy is split between the edges by where the charge from VDD goes. A rise carries what VDD gives over the window, so it holds the charge of the inner nodes and of Y's own capacitance, less the leakage of the settled final state and less what the load takes (the load's C V squared is left to the net). A fall carries only what VDD gives during the fall, less the same leakage, and at a fast input edge it can come out negative, because the input lifts Y above VDD through the gate-drain capacitance and the P device returns that charge to VDD. The kit's tables give the two edges about equal shares, so per edge ours differ from the kit's by a factor of two or more and only the sum of rise and fall compares. For sg13g2_inv_1 at typ and 25 C (the kit's corner), 18.6 ps and 1 fF, tests/test_char_kit.py measures 3.76 fJ on a rise and -0.54 fJ on a fall against the kit's 1.52 and 1.55 fJ, and a sum of 3.22 fJ against 3.07 fJ (ratio 1.05, checked within a factor of 1.2), and it keeps the negative fall as a listed miss.
 

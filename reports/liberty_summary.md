@@ -8,27 +8,27 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 
 | cell | path | edge | delay (ps) | slew (ps) |
 |---|---|---|---|---|
-| eg_c2_1 | A to Y | fall | 150.7 | 83.7 |
+| eg_c2_1 | A to Y | fall | 150.7 | 83.8 |
 | eg_c2_1 | A to Y | rise | 152.1 | 109.0 |
-| eg_c2_1 | B to Y | fall | 146.4 | 83.8 |
-| eg_c2_1 | B to Y | rise | 148.0 | 109.0 |
+| eg_c2_1 | B to Y | fall | 146.5 | 83.7 |
+| eg_c2_1 | B to Y | rise | 148.1 | 109.0 |
 | eg_c2asym_1 | A to Y | fall | 160.9 | 87.6 |
-| eg_c2asym_1 | A to Y | rise | 155.3 | 111.5 |
-| eg_c2asym_1 | B to Y | rise | 145.2 | 111.5 |
-| eg_c2rst_1 | A to Y | fall | 155.4 | 84.0 |
-| eg_c2rst_1 | A to Y | rise | 163.2 | 109.7 |
-| eg_c2rst_1 | B to Y | fall | 150.8 | 83.9 |
+| eg_c2asym_1 | A to Y | rise | 155.3 | 111.3 |
+| eg_c2asym_1 | B to Y | rise | 145.3 | 111.4 |
+| eg_c2rst_1 | A to Y | fall | 155.4 | 84.1 |
+| eg_c2rst_1 | A to Y | rise | 163.2 | 109.8 |
+| eg_c2rst_1 | B to Y | fall | 151.0 | 83.9 |
 | eg_c2rst_1 | B to Y | rise | 161.3 | 109.9 |
 | eg_c2rst_1 | RESET_B to Y | fall | 261.7 | 98.4 |
 | eg_c2rst_1 | RESET_B to Y | rise | 161.1 | 109.7 |
-| eg_c2sym_1 | A to Y | fall | 138.3 | 82.1 |
-| eg_c2sym_1 | A to Y | rise | 141.8 | 107.1 |
-| eg_c2sym_1 | B to Y | fall | 139.0 | 82.1 |
-| eg_c2sym_1 | B to Y | rise | 142.3 | 107.2 |
+| eg_c2sym_1 | A to Y | fall | 138.5 | 82.1 |
+| eg_c2sym_1 | A to Y | rise | 141.9 | 107.1 |
+| eg_c2sym_1 | B to Y | fall | 139.2 | 82.0 |
+| eg_c2sym_1 | B to Y | rise | 142.5 | 107.2 |
 | eg_c2wk_1 | A to Y | fall | 177.1 | 98.2 |
 | eg_c2wk_1 | A to Y | rise | 157.3 | 118.1 |
-| eg_c2wk_1 | B to Y | fall | 171.9 | 98.2 |
-| eg_c2wk_1 | B to Y | rise | 152.8 | 118.1 |
+| eg_c2wk_1 | B to Y | fall | 172.0 | 98.2 |
+| eg_c2wk_1 | B to Y | rise | 152.9 | 118.1 |
 | sg13g2_inv_1 | A to Y | fall | 117.8 | 88.9 |
 | sg13g2_inv_1 | A to Y | rise | 127.4 | 110.2 |
 | sg13g2_nand2_1 | A to Y | fall | 165.6 | 146.4 |
@@ -38,9 +38,9 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 
 | cell | area (um2) | leakage (pW) | input capacitance (fF) |
 |---|---|---|---|
-| eg_c2_1 | 21.77 | 217.5 | A 7.25, B 8.09 |
-| eg_c2asym_1 | 18.14 | 189.2 | A 4.61, B 2.64 |
-| eg_c2rst_1 | 27.22 | 305.6 | A 7.79, B 8.11, RESET_B 5.35 |
+| eg_c2_1 | 21.77 | 217.5 | A 7.25, B 8.10 |
+| eg_c2asym_1 | 18.14 | 189.2 | A 4.61, B 2.63 |
+| eg_c2rst_1 | 27.22 | 305.6 | A 7.79, B 8.12, RESET_B 5.35 |
 | eg_c2sym_1 | 16.33 | 194.6 | A 5.21, B 5.14 |
 | eg_c2wk_1 | 18.14 | 282.8 | A 4.57, B 5.26 |
 | sg13g2_inv_1 | 5.44 | 63.0 | A 2.87 |
@@ -50,27 +50,27 @@ Internal energy of the output for each input and edge, the largest over the `whe
 
 | cell | input | edge | energy (fJ) | at the heaviest point (fJ) |
 |---|---|---|---|---|
-| eg_c2_1 | A | fall | 16.14 | 22.25 |
+| eg_c2_1 | A | fall | 16.12 | 22.25 |
 | eg_c2_1 | A | rise | 6.05 | 10.46 |
-| eg_c2_1 | B | fall | 17.05 | 22.06 |
-| eg_c2_1 | B | rise | 4.15 | 8.16 |
-| eg_c2asym_1 | A | fall | 16.66 | 28.43 |
+| eg_c2_1 | B | fall | 17.08 | 22.05 |
+| eg_c2_1 | B | rise | 4.15 | 8.12 |
+| eg_c2asym_1 | A | fall | 16.44 | 28.24 |
 | eg_c2asym_1 | A | rise | 7.50 | 16.76 |
-| eg_c2asym_1 | B | rise | 7.69 | 13.30 |
-| eg_c2rst_1 | A | fall | 16.97 | 22.85 |
+| eg_c2asym_1 | B | rise | 7.69 | 13.29 |
+| eg_c2rst_1 | A | fall | 16.94 | 22.85 |
 | eg_c2rst_1 | A | rise | 6.44 | 10.67 |
-| eg_c2rst_1 | B | fall | 17.86 | 22.70 |
+| eg_c2rst_1 | B | fall | 17.89 | 22.68 |
 | eg_c2rst_1 | B | rise | 4.49 | 8.11 |
-| eg_c2rst_1 | RESET_B | fall | 21.01 | 29.12 |
+| eg_c2rst_1 | RESET_B | fall | 20.48 | 28.72 |
 | eg_c2rst_1 | RESET_B | rise | 7.82 | 12.73 |
-| eg_c2sym_1 | A | fall | 13.96 | 19.54 |
-| eg_c2sym_1 | A | rise | 4.07 | 8.65 |
-| eg_c2sym_1 | B | fall | 13.63 | 19.16 |
-| eg_c2sym_1 | B | rise | 4.28 | 8.83 |
-| eg_c2wk_1 | A | fall | 23.15 | 108.56 |
-| eg_c2wk_1 | A | rise | 9.86 | 27.05 |
-| eg_c2wk_1 | B | fall | 23.81 | 98.83 |
-| eg_c2wk_1 | B | rise | 7.93 | 24.70 |
+| eg_c2sym_1 | A | fall | 13.99 | 19.53 |
+| eg_c2sym_1 | A | rise | 4.07 | 8.62 |
+| eg_c2sym_1 | B | fall | 13.67 | 19.15 |
+| eg_c2sym_1 | B | rise | 4.28 | 8.80 |
+| eg_c2wk_1 | A | fall | 23.14 | 108.57 |
+| eg_c2wk_1 | A | rise | 9.86 | 27.04 |
+| eg_c2wk_1 | B | fall | 23.83 | 98.81 |
+| eg_c2wk_1 | B | rise | 7.93 | 24.66 |
 | sg13g2_inv_1 | A | fall | 1.75 | 2.99 |
 | sg13g2_inv_1 | A | rise | 1.71 | 2.98 |
 | sg13g2_nand2_1 | A | fall | 2.53 | 3.35 |
@@ -86,35 +86,35 @@ Constraints at the quickest slews of both pins:
 |---|---|---|
 | eg_c2rst_1 | recovery_falling of RESET_B to A | 51.4 |
 | eg_c2rst_1 | removal_falling of RESET_B to A | -41.5 |
-| eg_c2rst_1 | recovery_falling of RESET_B to B | 53.3 |
-| eg_c2rst_1 | removal_falling of RESET_B to B | -40.8 |
-| eg_c2rst_1 | min_pulse_width of RESET_B | 129.8 |
+| eg_c2rst_1 | recovery_falling of RESET_B to B | 53.5 |
+| eg_c2rst_1 | removal_falling of RESET_B to B | -40.9 |
+| eg_c2rst_1 | min_pulse_width of RESET_B | 129.9 |
 
 ## slow
 
 | cell | path | edge | delay (ps) | slew (ps) |
 |---|---|---|---|---|
-| eg_c2_1 | A to Y | fall | 224.9 | 138.0 |
-| eg_c2_1 | A to Y | rise | 222.9 | 168.4 |
-| eg_c2_1 | B to Y | fall | 222.2 | 137.9 |
-| eg_c2_1 | B to Y | rise | 219.7 | 168.7 |
-| eg_c2asym_1 | A to Y | fall | 236.6 | 144.3 |
-| eg_c2asym_1 | A to Y | rise | 230.6 | 172.1 |
+| eg_c2_1 | A to Y | fall | 224.8 | 138.0 |
+| eg_c2_1 | A to Y | rise | 222.9 | 168.6 |
+| eg_c2_1 | B to Y | fall | 222.6 | 137.9 |
+| eg_c2_1 | B to Y | rise | 219.9 | 168.6 |
+| eg_c2asym_1 | A to Y | fall | 236.6 | 143.3 |
+| eg_c2asym_1 | A to Y | rise | 230.7 | 171.8 |
 | eg_c2asym_1 | B to Y | rise | 215.0 | 172.1 |
 | eg_c2rst_1 | A to Y | fall | 232.0 | 138.4 |
 | eg_c2rst_1 | A to Y | rise | 240.5 | 170.0 |
-| eg_c2rst_1 | B to Y | fall | 229.1 | 138.3 |
-| eg_c2rst_1 | B to Y | rise | 240.3 | 170.0 |
-| eg_c2rst_1 | RESET_B to Y | fall | 394.5 | 160.5 |
-| eg_c2rst_1 | RESET_B to Y | rise | 244.9 | 169.9 |
-| eg_c2sym_1 | A to Y | fall | 208.1 | 135.0 |
-| eg_c2sym_1 | A to Y | rise | 209.2 | 165.9 |
-| eg_c2sym_1 | B to Y | fall | 208.7 | 135.1 |
-| eg_c2sym_1 | B to Y | rise | 209.6 | 165.7 |
-| eg_c2wk_1 | A to Y | fall | 254.5 | 157.8 |
+| eg_c2rst_1 | B to Y | fall | 229.5 | 138.3 |
+| eg_c2rst_1 | B to Y | rise | 240.3 | 169.9 |
+| eg_c2rst_1 | RESET_B to Y | fall | 394.5 | 160.4 |
+| eg_c2rst_1 | RESET_B to Y | rise | 244.9 | 169.8 |
+| eg_c2sym_1 | A to Y | fall | 208.4 | 135.0 |
+| eg_c2sym_1 | A to Y | rise | 209.4 | 165.7 |
+| eg_c2sym_1 | B to Y | fall | 209.0 | 134.9 |
+| eg_c2sym_1 | B to Y | rise | 209.9 | 165.6 |
+| eg_c2wk_1 | A to Y | fall | 254.5 | 157.9 |
 | eg_c2wk_1 | A to Y | rise | 229.5 | 181.5 |
-| eg_c2wk_1 | B to Y | fall | 252.3 | 157.8 |
-| eg_c2wk_1 | B to Y | rise | 225.9 | 181.5 |
+| eg_c2wk_1 | B to Y | fall | 252.6 | 157.8 |
+| eg_c2wk_1 | B to Y | rise | 226.2 | 181.5 |
 | sg13g2_inv_1 | A to Y | fall | 162.2 | 131.6 |
 | sg13g2_inv_1 | A to Y | rise | 172.2 | 159.3 |
 | sg13g2_nand2_1 | A to Y | fall | 240.9 | 232.1 |
@@ -124,11 +124,11 @@ Constraints at the quickest slews of both pins:
 
 | cell | area (um2) | leakage (pW) | input capacitance (fF) |
 |---|---|---|---|
-| eg_c2_1 | 21.77 | 982.1 | A 7.03, B 7.81 |
-| eg_c2asym_1 | 18.14 | 701.0 | A 4.43, B 2.57 |
-| eg_c2rst_1 | 27.22 | 1120.6 | A 7.58, B 7.88, RESET_B 5.10 |
-| eg_c2sym_1 | 16.33 | 840.0 | A 5.02, B 4.94 |
-| eg_c2wk_1 | 18.14 | 1154.5 | A 4.41, B 5.04 |
+| eg_c2_1 | 21.77 | 982.1 | A 7.02, B 7.83 |
+| eg_c2asym_1 | 18.14 | 701.0 | A 4.44, B 2.56 |
+| eg_c2rst_1 | 27.22 | 1120.6 | A 7.57, B 7.89, RESET_B 5.10 |
+| eg_c2sym_1 | 16.33 | 840.0 | A 5.01, B 4.94 |
+| eg_c2wk_1 | 18.14 | 1154.5 | A 4.40, B 5.05 |
 | sg13g2_inv_1 | 5.44 | 306.5 | A 2.70 |
 | sg13g2_nand2_1 | 7.26 | 316.2 | A 2.72, B 2.79 |
 
@@ -136,27 +136,27 @@ Internal energy of the output for each input and edge, the largest over the `whe
 
 | cell | input | edge | energy (fJ) | at the heaviest point (fJ) |
 |---|---|---|---|---|
-| eg_c2_1 | A | fall | 12.99 | 14.78 |
-| eg_c2_1 | A | rise | 5.11 | 6.24 |
-| eg_c2_1 | B | fall | 13.56 | 14.93 |
-| eg_c2_1 | B | rise | 3.58 | 4.63 |
-| eg_c2asym_1 | A | fall | 13.37 | 17.49 |
+| eg_c2_1 | A | fall | 12.94 | 14.77 |
+| eg_c2_1 | A | rise | 5.10 | 6.23 |
+| eg_c2_1 | B | fall | 13.58 | 14.92 |
+| eg_c2_1 | B | rise | 3.57 | 4.60 |
+| eg_c2asym_1 | A | fall | 13.15 | 17.37 |
 | eg_c2asym_1 | A | rise | 6.18 | 8.75 |
 | eg_c2asym_1 | B | rise | 6.31 | 8.23 |
-| eg_c2rst_1 | A | fall | 13.65 | 15.34 |
-| eg_c2rst_1 | A | rise | 5.45 | 6.50 |
-| eg_c2rst_1 | B | fall | 14.21 | 15.52 |
-| eg_c2rst_1 | B | rise | 3.88 | 4.77 |
-| eg_c2rst_1 | RESET_B | fall | 16.71 | 19.81 |
+| eg_c2rst_1 | A | fall | 13.61 | 15.34 |
+| eg_c2rst_1 | A | rise | 5.44 | 6.49 |
+| eg_c2rst_1 | B | fall | 14.24 | 15.51 |
+| eg_c2rst_1 | B | rise | 3.87 | 4.77 |
+| eg_c2rst_1 | RESET_B | fall | 16.38 | 19.57 |
 | eg_c2rst_1 | RESET_B | rise | 6.43 | 7.69 |
-| eg_c2sym_1 | A | fall | 11.14 | 12.72 |
-| eg_c2sym_1 | A | rise | 3.47 | 4.78 |
-| eg_c2sym_1 | B | fall | 10.86 | 12.45 |
-| eg_c2sym_1 | B | rise | 3.63 | 4.97 |
-| eg_c2wk_1 | A | fall | 17.06 | 63.81 |
-| eg_c2wk_1 | A | rise | 7.75 | 19.06 |
-| eg_c2wk_1 | B | fall | 17.67 | 60.14 |
-| eg_c2wk_1 | B | rise | 6.30 | 17.35 |
+| eg_c2sym_1 | A | fall | 11.17 | 12.71 |
+| eg_c2sym_1 | A | rise | 3.47 | 4.76 |
+| eg_c2sym_1 | B | fall | 10.90 | 12.46 |
+| eg_c2sym_1 | B | rise | 3.63 | 4.95 |
+| eg_c2wk_1 | A | fall | 17.02 | 63.82 |
+| eg_c2wk_1 | A | rise | 7.75 | 19.05 |
+| eg_c2wk_1 | B | fall | 17.69 | 60.11 |
+| eg_c2wk_1 | B | rise | 6.30 | 17.31 |
 | sg13g2_inv_1 | A | fall | 1.50 | 1.31 |
 | sg13g2_inv_1 | A | rise | 1.47 | 1.22 |
 | sg13g2_nand2_1 | A | fall | 2.11 | 1.91 |
@@ -170,8 +170,8 @@ Constraints at the quickest slews of both pins:
 
 | cell | constraint | value (ps) |
 |---|---|---|
-| eg_c2rst_1 | recovery_falling of RESET_B to A | 76.2 |
+| eg_c2rst_1 | recovery_falling of RESET_B to A | 76.4 |
 | eg_c2rst_1 | removal_falling of RESET_B to A | -61.2 |
-| eg_c2rst_1 | recovery_falling of RESET_B to B | 79.5 |
+| eg_c2rst_1 | recovery_falling of RESET_B to B | 79.7 |
 | eg_c2rst_1 | removal_falling of RESET_B to B | -60.0 |
-| eg_c2rst_1 | min_pulse_width of RESET_B | 199.9 |
+| eg_c2rst_1 | min_pulse_width of RESET_B | 199.2 |
