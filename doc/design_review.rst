@@ -235,8 +235,8 @@ on our Liberty and found the fault in row f6, which is mended.
      - serious
      - The finished library misses the 60-minute CI bound on two cores. Three corners of eleven cells, the variants, the hv set and the hold runs come to about 95 minutes at today's rates, before the PUF study.
      - A release budget in the plan. Runs are shortened first (a run ends once settled, sessions are split for balance, hold runs take larger steps after settling), the hv Liberty is made at typ and slow only, and the fast corner is added only if the budget holds.
-     - Planned: the repair of characterisation and bench run time, and the README's step table at each landing.
-     - Not built yet. Pending unbuilt:later:fast_liberty and the rows of the cells still to come.
+     - The README's step table at each landing. Hold runs now step up to 50 ns after the parting edge, delay runs stop once settled, and a corner is dealt to jobs of at most an eighth of its runs.
+     - In part. .ci/run took 1265 s on two cores at 1f45f8a against 1886 s at 10acc71, and the README projects about 35 to 40 minutes for eleven cells, so the release still misses the bound at these rates. Pending unbuilt:later:fast_liberty and the rows of the cells still to come.
    * - f2
      - serious
      - A full transient of one die of 90-stage chains costs about 22 CPU minutes a temperature, so the PUF study at 200 dies and six conditions would take about 440 CPU hours.

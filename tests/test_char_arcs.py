@@ -6,10 +6,10 @@ import subprocess
 from pathlib import Path
 
 import pytest
-from liberty.parser import parse_liberty
 
 from egrv.char.cells import LOGIC
 from egrv.char.plan import plan_cell
+from egrv.views.specify import SpecifyError, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
 LIBERTIES = ("lib/egrv_typ_1p20V_27C.lib", "lib/egrv_slow_1p08V_125C.lib")
@@ -26,13 +26,10 @@ class ArcError(RuntimeError):
 
 def liberty_arcs(path):
     """{cell: [(related pin, timing type, sense, output edge)]} of every output arc in the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ArcError(f"{path} is missing")
     try:
-        library = parse_liberty(path.read_text())
-    except Exception as error:  # the parser raises its own exception types
-        raise ArcError(f"cannot read {path}: {error}") from error
+        library = read_library(path)
+    except SpecifyError as error:
+        raise ArcError(str(error)) from error
 
     found = {}
     for cell in library.get_groups("cell"):

@@ -67,23 +67,34 @@ ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the mach
 
 ## Step times
 
-Each step prints its wall time. The table holds the times that `.ci/run` printed on two clean clones of main at commit 4101758, with an empty HOME, on this 8-core machine, one with all cores and one under `taskset -c 0,1`.
+Each step prints its wall time. The table holds the times that `.ci/run` printed on clean clones of main with an empty HOME, on this 8-core machine, with all cores and under `taskset -c 0,1`. The runs before the shorter runs are at 10acc71 and those after at 1f45f8a, one after the other on an otherwise idle machine.
 
-| step | all cores | taskset -c 0,1 |
-|---|---|---|
-| install (venv and pinned packages) | 64 s | 62 s |
-| build (five cells) | 3 s | 3 s |
-| char typ (five cells) | 263 s | 348 s |
-| char slow (five cells) | 266 s | 315 s |
-| views | 2 s | 2 s |
-| block (testbench and flow) | 75 s | 81 s |
-| sweep at two dims (38 ngspice runs) | 24 s | 66 s |
-| pytest | 96 s | 111 s |
-| signoff run, with the contention and hold benches and five faults | 180 s | 379 s |
-| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 92 s | 299 s |
-| total of .ci/run | 973 s | 1367 s |
+| step | all cores, before | all cores, after | taskset -c 0,1, before | taskset -c 0,1, after |
+|---|---|---|---|---|
+| install (venv and pinned packages) | 78 s | 71 s | 80 s | 85 s |
+| build (five cells) | 3 s | 4 s | 4 s | 4 s |
+| char typ (five cells) | 371 s | 95 s | 436 s | 360 s |
+| char slow (five cells) | 379 s | 89 s | 410 s | 338 s |
+| views | 2 s | 2 s | 2 s | 3 s |
+| block (testbench and flow) | 95 s | 88 s | 91 s | 94 s |
+| sweep at two dims (38 ngspice runs) | 32 s | 30 s | 94 s | 95 s |
+| pytest | 136 s | 84 s | 141 s | 87 s |
+| signoff run, with the contention and hold benches and seven faults | 301 s | 114 s | 628 s | 198 s |
+| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 144 s | 42 s | 477 s | 152 s |
+| total of .ci/run | 1397 s | 577 s | 1886 s | 1265 s |
 
-Characterisation is bound by its longest ngspice session, the main session of eg_c2rst_1 (897 runs, 272 to 293 s in an all-core run at d026753), whatever the number of cores. Its constraint searches (546 runs in eleven rounds, about 150 s) and the main sessions of the other cells (245 runs each, 480 for eg_c2asym_1, 41 to 88 s) run beside it, so on two cores the five cells take only a fifth to a third longer than on eight. A run takes 0.17 to 0.33 s, the longest those of eg_c2rst_1, whose paths have the most history. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.25 s a run that is about 46 CPU minutes for both corners, so about 23 minutes on two cores, within the 60-minute budget with the other steps, which took about 12 minutes on two cores in the run above.
+A hold run used to step at most 1 ns through its 10 us hold and took 26 to 30 s. Once the parting edge has settled nothing moves faster than the droop, so it now steps up to 50 ns and takes about 1 s, with every hold figure unchanged to the printed digit. The contention runs step up to 10 ps instead of 1 ps (31 s to 4 s a run), and their figures moved by at most 0.35 ps.
+
+A characterisation run spends its time in the steps that ngspice takes around each edge, and each run replays its whole history. In the main session of eg_c2_1 at typ, run alone on one core, a run took 190 ms at 1 fF and 290 ms at 300 fF, with 360 to 510 time points, nearly whatever its window. The step cap of a hundredth of the window set about a third of those points in the flat parts, and the reset before every run, which re-reads the circuit, cost another 68 ms. The session took 74 s before and 50 s after these changes:
+
+- the step is capped at a fortieth of a history slot, so a run has about 290 points
+- the sources and the load are altered in place, with no reset, except before an operating point
+- a delay run stops once Y lies within half the settled share of its new rail, and fails with its key if one slot after the edge has passed without that
+- a slot is 2 ns plus 80 kohm times the load, which lets a two-high stack (sg13g2_a21oi_1 at slow and 300 fF) settle before the next edge
+
+The rest of a run's cost is set by the charge tolerance. chgtol=1e-15 instead of 1e-16 took a quarter off the runs of eg_c2_1 and eg_c2rst_1 at typ, but moved delays by up to 1.2% and slews by 3%, so it stays. A corner is dealt to jobs of at most an eighth of its runs, the main runs of a cell in turn and its constraint searches in groups, so no session holds more than about 11% of a corner. With all cores a corner now takes about as long as the three parts of eg_c2rst_1's main runs (86 to 90 s each at typ).
+
+On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before and 0.26 after, session loads included. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.26 s a run that is about 48 CPU minutes for both corners, so about 24 minutes on two cores. The other steps took about 9.5 minutes on two cores in the run above, and signoff's arcs and logic items and the benches of the security cells will add to them, so eleven cells should take about 35 to 40 minutes on two cores. A third corner of the same size would add about 12 minutes, and the hv set and the variants more, so the release still does not fit in 60 minutes on two cores at these rates.
 
 `make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
