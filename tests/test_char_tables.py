@@ -7,8 +7,8 @@ import pytest
 
 from egrv.char import characterise
 from egrv.char.cells import LOGIC
-from egrv.char.characterise import (CharError, CellResult, assemble, characterise_constraints, constraint_searches,
-                                    end_state, main_runs, shortfall, slots_for)
+from egrv.char.characterise import (CharError, CellResult, assemble, constraint_searches, constraint_tables,
+                                    end_state, main_runs, search_constraints, shortfall, slots_for)
 from egrv.char.energy import Trace
 from egrv.char.plan import LOADS_PF, plan_cell
 from egrv.char.session import Run, node, place
@@ -362,7 +362,8 @@ def test_constraint_keeps_largest_race(monkeypatch, tmp_path, reverse):
             entry.starts.reverse()
     monkeypatch.setattr(characterise, "simulate", limit_simulator(plan))
 
-    result = characterise_constraints(CellResult("eg_c2rst_1", plan, PORTS), tmp_path / "unused.spice", CORNER, tmp_path)
+    states = search_constraints("eg_c2rst_1", PORTS, plan, tmp_path / "unused.spice", CORNER, tmp_path)
+    result = constraint_tables(CellResult("eg_c2rst_1", plan, PORTS), states)
 
     for entry, table in zip(plan.constraints, result.constraints.values()):
         largest = max(LIMITS[path] for path, _ in entry.races)

@@ -484,14 +484,6 @@ def constraint_tables(result, states):
     return result
 
 
-def characterise_constraints(result, netlist, corner, folder):
-    """Bisect every constraint entry of one cell in one chain of rounds."""
-    if not constraint_searches(result.plan):
-        return result
-    states = search_constraints(result.name, result.ports, result.plan, netlist, corner, folder)
-    return constraint_tables(result, states)
-
-
 # Whole library
 
 @dataclass

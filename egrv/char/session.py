@@ -1,11 +1,11 @@
 """One ngspice session: a cell's extracted netlist, one set of parameterised sources, many runs.
 
-Every run of a session is the same circuit. Each input is a PWL source whose points are
-parameters, so a run is set up with alterparam and reset, simulated, measured and echoed, and a
-run that needs its energy writes the traces of its supply current, output and load current with
-wrdata. A delay run stops once its output has settled. egrv.ngspice runs the deck and reads the
-echoed values, and a session fails on a failed measure, on any error line and on a value that is
-missing or not a number.
+Every run of a session is the same circuit. Each input is a PWL source. A transient run alters
+the sources and the load in place, and an operating point sets them through parameters and a
+reset. Each run is then simulated, measured and echoed, and a run that needs its energy writes
+the traces of its supply current, output and load current with wrdata. A delay run stops once
+its output has settled. egrv.ngspice runs the deck and reads the echoed values, and a session
+fails on a failed measure, on any error line and on a value that is missing or not a number.
 """
 
 from dataclasses import dataclass, field
@@ -132,9 +132,8 @@ def point_count(slots):
 def source_points(run, pin, inputs, slots, vdd):
     """The (time, volts) points of one input in one run, point_count(slots) of them.
 
-    Only the slots where this input moves get points. ngspice puts a breakpoint at every point,
-    and each costs a burst of short steps, so the points left over are placed after the run's
-    stop, where the simulation never comes.
+    Only the slots where this input moves get points. The points left over are placed after the
+    run's stop, so that every run fills the same parameters.
     """
     index = inputs.index(pin)
     path = (run.path[0],) * (slots + 1 - len(run.path)) + tuple(run.path)
