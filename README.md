@@ -94,7 +94,7 @@ A characterisation run spends its time in the steps that ngspice takes around ea
 
 The rest of a run's cost is set by the charge tolerance. chgtol=1e-15 instead of 1e-16 took a quarter off the runs of eg_c2_1 and eg_c2rst_1 at typ, but moved delays by up to 1.2% and slews by 3%, so it stays. A corner is dealt to jobs of at most an eighth of its runs, the main runs of a cell in turn and its constraint searches in groups, so no session holds more than about 11% of a corner. With all cores a corner now takes about as long as the three parts of eg_c2rst_1's main runs (86 to 90 s each at typ).
 
-On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before and 0.26 after, session loads included. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.26 s a run that is about 48 CPU minutes for both corners, so about 24 minutes on two cores. The other steps took about 9.5 minutes on two cores in the run above, and signoff's arcs and logic items and the benches of the security cells will add to them, so eleven cells should take about 35 to 40 minutes on two cores. A third corner of the same size would add about 12 minutes, and the hv set and the variants more, so the release still does not fit in 60 minutes on two cores at these rates.
+On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before and 0.26 after, session loads included. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.26 s a run that is about 48 CPU minutes for both corners, so about 24 minutes on two cores. The other steps took about 9.5 minutes on two cores in the run above, and signoff's arcs and logic items and the benches of the security cells will add to them, so eleven cells should take about 35 to 40 minutes on two cores. A third corner of the same size would add about 12 minutes. For the release (14 cells at three corners, the hv set at two, both blocks, both signoff runs and the PUF study at four dies) the plan's release budget comes to about 150 CPU minutes at these rates, about 75 minutes on two cores, so the release still does not fit in 60 minutes on two cores.
 
 `make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
