@@ -167,12 +167,9 @@ def simulate(cell, ports, netlist, corner, runs, folder, slots=None):
     `slots` is the number of history slots, by default the longest path's. The parts of one
     cell's runs give all of that cell's, so that a run is timed alike in whichever part it falls.
     """
-    function = LOGIC[cell].function
     slots = slots_for(runs) if slots is None else slots
     for run in runs:
         place(run, slots)
-        if run.analysis == "tran":
-            run.start_level = function.decided(dict(zip(function.inputs, run.path[0])))
     inputs, outputs = session_pins(cell, ports)
     deck, names = deck_text(cell, ports, inputs, outputs, Path(netlist).resolve(), corner, slots, runs, OPTIONS)
 

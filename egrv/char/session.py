@@ -64,7 +64,7 @@ class Run:
     measures: list = field(default_factory=list)
     window: float = 0.0
     analysis: str = "tran"
-    # the output's level at power-up, given to ngspice as a nodeset
+    # the output's level in an operating point, given to ngspice as a nodeset
     start_level: int = 0
     # an output whose voltage and load current are written with the supply current to trace{number}.txt
     trace: str = ""
