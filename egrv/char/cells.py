@@ -19,4 +19,6 @@ LOGIC = {
     "eg_c2sym_1": CellLogic(c_element(("A", "B")), footprint="eg_c2sym"),
     "eg_c2rst_1": CellLogic(c_element_reset(("A", "B")), asynchronous=("RESET_B",), footprint="eg_c2rst"),
     "eg_c2asym_1": CellLogic(asymmetric_c_element(("A", "B")), footprint="eg_c2asym"),
+    "eg_c2rs_1": CellLogic(c_element(("A", "B")), footprint="eg_c2rs"),
+    "eg_c2wk_2": CellLogic(c_element(("A", "B")), footprint="eg_c2wk2"),
 }
