@@ -97,7 +97,7 @@ def table_lines(figure, row, limit, unit, results, corners):
     return lines
 
 
-def plot(results, corners, figures, path):
+def plot(results, corners, figures, path, bench):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -108,7 +108,7 @@ def plot(results, corners, figures, path):
             values = [results[(corner["name"], temp)][name] for temp in TEMPERATURES]
             axes.plot(TEMPERATURES, values, marker="o", markersize=3, label=f"{name} {corner['name']}")
     axes.set_xlabel("temperature (C)")
-    axes.set_ylabel("contention delay of eg_c2wk_1 (ps)")
+    axes.set_ylabel(f"{bench} (ps)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -167,7 +167,7 @@ def temps(root=ROOT, workers=None):
     contention = [bench for bench, _ in benches if bench.startswith("contention_")]
     for bench in contention:
         image = root / "reports" / f"temps_{bench}.png"
-        plot(results[bench], corners, list(wanted[bench]), image)
+        plot(results[bench], corners, list(wanted[bench]), image, bench)
         lines += [f"![{bench} against temperature]({image.name})", "",
                   f"The plot shows the contention delays of {bench} against temperature at every corner.", ""]
     (root / "reports" / "temps.md").write_text("\n".join(lines))

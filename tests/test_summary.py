@@ -97,3 +97,17 @@ def test_cell_without_output_power_fails():
 def test_short_power_row_fails():
     with pytest.raises(SpecifyError):
         summary.power_rows(case_cell("short_row", "power_short_row.lib"))
+
+
+@pytest.mark.parametrize("first, second", [("A to Y", "B to Y"), ("B to Y", "A to Y")])
+def test_slowest_edges_take_the_larger_delay_in_both_orders(first, second):
+    rows = {(first, "rise"): (0.150, 0.1), (second, "rise"): (0.160, 0.1),
+            (first, "fall"): (0.140, 0.1), (second, "fall"): (0.130, 0.1)}
+    assert summary.slowest_edges(rows) == {"rise": 0.160, "fall": 0.140}
+    assert summary.slowest_edges(dict(reversed(list(rows.items())))) == {"rise": 0.160, "fall": 0.140}
+
+
+@pytest.mark.parametrize("rows", [{}, {("A to Y", "rise"): (0.150, 0.1)}])
+def test_slowest_edges_need_both_edges(rows):
+    with pytest.raises(SpecifyError):
+        summary.slowest_edges(rows)

@@ -14,6 +14,9 @@ COMMAND = "python -m egrv.char.summary"
 CORNERS = (("typ", "egrv_typ_1p20V_27C.lib", "sg13g2_stdcell_typ_1p20V_25C.lib"),
            ("slow", "egrv_slow_1p08V_125C.lib", "sg13g2_stdcell_slow_1p08V_125C.lib"))
 KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
+
+# the kit-gate C-element drawn as one cell
+RS_CELL = "eg_c2rs_1"
 SLOWEST_NS, LARGEST_PF = max(SLEWS_NS), max(LOADS_PF)
 
 
@@ -101,6 +104,16 @@ def cell_rows(cell):
     return rows
 
 
+def slowest_edges(rows):
+    """{edge: delay} of the slowest path of each output edge, from the rows of cell_rows."""
+    found = {}
+    for (_, edge), (delay, _) in rows.items():
+        found[edge] = max(found.get(edge, delay), delay)
+    if set(found) != {"rise", "fall"}:
+        raise SpecifyError(f"rows of both output edges are needed, found {sorted(found) or 'none'}")
+    return found
+
+
 def power_rows(cell):
     """{(related pin, edge): (energy at the Verilog point, energy at the slowest slew and largest load)}
     of the output's internal power in pJ, each the largest over the groups of that pin and edge."""
@@ -170,6 +183,12 @@ def summary(root=ROOT):
                   "sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two "
                   f"gates, with Y also loading the O21AI): rise {rise * 1000:.1f} ps, fall {fall * 1000:.1f} ps, "
                   "on 23.59 um2 of cells."]
+        drawn = next((cell for cell in cells if name_of(cell) == RS_CELL), None)
+        if drawn is not None:
+            worst = slowest_edges(cell_rows(drawn))
+            lines[-1] += (f" {RS_CELL}, the same circuit drawn as one cell, takes rise {worst['rise'] * 1000:.1f} ps "
+                          f"and fall {worst['fall'] * 1000:.1f} ps from the slower of A and B, on "
+                          f"{float(drawn['area']):.2f} um2.")
         constraints = [(name_of(cell), text, value) for cell in cells for text, value in constraint_rows(cell)]
         if constraints:
             lines += ["", "Constraints at the quickest slews of both pins:", "",
