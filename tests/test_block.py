@@ -15,8 +15,8 @@ from egrv.block import (FILL_MASTERS, ROOT, BlockError, check_netlist, compare, 
 NETLIST = ROOT / "block" / "pipeline" / "pipeline.v"
 ROUTED = ROOT / "build" / "block" / "6_final.odb"
 
-HAND = {"stage_1": "eg_c2rst_1", "done_join": "eg_c2_1", "completion_gate": "eg_c2asym_1", "ack_join": "eg_c2sym_1",
-        "ack_in_buffer": "sg13g2_buf_2"}
+HAND = {"stage_1": "eg_c2rst_1", "done_join": "eg_c2_1", "completion_gate": "eg_c2asym_1", "ack_join_ab": "eg_c2sym_1",
+        "ack_join_cd": "eg_c2rs_1", "ack_root": "eg_c2wk_2", "ack_in_buffer": "sg13g2_buf_2"}
 
 
 def routed_map(**changes):
@@ -36,7 +36,7 @@ def test_pipeline_netlist():
     masters = Counter(read_netlist(NETLIST).values())
 
     assert masters == {"eg_c2rst_1": 4, "eg_c2wk_1": 1, "eg_c2_1": 1, "eg_c2sym_1": 1, "eg_c2asym_1": 1,
-                       "sg13g2_inv_1": 4, "sg13g2_buf_2": 2}
+                       "eg_c2rs_1": 1, "eg_c2wk_2": 1, "sg13g2_inv_1": 4, "sg13g2_buf_2": 3}
 
 
 def test_netlist_uses_every_listed_cell_and_only_kit_buffers_and_inverters():
@@ -98,7 +98,9 @@ def test_fill_and_port_buffers_are_counted():
 @pytest.mark.parametrize("changes, message", [
     ({"stage_1": None}, "stage_1 (eg_c2rst_1) is missing"),
     ({"completion_gate": dict(master="eg_c2_1", port=False)}, "completion_gate is eg_c2_1 in the routed block"),
-    ({"ack_join": dict(master="eg_c2_1", port=False)}, "ack_join is eg_c2_1 in the routed block, eg_c2sym_1"),
+    ({"ack_join_ab": dict(master="eg_c2_1", port=False)}, "ack_join_ab is eg_c2_1 in the routed block, eg_c2sym_1"),
+    ({"ack_join_cd": dict(master="eg_c2_1", port=False)}, "ack_join_cd is eg_c2_1 in the routed block, eg_c2rs_1"),
+    ({"ack_root": dict(master="eg_c2wk_1", port=False)}, "ack_root is eg_c2wk_1 in the routed block, eg_c2wk_2"),
     ({"rebuffer1": dict(master="sg13g2_buf_1", port=False)}, "rebuffer1 (sg13g2_buf_1) is not in the netlist"),
     ({"output1": dict(master="sg13g2_inv_2", port=True)}, "output1 (sg13g2_inv_2) is not in the netlist"),
     ({"tie_1": dict(master="sg13g2_tiehi", port=False)}, "tie_1 (sg13g2_tiehi) is not in the netlist"),
@@ -159,7 +161,7 @@ def edited(tmp_path, routed, body):
 def test_routed_block_matches_netlist(routed):
     count, added = check_netlist(NETLIST, routed)
 
-    assert count == 14
+    assert count == 17
     assert added and set(added) <= set(FILL_MASTERS)
 
 
@@ -172,10 +174,10 @@ def test_routed_block_with_an_instance_removed_fails(tmp_path, routed):
 
 
 def test_routed_block_with_a_master_swapped_fails(tmp_path, routed):
-    odb = edited(tmp_path, routed, 'inst = block.findInst("ack_join")\ninst.setDoNotTouch(False)\n'
+    odb = edited(tmp_path, routed, 'inst = block.findInst("ack_join_ab")\ninst.setDoNotTouch(False)\n'
                                    'assert inst.swapMaster(db.findMaster("eg_c2_1"))')
 
-    with pytest.raises(BlockError, match="ack_join is eg_c2_1 in the routed block, eg_c2sym_1"):
+    with pytest.raises(BlockError, match="ack_join_ab is eg_c2_1 in the routed block, eg_c2sym_1"):
         check_netlist(NETLIST, odb)
 
 
@@ -292,9 +294,21 @@ def test_testbench_passes(tmp_path):
      "REQ_OUT never fell before the completion returned to zero"),
     # DONE_B ignored by the done join
     ("done_join (.A(DONE_A), .B(DONE_B)", "done_join (.A(DONE_A), .B(DONE_A)", "REQ_OUT rose before both DONE inputs"),
-    # ACK_OUT_B ignored by the ack join
-    ("ack_join (.A(ACK_OUT_A), .B(ACK_OUT_B)", "ack_join (.A(ACK_OUT_A), .B(ACK_OUT_A)",
-     "REQ_OUT fell before both acknowledges"),
+    # ACK_OUT_B ignored by the A and B join
+    ("ack_join_ab (.A(ACK_OUT_A), .B(ACK_OUT_B)", "ack_join_ab (.A(ACK_OUT_A), .B(ACK_OUT_A)",
+     "REQ_OUT fell before all four acknowledges"),
+    # ACK_OUT_D ignored by the C and D join
+    ("ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D)", "ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_C)",
+     "REQ_OUT fell before all four acknowledges"),
+    # C and D joined by an AND gate, which falls with the first acknowledge
+    ("eg_c2rs_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .Y(ack_cd));",
+     "sg13g2_and2_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .X(ack_cd));",
+     "ACK_OUT_ALL fell before all four acknowledges fell"),
+    # the C and D pair ignored by the root join
+    ("ack_root (.A(ack_ab), .B(ack_cd)", "ack_root (.A(ack_ab), .B(ack_ab)",
+     "REQ_OUT fell before all four acknowledges"),
+    # ACK_OUT_ALL taken from the A and B pair
+    ("ack_out_buffer (.A(ack_out)", "ack_out_buffer (.A(ack_ab)", "ACK_OUT_ALL rose before all four acknowledges"),
     # the acknowledge of stage_2 taken from the wrong stage
     ("ack_inverter_2 (.A(request_3)", "ack_inverter_2 (.A(request_4)", "handshakes did not finish"),
 ])

@@ -12,8 +12,11 @@
 // DONE_A and DONE_B, and eg_c2_1 joins them. The completion gate (eg_c2asym_1,
 // Y = A&(B|Y)) raises the output request when stage 4 and the joined completion
 // are both high, and lowers it when stage 4 falls, without waiting for the
-// matched delays to return to zero. The output request forks to two consumers,
-// whose acknowledges are joined by eg_c2sym_1 and inverted into stage 4.
+// matched delays to return to zero. The output request forks to four
+// consumers. Their acknowledges are joined in pairs (eg_c2sym_1 for A and B,
+// eg_c2rs_1 for C and D), and eg_c2wk_2 joins the pairs. Its output forks to
+// stage 4, inverted, and to ACK_OUT_ALL, which tells the consumers' side that
+// every consumer has taken or released the token.
 //
 // The joins have no reset. They settle low during reset because the
 // environment holds every input low while RESET_B is low. The environment must
@@ -23,7 +26,8 @@
 // `egrv block pipeline` checks that the routed block holds exactly these
 // instances, beside fill and port buffers.
 
-module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT_A, ACK_OUT_B);
+module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT_A, ACK_OUT_B, ACK_OUT_C,
+	ACK_OUT_D, ACK_OUT_ALL);
 
 	input RESET_B;
 	input REQ_A;
@@ -34,12 +38,16 @@ module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT
 	output REQ_OUT;
 	input ACK_OUT_A;
 	input ACK_OUT_B;
+	input ACK_OUT_C;
+	input ACK_OUT_D;
+	output ACK_OUT_ALL;
 
 	wire request_in;
 	wire request_1, request_2, request_3, request_4;
 	wire ack_b_1, ack_b_2, ack_b_3, ack_b_4;
 	wire done;
 	wire request_done;
+	wire ack_ab, ack_cd;
 	wire ack_out;
 
 	// Join of the two request streams
@@ -63,11 +71,14 @@ module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT
 	// Output request, up with stage 4 and the completion, down with stage 4 alone
 	eg_c2asym_1 completion_gate (.A(request_4), .B(done), .Y(request_done));
 
-	// Join of the two consumers' acknowledges
-	eg_c2sym_1 ack_join (.A(ACK_OUT_A), .B(ACK_OUT_B), .Y(ack_out));
+	// Acknowledge tree of the four consumers
+	eg_c2sym_1 ack_join_ab (.A(ACK_OUT_A), .B(ACK_OUT_B), .Y(ack_ab));
+	eg_c2rs_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .Y(ack_cd));
+	eg_c2wk_2 ack_root (.A(ack_ab), .B(ack_cd), .Y(ack_out));
 
 	// Port drivers, so that the C-element outputs do not see the port loads
 	sg13g2_buf_2 ack_in_buffer (.A(request_1), .X(ACK_IN));
 	sg13g2_buf_2 request_out_buffer (.A(request_done), .X(REQ_OUT));
+	sg13g2_buf_2 ack_out_buffer (.A(ack_out), .X(ACK_OUT_ALL));
 
 endmodule

@@ -1,14 +1,16 @@
 # The pipeline block
 
-block/pipeline is a routed block that proves that our cells abut, route and pass the kit's DRC and LVS beside sg13g2_stdcell. It is the request and acknowledge control of a four-stage Sutherland micropipeline with no data latches, whose output side joins two completion signals and two consumers, written by hand in block/pipeline/pipeline.v. `egrv block pipeline` runs its testbench, places and routes it with the OpenROAD flow scripts on the ihp-sg13g2 platform, copies 6_final.odb and 6_final.gds to build/block/, and checks that the routed block still holds the hand netlist. signoff's routed item then runs DRC and LVS on the block and requires that it use every listed cell as it is now drawn.
+block/pipeline is a routed block that proves that our cells abut, route and pass the kit's DRC and LVS beside sg13g2_stdcell. It is the request and acknowledge control of a four-stage Sutherland micropipeline with no data latches, whose output side joins two completion signals and four consumers, written by hand in block/pipeline/pipeline.v. `egrv block pipeline` runs its testbench, places and routes it with the OpenROAD flow scripts on the ihp-sg13g2 platform, copies 6_final.odb and 6_final.gds to build/block/, and checks that the routed block still holds the hand netlist. signoff's routed item then runs DRC and LVS on the block and requires that it use every listed cell as it is now drawn.
 
 ## Design
 
 Each stage is an eg_c2rst_1. Its A input is the request from the left and its B input the acknowledge from the right, inverted by an sg13g2_inv_1, so the stage output is both the request to the next stage and the acknowledge to the one before. RESET_B low clears all four stages, and the pipeline starts empty. Two request streams enter through a join (eg_c2wk_1) and share one input acknowledge.
 
-The output side is the completion logic of a bundled-data stage. The two halves of the data path report completion on DONE_A and DONE_B, typically from matched delays, and the done join (eg_c2_1) combines them. The completion gate (eg_c2asym_1, Y = A&(B|Y)) takes the last stage's request on A and the joined completion on B. REQ_OUT rises when both are high and falls when the last stage falls, so the matched delays' return to zero is not awaited. The output request forks to two consumers. The ack join (eg_c2sym_1) combines their acknowledges, and its output, inverted, is the B input of the last stage. Two sg13g2_buf_2 drive the output ports, so that no C-element output sees a port load.
+The output side is the completion logic of a bundled-data stage. The two halves of the data path report completion on DONE_A and DONE_B, typically from matched delays, and the done join (eg_c2_1) combines them. The completion gate (eg_c2asym_1, Y = A&(B|Y)) takes the last stage's request on A and the joined completion on B. REQ_OUT rises when both are high and falls when the last stage falls, so the matched delays' return to zero is not awaited.
 
-The joins have no reset. They settle low during reset because the environment holds every input low while RESET_B is low. The completion gate is cleared through its A input by the last stage. The environment must return DONE_A and DONE_B to zero before the last stage takes the next token, because the gate would otherwise pass the old completion to the new request.
+The output request forks to four consumers, and a tree of three joins combines their acknowledges. ack_join_ab (eg_c2sym_1) joins ACK_OUT_A and ACK_OUT_B, ack_join_cd (eg_c2rs_1, the RS-latch element) joins ACK_OUT_C and ACK_OUT_D, and ack_root (eg_c2wk_2) joins the two pairs. The root's output is the joint acknowledge. Inverted by ack_inverter_4, it is the B input of the last stage, and through a buffer it leaves the block on ACK_OUT_ALL, which tells the consumers' side that all four have taken the token (high) or released it (low). We use the drive-2 element at the root because its net forks to stage 4 and to the port buffer, and the route to the buffer can be long. Three sg13g2_buf_2 drive the output ports, so that no C-element output sees a port load.
+
+The joins have no reset. They settle low during reset because the environment holds every input low while RESET_B is low, and ack_root follows once both pairs are low. The completion gate is cleared through its A input by the last stage. The environment must return DONE_A and DONE_B to zero before the last stage takes the next token, because the gate would otherwise pass the old completion to the new request.
 
 | port | direction | meaning |
 |---|---|---|
@@ -16,8 +18,9 @@ The joins have no reset. They settle low during reset because the environment ho
 | REQ_A, REQ_B | input | the two request streams, joined |
 | ACK_IN | output | input acknowledge, from stage 1, shared by both streams |
 | DONE_A, DONE_B | input | completion of the two data path halves, joined |
-| REQ_OUT | output | output request, from the completion gate, to both consumers |
-| ACK_OUT_A, ACK_OUT_B | input | the two consumers' acknowledges, joined and inverted into stage 4 |
+| REQ_OUT | output | output request, from the completion gate, to all four consumers |
+| ACK_OUT_A to ACK_OUT_D | input | the four consumers' acknowledges, joined and inverted into stage 4 |
+| ACK_OUT_ALL | output | joint acknowledge of the four consumers, from ack_root |
 
 | instance | cell | count |
 |---|---|---|
@@ -25,9 +28,11 @@ The joins have no reset. They settle low during reset because the environment ho
 | request_join | eg_c2wk_1 | 1 |
 | done_join | eg_c2_1 | 1 |
 | completion_gate | eg_c2asym_1 | 1 |
-| ack_join | eg_c2sym_1 | 1 |
+| ack_join_ab | eg_c2sym_1 | 1 |
+| ack_join_cd | eg_c2rs_1 | 1 |
+| ack_root | eg_c2wk_2 | 1 |
 | ack_inverter_1 to ack_inverter_4 | sg13g2_inv_1 | 4 |
-| ack_in_buffer, request_out_buffer | sg13g2_buf_2 | 2 |
+| ack_in_buffer, request_out_buffer, ack_out_buffer | sg13g2_buf_2 | 3 |
 
 ## Flow settings
 
@@ -37,7 +42,7 @@ The flow must not rewrite the netlist. GPL_TIMING_DRIVEN = 0 and SKIP_INCREMENTA
 
 ## Result
 
-The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` on this machine. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The four stages, their inverters and the input acknowledge buffer sit in four rows at the middle of the core, where the stages abut the kit's inverters and buffers, flipped and unflipped. The request join sits to the left, near REQ_A, REQ_B and ACK_IN on the left edge. The done join, the completion gate and the output buffer sit to the right, near DONE_A, DONE_B, RESET_B and REQ_OUT on the right edge. The acknowledge join sits near the top edge, under ACK_OUT_A and ACK_OUT_B.
+The picture and the figures below are from the earlier netlist with two consumers, before ack_join_cd, ack_root and ACK_OUT_ALL were added. The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` on this machine. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The four stages, their inverters and the input acknowledge buffer sit in four rows at the middle of the core, where the stages abut the kit's inverters and buffers, flipped and unflipped. The request join sits to the left, near REQ_A, REQ_B and ACK_IN on the left edge. The done join, the completion gate and the output buffer sit to the right, near DONE_A, DONE_B, RESET_B and REQ_OUT on the right edge. The acknowledge join sits near the top edge, under ACK_OUT_A and ACK_OUT_B.
 
 ![routed pipeline block](pipeline_block.png)
 
@@ -54,11 +59,22 @@ The platform adds no tap, tie or port buffer cells here. Our check (egrv/block.p
 
 ## Testbench
 
-block/pipeline/testbench.v runs the netlist in Icarus Verilog with the UDP models in verilog/ and the kit's models of the inverter and buffer. Icarus ignores specify blocks unless given -gspecify, which egrv does not pass, so the cells switch in zero time and only the environment's delays order the edges. Every input starts unknown. The environment drives the inputs low under reset and checks that every stage, all three joins and the completion gate are 0. It then sends six four-phase handshakes on the two request streams, leading with each stream in turn.
+block/pipeline/testbench.v runs the netlist in Icarus Verilog with the UDP models in verilog/ and the kit's models of the inverter and buffer. Icarus ignores specify blocks unless given -gspecify, which egrv does not pass, so the cells switch in zero time and only the environment's delays order the edges. Every input starts unknown. The environment drives the inputs low under reset and checks that every stage, all five joins, the completion gate and ACK_OUT_ALL are 0. It then sends six four-phase handshakes on the two request streams, leading with each stream in turn.
 
-On the output side, the environment raises DONE_A and DONE_B for each token, in both orders, before the last stage rises on four tokens and after it on two. On two tokens the completion returns to zero while REQ_OUT is high, and on the other four only after REQ_OUT has fallen. Two consumers acknowledge REQ_OUT after unequal delays, and the faster one changes across tokens on both edges, so the ack join sees both orders. The consumers hold the first acknowledge until the pipeline is full, and the number of accepted tokens must then stay at two.
+On the output side, the environment raises DONE_A and DONE_B for each token, in both orders, before the last stage rises on four tokens and after it on two. On two tokens the completion returns to zero while REQ_OUT is high, and on the other four only after REQ_OUT has fallen.
 
-Monitors check the order of the edges at both ends. ACK_IN may rise only with both requests high and fall only with both low. REQ_OUT may rise only with both DONE inputs high, both acknowledges low and a completion of its own token, and fall only with both acknowledges high. The testbench counts the tokens whose REQ_OUT fell while a DONE input was still high and requires at least one, and it requires completions both before and after the last stage. It prints PASS or FAIL, and vvp exits 1 on FAIL.
+Four consumers answer REQ_OUT. They hold the first acknowledge until the pipeline is full, and the number of accepted tokens must then stay at two. After that each consumer answers with the delay below, counted from the REQ_OUT edge (for the first rise, from the end of that wait). The faster consumer of each pair changes across tokens on both edges, so ack_join_ab and ack_join_cd see both input orders. The slower of C and D comes before the A and B pair on some tokens and after it on others, so ack_root sees both orders as well. For example, on token 1 the C and D pair is complete at 3.0 ns, after the A and B pair at 2.3 ns, and on token 3 it is complete at 1.6 ns, before it.
+
+| token | rise A, B (ns) | rise C, D (ns) | fall A, B (ns) | fall C, D (ns) |
+|---|---|---|---|---|
+| 0 | 0.8, 2.3 | 1.1, 1.6 | 0.9, 2.1 | 1.4, 0.6 |
+| 1 | 2.3, 0.8 | 3.0, 1.1 | 0.9, 2.1 | 0.6, 1.4 |
+| 2 | 0.8, 2.3 | 1.1, 1.6 | 2.1, 0.9 | 0.6, 3.2 |
+| 3 | 2.3, 0.8 | 1.6, 1.1 | 2.1, 0.9 | 1.4, 0.6 |
+| 4 | 0.8, 2.3 | 1.1, 3.0 | 0.9, 2.1 | 1.4, 0.6 |
+| 5 | 2.3, 0.8 | 1.6, 1.1 | 0.9, 2.1 | 0.6, 3.2 |
+
+Monitors check the order of the edges at both ends. ACK_IN may rise only with both requests high and fall only with both low. REQ_OUT may rise only with both DONE inputs high, all four acknowledges low and a completion of its own token, and fall only with all four acknowledges high. ACK_OUT_ALL may rise only with all four acknowledges high and fall only with all four low, and it must rise once for each token. The testbench counts the tokens whose REQ_OUT fell while a DONE input was still high and requires at least one, and it requires completions both before and after the last stage. It also watches the inputs of the three acknowledge joins and requires that each join saw each of its inputs arrive first on both edges at least once. It prints PASS or FAIL, and vvp exits 1 on FAIL.
 
 tests/test_block.py also runs it on broken netlists, and each must fail with the error below.
 
@@ -68,5 +84,9 @@ tests/test_block.py also runs it on broken netlists, and each must fail with the
 | completion gate replaced by a buffer of the last stage | REQ_OUT rose before both DONE inputs |
 | completion gate replaced by eg_c2_1, which waits for the completion's fall | REQ_OUT never fell before the completion returned to zero |
 | done join with DONE_B ignored | REQ_OUT rose before both DONE inputs |
-| ack join with ACK_OUT_B ignored | REQ_OUT fell before both acknowledges |
+| ack_join_ab with ACK_OUT_B ignored | REQ_OUT fell before all four acknowledges |
+| ack_join_cd with ACK_OUT_D ignored | REQ_OUT fell before all four acknowledges |
+| ack_join_cd replaced by an AND gate, which falls with the first acknowledge | ACK_OUT_ALL fell before all four acknowledges fell |
+| ack_root with the C and D pair ignored | REQ_OUT fell before all four acknowledges |
+| ACK_OUT_ALL taken from the A and B pair | ACK_OUT_ALL rose before all four acknowledges |
 | acknowledge of stage_2 taken from stage 4 | handshakes did not finish in the simulation window |
