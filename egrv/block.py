@@ -192,7 +192,7 @@ def run_testbench(name, root=ROOT, work=None):
     simulation = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
     verdicts = [line for line in simulation.stdout.splitlines() if line.startswith(("PASS ", "FAIL "))]
     if simulation.returncode != 0 or len(verdicts) != 1 or not verdicts[0].startswith("PASS "):
-        raise BlockError("testbench failed:\n" + "\n".join(simulation.stdout.splitlines()[-20:]))
+        raise BlockError("testbench failed:\n" + "\n".join(simulation.stdout.splitlines()[-40:]))
     return verdicts[0]
 
 
