@@ -22,6 +22,8 @@ COLUMNS = {
                   + [("XNY", "XPY")],
     "eg_c2rst_1": CHAINS + [("XNR1", "XPR")] + INVERTER + FEEDBACK,
     "eg_c2asym_1": [("XNB1", "XPB"), ("XNY", "XPY")] + INVERTER,
+    "eg_c2rs_1": [("XNSA", "XPSA"), ("XNSB", "XPSB"), ("XNYQ1", "XPYQ1"), ("XNYS1", "XPYS1"), ("XNYS2", "XPYS2"),
+                  ("XNYQ2", "XPYQ2"), ("XNQY", "XPQY"), ("XNQA", "XPQA"), ("XNQB", "XPQB")],
 }
 PAIRS = [(cell, n_name, p_name) for cell, pairs in COLUMNS.items() for n_name, p_name in pairs]
 

@@ -20,6 +20,8 @@ SHARED = [
     ("eg_c2asym_1", "XPA", "XPO"),
     ("eg_c2sym_1", "XNA2", "XNB1"),
     ("eg_c2sym_1", "XPO", "XPB1"),
+    ("eg_c2rs_1", "XNQB", "XNSA"),
+    ("eg_c2rs_1", "XPYS2", "XPSA"),
 ]
 
 

@@ -1,6 +1,6 @@
 """The cells of the library and their layout plans."""
 
-from egrv.cells import c2, c2asym, c2rst, c2sym, c2wk
+from egrv.cells import c2, c2asym, c2rs, c2rst, c2sym, c2wk
 from egrv.views.verilog import UDP_PREFIX, UdpTable, c_element_table, sequential_rows
 
 C_ELEMENT = c_element_table(("A", "B"))
@@ -42,4 +42,5 @@ CELLS = {
     "eg_c2sym_1": (c2sym, C_ELEMENT),
     "eg_c2rst_1": (c2rst, C_ELEMENT_RESET),
     "eg_c2asym_1": (c2asym, C_ELEMENT_ASYMMETRIC),
+    "eg_c2rs_1": (c2rs, C_ELEMENT),
 }
