@@ -17,6 +17,7 @@ FEEDBACK = [("XNY", "XPY"), ("XNA3", "XPA3"), ("XNB3", "XPB3")]
 # (N device, P device) of every gate column that crosses both strips, by cell
 COLUMNS = {
     "eg_c2wk_1": CHAINS + INVERTER + [("XKN", "XKP")],
+    "eg_c2wk_2": CHAINS + [("XNO1", "XPO1"), ("XNO2", "XPO2"), ("XKN", "XKP")],
     "eg_c2_1": CHAINS + INVERTER + FEEDBACK,
     "eg_c2sym_1": [("XNB1", "XPB1"), ("XNA1", "XPA1"), ("XNB2", "XPB2"), ("XNA2", "XPA2")] + INVERTER
                   + [("XNY", "XPY")],
@@ -55,8 +56,8 @@ def test_p_length_one_nm_off_fails(tmp_path, cell, n_name, p_name, step):
         draw(tmp_path, cell, with_length(p_name, length + step))
 
 
-@pytest.mark.parametrize("cell, device", [("eg_c2wk_1", "XKP"), ("eg_c2_1", "XPB3"), ("eg_c2sym_1", "XPY"),
-                                          ("eg_c2rst_1", "XPR"), ("eg_c2asym_1", "XPB")])
+@pytest.mark.parametrize("cell, device", [("eg_c2wk_1", "XKP"), ("eg_c2wk_2", "XPO2"), ("eg_c2_1", "XPB3"),
+                                          ("eg_c2sym_1", "XPY"), ("eg_c2rst_1", "XPR"), ("eg_c2asym_1", "XPB")])
 def test_missing_length_fails(tmp_path, cell, device):
     def change(name, line):
         return re.sub(r" l=[0-9.]+u", "", line) if name == device else line

@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # (cell, device changed, device of the same strip that sets the drawn width)
 SHARED = [
     ("eg_c2wk_1", "XNB2", "XNA1"),
+    ("eg_c2wk_2", "XNO2", "XNA1"),
+    ("eg_c2wk_2", "XPO1", "XPA1"),
     ("eg_c2_1", "XPB3", "XPY"),
     ("eg_c2rst_1", "XNR2", "XNR1"),
     ("eg_c2asym_1", "XNY", "XNA1"),
@@ -68,8 +70,8 @@ def test_just_inside_tolerance_draws(tmp_path, cell, device, drawn, step):
     draw(widened(tmp_path, cell, device, step), cell)
 
 
-@pytest.mark.parametrize("cell, device", [("eg_c2_1", "XNB1"), ("eg_c2rst_1", "XNR3"), ("eg_c2asym_1", "XPB"),
-                                          ("eg_c2sym_1", "XNA2")])
+@pytest.mark.parametrize("cell, device", [("eg_c2_1", "XNB1"), ("eg_c2wk_2", "XKN"), ("eg_c2rst_1", "XNR3"),
+                                          ("eg_c2asym_1", "XPB"), ("eg_c2sym_1", "XNA2")])
 def test_missing_width_fails(tmp_path, cell, device):
     def change(name, line):
         return re.sub(r" w=[0-9.]+u", "", line) if name == device else line

@@ -1,6 +1,6 @@
 """The cells of the library and their layout plans."""
 
-from egrv.cells import c2, c2asym, c2rst, c2sym, c2wk
+from egrv.cells import c2, c2asym, c2rst, c2sym, c2wk, c2wk2
 from egrv.views.verilog import UDP_PREFIX, UdpTable, c_element_table, sequential_rows
 
 C_ELEMENT = c_element_table(("A", "B"))
@@ -38,6 +38,7 @@ C_ELEMENT_ASYMMETRIC = UdpTable(
 # name: (layout plan, Verilog function)
 CELLS = {
     "eg_c2wk_1": (c2wk, C_ELEMENT),
+    "eg_c2wk_2": (c2wk2, C_ELEMENT),
     "eg_c2_1": (c2, C_ELEMENT),
     "eg_c2sym_1": (c2sym, C_ELEMENT),
     "eg_c2rst_1": (c2rst, C_ELEMENT_RESET),

@@ -9,9 +9,9 @@ from egrv.layout.rules import rules
 PINS = [("A", "INPUT", "SIGNAL"), ("B", "INPUT", "SIGNAL"), ("Y", "OUTPUT", "SIGNAL"),
         ("VDD", "INOUT", "POWER"), ("VSS", "INOUT", "GROUND")]
 
-# devices on the strips of the stack island, the output inverter included
-STACK_N = ("XNA1", "XNB1", "XNA2", "XNB2", "XNO")
-STACK_P = ("XPA1", "XPB1", "XPA2", "XPB2", "XPO")
+# devices of the two chains, which share the stack island's strips with the output inverter
+CHAIN_N = ("XNA1", "XNB1", "XNA2", "XNB2")
+CHAIN_P = ("XPA1", "XPB1", "XPA2", "XPB2")
 FEEDBACK_N = ("XNY", "XNA3", "XNB3")
 FEEDBACK_P = ("XPY", "XPA3", "XPB3")
 
@@ -21,16 +21,19 @@ INVERTER_GATE = ("XNO", "XPO")
 FEEDBACK_GATES = {"fy": ("XNY", "XPY"), "fa": ("XNA3", "XPA3"), "fb": ("XNB3", "XPB3")}
 
 
-def chain_columns(schematic, row):
+def chain_columns(schematic, row, inverter=(INVERTER_GATE,)):
     """Columns d0 to d4 of the two YB chains, in the gate order B A A B.
 
     The gate order B A A B puts both A gates side by side, joined by a poly bridge in the
-    channel, while the outer B gates meet on the low track under the N strip.
+    channel, while the outer B gates meet on the low track under the N strip. inverter holds
+    the N and P device of each output inverter finger, whose strips are the chains' own.
     """
     r = rules()
     poly_pad = r.contact / 2 + r.contact_in_poly
-    stack = Island(row.margin, {"n": row.n_strip(strip_width(schematic, STACK_N)),
-                                "p": row.p_strip(strip_width(schematic, STACK_P))})
+    n_names = (*CHAIN_N, *(n_name for n_name, _ in inverter))
+    p_names = (*CHAIN_P, *(p_name for _, p_name in inverter))
+    stack = Island(row.margin, {"n": row.n_strip(strip_width(schematic, n_names)),
+                                "p": row.p_strip(strip_width(schematic, p_names))})
     length = {name: gate_length(schematic, *pair) for name, pair in CHAIN_GATES.items()}
     stack.contact("d0")
     c1 = stack.gate("c1", length["c1"], "B", before=clear_of_pad(length["c1"]))
