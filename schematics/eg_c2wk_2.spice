@@ -11,8 +11,8 @@ XPA1 YB A p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XPA2 YB A p2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 XPB2 p2 B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 * weak keeper from Y back to YB, from the keeper trial (reports/keeper_c2wk_2.md)
-XKN YB Y VSS VSS sg13_lv_nmos w=0.30u l=0.50u ng=1 m=1
-XKP YB Y VDD VDD sg13_lv_pmos w=0.30u l=0.50u ng=1 m=1
+XKN YB Y VSS VSS sg13_lv_nmos w=0.30u l=0.40u ng=1 m=1
+XKP YB Y VDD VDD sg13_lv_pmos w=0.30u l=0.40u ng=1 m=1
 * output inverter of twice the kit's unit size, two fingers
 XNO1 Y YB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 XNO2 Y YB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

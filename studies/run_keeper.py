@@ -1,4 +1,4 @@
-"""Keeper trial of eg_c2wk_1: contention and hold droop for each candidate keeper."""
+"""Keeper trial of a weak-feedback C-element: contention and hold droop for each candidate keeper."""
 
 import argparse
 import math
@@ -6,20 +6,17 @@ import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
+from functools import partial
 from pathlib import Path
 
 from egrv.ngspice import Corner, NgspiceError, map_jobs, read_measures, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 STUDIES = ROOT / "studies"
-SCHEMATIC = ROOT / "schematics" / "eg_c2wk_1.spice"
 LIMITS = ROOT / "signoff" / "egrv.limits.toml"
-REPORT = ROOT / "reports" / "keeper_c2wk_1.md"
-RUN_ROOT = ROOT / "build" / "keeper_c2wk_1"
 COMMAND = ".venv/bin/python studies/run_keeper.py"
+DEFAULT_CELL = "eg_c2wk_1"
 
-CONTENTION_DECK = "keeper_c2wk_1.sp"
-HOLD_DECK = "keeper_hold_c2wk_1.sp"
 CONTENTION_WINDOW_NS = 10
 
 # "Well under" the hold limit means at most half of it.
@@ -40,6 +37,12 @@ CANDIDATES = [
     (0.30, 0.80), (0.30, 0.90), (0.30, 1.00),
 ]
 
+# eg_c2wk_2 may take 11 sites, which leave room for a keeper gate of at most 0.55 um
+C2WK_2_SITES = 11
+C2WK_2_MAX_KEEPER_LENGTH_UM = 0.55
+
+NUMBER_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten")
+
 CONTENTION_MEASURES = ("contention_rise", "contention_fall")
 CONTENTION_CHECKS = ("y_start_rise", "y_start_fall", "y_end_rise", "y_end_fall")
 HOLD_STATES = ("high_ab", "high_ba", "low_ab", "low_ba")
@@ -54,8 +57,78 @@ class TrialError(RuntimeError):
     """A trial run could not be made or its log cannot be read."""
 
 
+@dataclass(frozen=True)
+class Cell:
+    """A cell on trial. Its schematic, decks, spec rows, run folder and report follow from its name."""
+
+    name: str
+    sites: int | None = None
+    max_keeper_length_um: float | None = None
+
+    @property
+    def short_name(self):
+        return self.name.removeprefix("eg_")
+
+    @property
+    def drive(self):
+        return self.name.rsplit("_", 1)[1]
+
+    @property
+    def schematic(self):
+        return ROOT / "schematics" / f"{self.name}.spice"
+
+    @property
+    def contention_deck(self):
+        return f"keeper_{self.short_name}.sp"
+
+    @property
+    def hold_deck(self):
+        return f"keeper_hold_{self.short_name}.sp"
+
+    @property
+    def contention_rows(self):
+        return tuple(f"contention_{self.short_name}_{edge}" for edge in ("rise", "fall"))
+
+    @property
+    def hold_rows(self):
+        return tuple(f"hold_{self.short_name}_{level}" for level in ("high", "low"))
+
+    @property
+    def run_root(self):
+        return ROOT / "build" / f"keeper_{self.short_name}"
+
+    @property
+    def report(self):
+        return ROOT / "reports" / f"keeper_{self.short_name}.md"
+
+    @property
+    def command(self):
+        return COMMAND if self.name == DEFAULT_CELL else f"{COMMAND} --cell {self.name}"
+
+    def too_long(self, length):
+        bound = self.max_keeper_length_um
+        return bound is not None and length > bound and not math.isclose(length, bound)
+
+
+CELLS = {
+    cell.name: cell
+    for cell in (
+        Cell("eg_c2wk_1"),
+        Cell("eg_c2wk_2", sites=C2WK_2_SITES, max_keeper_length_um=C2WK_2_MAX_KEEPER_LENGTH_UM),
+    )
+}
+
+
+def cell_named(name):
+    if name not in CELLS:
+        raise TrialError(f"no keeper trial for {name}, only for {', '.join(CELLS)}")
+    return CELLS[name]
+
+
 @dataclass
 class Spec:
+    cell: Cell
+    row_loads: int
     contention_limit_ps: float
     contention_corners: list
     hold_limit_pct: float
@@ -111,7 +184,8 @@ class Limits:
         return float(temps[0])
 
 
-def load_spec(path=LIMITS):
+def load_spec(name=DEFAULT_CELL, path=LIMITS):
+    cell = cell_named(name)
     limits = Limits(path)
     corners, row, single_temp = limits.corners, limits.row, limits.single_temp
 
@@ -121,14 +195,26 @@ def load_spec(path=LIMITS):
             raise TrialError(f"corners {missing or names} not defined in {path}")
         return [Corner(name, *corners[name], temp) for name in names]
 
-    rise, fall = row("contention_c2wk_1_rise"), row("contention_c2wk_1_fall")
-    high, low = row("hold_c2wk_1_high"), row("hold_c2wk_1_low")
+    rise, fall = (row(name) for name in cell.contention_rows)
+    high, low = (row(name) for name in cell.hold_rows)
     for first, second in ((rise, fall), (high, low)):
         for key in ("max", "corners", "at"):
             if first.get(key) != second.get(key):
                 raise TrialError(f"{first['name']} and {second['name']} differ in {key}")
 
+    # The rows' description is compared with the deck's loads in the report.
+    row_loads = set()
+    for entry in (rise, fall):
+        match = re.search(r"\b(\w+) sg13g2_inv_1 loads\b", entry.get("about", ""))
+        if not match or match.group(1) not in NUMBER_WORDS:
+            raise TrialError(f"spec row {entry['name']} names no count of sg13g2_inv_1 loads")
+        row_loads.add(NUMBER_WORDS.index(match.group(1)))
+    if len(row_loads) != 1:
+        raise TrialError(f"{rise['name']} and {fall['name']} name different loads")
+
     return Spec(
+        cell=cell,
+        row_loads=row_loads.pop(),
         contention_limit_ps=float(rise["max"]),
         contention_corners=corner_list(rise.get("corners", []), single_temp(rise)),
         hold_limit_pct=float(high["max"]),
@@ -169,6 +255,19 @@ def set_corner(deck_text, corner):
         if count != 1:
             raise TrialError(f"deck line {pattern!r} found {count} times")
     return deck_text
+
+
+def deck_loads(deck_text, cell_name):
+    """Return the number of sg13g2_inv_1 loads on Y, which every instance of the cell must share."""
+    instances = [line.split() for line in deck_text.splitlines() if line[:1].lower() == "x"]
+    outputs = [fields[3] for fields in instances if fields[-1] == cell_name]
+    counts = {
+        sum(1 for fields in instances if fields[-1] == "sg13g2_inv_1" and fields[2] == output)
+        for output in outputs
+    }
+    if len(counts) != 1:
+        raise TrialError(f"the instances of {cell_name} carry {sorted(counts)} loads, not one count")
+    return counts.pop()
 
 
 def read_keeper(schematic_text):
@@ -249,7 +348,9 @@ def choose(results, spec):
     for result in results:
         _, contention = worst_of(result.contention)
         _, droop = worst_of(result.hold)
-        if contention is None:
+        if spec.cell.too_long(result.length):
+            notes[(result.width, result.length)] = f"too long for the cell's {spec.cell.sites} sites"
+        elif contention is None:
             notes[(result.width, result.length)] = "does not switch"
         elif contention > spec.contention_limit_ps:
             notes[(result.width, result.length)] = "over the contention limit"
@@ -274,17 +375,17 @@ def choose(results, spec):
 
 # Runs
 
-def job_files(deck_name, corner, width, length):
+def job_files(cell, deck_name, corner, width, length):
     """The deck at the corner, and the files beside it: the schematic with the keeper set."""
     deck = set_corner((STUDIES / deck_name).read_text(), corner)
-    return deck, {SCHEMATIC.name: set_keeper(SCHEMATIC.read_text(), width, length)}
+    return deck, {cell.schematic.name: set_keeper(cell.schematic.read_text(), width, length)}
 
 
-def run_job(job):
+def run_job(cell, job):
     kind, corner, width, length = job
-    folder = RUN_ROOT / f"{kind}_{corner.name}_w{width:.2f}_l{length:.2f}".replace(".", "p")
-    deck_name = CONTENTION_DECK if kind == "contention" else HOLD_DECK
-    deck, files = job_files(deck_name, corner, width, length)
+    folder = cell.run_root / f"{kind}_{corner.name}_w{width:.2f}_l{length:.2f}".replace(".", "p")
+    deck_name = cell.contention_deck if kind == "contention" else cell.hold_deck
+    deck, files = job_files(cell, deck_name, corner, width, length)
     try:
         text = run_deck(folder, deck, deck_name, files)
         if kind == "contention":
@@ -307,7 +408,8 @@ def run_all(spec, workers=None):
         for corner in corners
     ]
     results = {keeper: Result(*keeper) for keeper in CANDIDATES}
-    for (kind, corner, width, length), (first, second) in zip(jobs, map_jobs(run_job, jobs, workers)):
+    outcomes = map_jobs(partial(run_job, spec.cell), jobs, workers)
+    for (kind, corner, width, length), (first, second) in zip(jobs, outcomes):
         result = results[(width, length)]
         if kind == "contention":
             for edge in first:
@@ -335,31 +437,75 @@ def state_label(state):
     return f"{level}, A={int(order == 'ab')} B={int(order == 'ba')}"
 
 
-def write_report(results, spec, chosen, notes, path=REPORT):
+def number_word(count):
+    return NUMBER_WORDS[count] if count < len(NUMBER_WORDS) else str(count)
+
+
+def candidate_text():
+    groups = {}
+    for width, length in CANDIDATES:
+        if (width, length) != STARTING_KEEPER:
+            groups.setdefault(width, []).append(f"{length:.2f}u")
+    sizes = [
+        f"W={width:.2f}u at L={', '.join(lengths[:-1])} and {lengths[-1]}" if len(lengths) > 1
+        else f"W={width:.2f}u at L={lengths[0]}"
+        for width, lengths in groups.items()
+    ]
+    return (
+        f"The candidates are the study's keeper {keeper_label(*STARTING_KEEPER)}, which the trial "
+        f"starts from, {', '.join(sizes[:-1])} and {sizes[-1]}."
+    )
+
+
+def write_report(results, spec, chosen, notes, path=None):
+    cell = spec.cell
+    path = path or cell.report
     contention_temp = spec.contention_corners[0].temp
     hold_temp = spec.hold_corners[0].temp
     hold_bound = HOLD_SHARE_OF_LIMIT * spec.hold_limit_pct
-    kn, kp = read_keeper(SCHEMATIC.read_text())
+    kn, kp = read_keeper(cell.schematic.read_text())
+    contention_loads = deck_loads((STUDIES / cell.contention_deck).read_text(), cell.name)
+    hold_loads = deck_loads((STUDIES / cell.hold_deck).read_text(), cell.name)
     starting = next(result for result in results if (result.width, result.length) == STARTING_KEEPER)
     chosen_edge, chosen_delay = worst_of(chosen.contention)
     chosen_state, chosen_droop = worst_of(chosen.hold)
     contention_names = {corner.name for corner in spec.contention_corners}
 
+    load_text = ""
+    if contention_loads != spec.row_loads:
+        load_text = (
+            f" The description of the rows {' and '.join(cell.contention_rows)} names "
+            f"{number_word(spec.row_loads)} loads, but this bench loads Y with "
+            f"{number_word(contention_loads)}, the fan-out a drive-{cell.drive} cell is meant for."
+        )
+    hold_load_text = ""
+    if hold_loads != contention_loads:
+        hold_load_text = f" Y carries {number_word(hold_loads)} sg13g2_inv_1 loads in these benches."
+    bound_text = []
+    if cell.max_keeper_length_um is not None:
+        bound_text = [
+            candidate_text() + f" {cell.name} may take at most {cell.sites} sites, which leave room "
+            f"for a keeper gate of at most {cell.max_keeper_length_um:.2f}u, so the longer "
+            f"candidates are run for comparison only. The tables mark them too long for the cell's "
+            f"{cell.sites} sites, and the rule never chooses them.",
+            "",
+        ]
+
     lines = [
-        f"Generated by `{COMMAND}`. Edit the runner or the decks, not this file.",
+        f"Generated by `{cell.command}`. Edit the runner or the decks, not this file.",
         "",
-        "# Keeper of eg_c2wk_1",
+        f"# Keeper of {cell.name}",
         "",
-        "These are schematic-level ngspice trials of schematics/eg_c2wk_1.spice with "
+        f"These are schematic-level ngspice trials of schematics/{cell.schematic.name} with "
         "only the keeper (XKN, XKP) changed. Their devices take the model's pre-layout estimate "
         "of their diffusion parasitics, and they include no wiring. The specification's contention "
         "and hold benches measure the extracted cell.",
         "",
         "## Benches",
         "",
-        f"Contention ({CONTENTION_DECK}) is the time from the later input B at 50% to Y "
-        "at 50%, with sg13g2_inv_1 drivers on A and B, three sg13g2_inv_1 loads on Y and "
-        f"a 50 ps ramp into each driver. It runs at the corners "
+        f"Contention ({cell.contention_deck}) is the time from the later input B at 50% to Y "
+        f"at 50%, with sg13g2_inv_1 drivers on A and B, {number_word(contention_loads)} "
+        f"sg13g2_inv_1 loads on Y and a 50 ps ramp into each driver.{load_text} It runs at the corners "
         f"{', '.join(f'{c.name} ({c.process}, {c.vdd:.2f} V)' for c in spec.contention_corners)}, "
         f"all at {contention_temp:g} C. Y rises from A=B=0 and Y=0 with A raised 1 ns before B, "
         "and Y falls from A=B=1 and Y=1 with A lowered 1 ns before B. The starting level "
@@ -369,14 +515,15 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         "and a Y that does not cross 50% inside it makes the measure fail in ngspice, which "
         "the table lists as does not switch.",
         "",
-        f"Hold ({HOLD_DECK}) sets Y through the inputs (Y high from A=B=1, Y low after "
+        f"Hold ({cell.hold_deck}) sets Y through the inputs (Y high from A=B=1, Y low after "
         "A=B=1 and back to A=B=0), then parts the inputs (A=1 B=0 and A=0 B=1) and holds "
         f"for 10 us at {hold_temp:g} C at every corner "
         f"({', '.join(f'{c.name} {c.process} {c.vdd:.2f} V' for c in spec.hold_corners)}). "
         "The droop is the furthest excursion of Y from its rail from the parting edge to "
         "the end of the hold, as a share of vdd, and the worst of the four states is listed. "
-        "The excursion at the parting edge (charge sharing in the stacks) dominates.",
+        f"The excursion at the parting edge (charge sharing in the stacks) dominates.{hold_load_text}",
         "",
+        *bound_text,
         f"Every run is one single-threaded ngspice session with steps of at most 1 ps "
         f"(contention) or 1 ns (hold). The spec limits are {spec.contention_limit_ps:g} ps "
         f"and {spec.hold_limit_pct:g}% of vdd, read from signoff/egrv.limits.toml.",
@@ -467,13 +614,14 @@ def write_report(results, spec, chosen, notes, path=REPORT):
             + " and ".join(state_label(state) for state in unset)
             + f" cannot be set through the inputs at one or more corners at {hold_temp:g} C."
         )
-    sentences.append(
-        "At L=0.13u this keeper is as strong as the stacks it has to overcome. To raise YB "
-        "for a falling Y, the two PB-PA chains (together about one 1.12/0.13 PMOS) must beat "
-        "a 1.2/0.13 NMOS, which has the higher mobility, so YB stops short of the output "
-        "inverter's threshold. The NMOS chains overcome the keeper PMOS more easily, so the "
-        "rising edge fares better."
-    )
+    if any(edge == "fall" for _, edge in stuck):
+        sentences.append(
+            "At L=0.13u this keeper is as strong as the stacks it has to overcome. To raise YB "
+            "for a falling Y, the two PB-PA chains (together about one 1.12/0.13 PMOS) must beat "
+            "a 1.2/0.13 NMOS, which has the higher mobility, so YB stops short of the output "
+            "inverter's threshold. The NMOS chains overcome the keeper PMOS more easily, so the "
+            "rising edge fares better."
+        )
     starting_text = " ".join(sentences)
 
     wide = [
@@ -512,6 +660,20 @@ def write_report(results, spec, chosen, notes, path=REPORT):
     else:
         width_text = f"No W={PREFERRED_WIDTH_UM:.2f}u keeper is eligible."
 
+    long_ones = [
+        result for result in results
+        if cell.too_long(result.length) and worst_of(result.contention)[1] is not None
+    ]
+    if long_ones:
+        fastest = min(long_ones, key=lambda result: worst_of(result.contention)[1])
+        fastest_delay = worst_of(fastest.contention)[1]
+        if fastest_delay < chosen_delay:
+            width_text += (
+                f" The fastest of the longer keepers, {keeper_label(fastest.width, fastest.length)}, "
+                f"switches in {fastest_delay:.0f} ps, {chosen_delay - fastest_delay:.0f} ps sooner, "
+                f"but does not fit the cell's {cell.sites} sites."
+            )
+
     lines += [
         "",
         "## Choice",
@@ -522,7 +684,7 @@ def write_report(results, spec, chosen, notes, path=REPORT):
         f"{spec.contention_limit_ps - chosen_delay:.0f} ps, and its worst hold droop is "
         f"{chosen_droop:.2f}% of vdd ({chosen_state[0]}, Y {state_label(chosen_state[1])}) "
         f"against the {spec.hold_limit_pct:g}% limit. The keeper in "
-        f"schematics/eg_c2wk_1.spice when this report was written was XKN "
+        f"schematics/{cell.schematic.name} when this report was written was XKN "
         f"{keeper_label(*kn)} and XKP {keeper_label(*kp)}.",
         "",
         width_text,
@@ -536,18 +698,20 @@ def write_report(results, spec, chosen, notes, path=REPORT):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default=DEFAULT_CELL, choices=sorted(CELLS),
+                        help=f"the cell on trial (default: {DEFAULT_CELL})")
     parser.add_argument("--jobs", type=int, help="ngspice sessions at a time, each single-threaded "
                         "(default: one per core)")
     args = parser.parse_args(argv)
     try:
-        spec = load_spec()
+        spec = load_spec(args.cell)
         results = run_all(spec, args.jobs)
         chosen, notes = choose(results, spec)
         write_report(results, spec, chosen, notes)
     except TrialError as error:
         print(f"keeper trial failed: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {REPORT.relative_to(ROOT)}: {keeper_label(chosen.width, chosen.length)}")
+    print(f"wrote {spec.cell.report.relative_to(ROOT)}: {keeper_label(chosen.width, chosen.length)}")
     return 0
 
 
