@@ -75,9 +75,9 @@ sweep-ci: venv
 temps: venv
 	@$(call step,temps,python -m egrv.temps)
 
-# CELL picks the cell, eg_c2wk_1 unless given (make keeper-trial CELL=eg_c2wk_2)
+# KEEPER_CELL picks the cell, eg_c2wk_1 unless given (make keeper-trial KEEPER_CELL=eg_c2wk_2)
 keeper-trial: venv
-	python studies/run_keeper.py $(if $(CELL),--cell $(CELL))
+	python studies/run_keeper.py $(if $(KEEPER_CELL),--cell $(KEEPER_CELL))
 
 bridge-trial: venv
 	python studies/run_bridge.py

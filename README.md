@@ -54,7 +54,7 @@ Other commands, from the project's root:
 | `egrv sweep c2 --dim 0.75:6` | runs the C-element study's energy-delay bench on every two-input topology over the grid of dims, and on the extracted cells beside the kit's, into build/sweep/c2 (doc/sweep.md) |
 | `make sweep` | the full sweep, with reports/sweep_c2.md and reports/sweep_c2.png copied into reports/; not part of `make test` |
 | `make temps` | runs every bench at every corner from -40 to 150 C in 10 C steps and writes reports/temps.md; not part of `make test` |
-| `make keeper-trial` | the schematic-level keeper trial of eg_c2wk_1 in studies/ (reports/keeper_c2wk_1.md), or of eg_c2wk_2 with `CELL=eg_c2wk_2` (reports/keeper_c2wk_2.md) |
+| `make keeper-trial` | the schematic-level keeper trial of eg_c2wk_1 in studies/ (reports/keeper_c2wk_1.md), or of eg_c2wk_2 with `KEEPER_CELL=eg_c2wk_2` (reports/keeper_c2wk_2.md) |
 | `make bridge-trial` | the schematic-level bridge trial of eg_c2sym_1 in studies/ (reports/bridge_c2sym_1.md) |
 
 The commands run from the project's root with .venv/bin on PATH, which the Makefile sets. `egrv` runs the package of the project in the current folder, so a copy of the project that signoff makes for a planted fault is built with its own code.

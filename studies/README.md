@@ -41,7 +41,7 @@ eg_c2wk_2 is eg_c2wk_1 with an output inverter of twice the unit size in two fin
 | keeper_hold_c2wk_2.sp | hold droop as for eg_c2wk_1, with three sg13g2_inv_1 loads on Y |
 
 ```
-make keeper-trial CELL=eg_c2wk_2
+make keeper-trial KEEPER_CELL=eg_c2wk_2
 .venv/bin/python studies/run_keeper.py --cell eg_c2wk_2 --jobs 3
 ```
 
