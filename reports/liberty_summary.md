@@ -15,6 +15,10 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2asym_1 | A to Y | fall | 160.9 | 87.6 |
 | eg_c2asym_1 | A to Y | rise | 155.3 | 111.3 |
 | eg_c2asym_1 | B to Y | rise | 145.3 | 111.4 |
+| eg_c2rs_1 | A to Y | fall | 201.0 | 91.2 |
+| eg_c2rs_1 | A to Y | rise | 143.1 | 68.4 |
+| eg_c2rs_1 | B to Y | fall | 202.0 | 91.1 |
+| eg_c2rs_1 | B to Y | rise | 144.1 | 68.4 |
 | eg_c2rst_1 | A to Y | fall | 155.4 | 84.1 |
 | eg_c2rst_1 | A to Y | rise | 163.2 | 109.8 |
 | eg_c2rst_1 | B to Y | fall | 151.0 | 83.9 |
@@ -29,6 +33,10 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2wk_1 | A to Y | rise | 157.3 | 118.1 |
 | eg_c2wk_1 | B to Y | fall | 172.0 | 98.2 |
 | eg_c2wk_1 | B to Y | rise | 152.9 | 118.1 |
+| eg_c2wk_2 | A to Y | fall | 156.7 | 58.9 |
+| eg_c2wk_2 | A to Y | rise | 126.1 | 62.1 |
+| eg_c2wk_2 | B to Y | fall | 152.0 | 58.8 |
+| eg_c2wk_2 | B to Y | rise | 121.6 | 62.1 |
 | sg13g2_inv_1 | A to Y | fall | 117.8 | 88.9 |
 | sg13g2_inv_1 | A to Y | rise | 127.4 | 110.2 |
 | sg13g2_nand2_1 | A to Y | fall | 165.6 | 146.4 |
@@ -40,9 +48,11 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 |---|---|---|---|
 | eg_c2_1 | 21.77 | 217.5 | A 7.25, B 8.10 |
 | eg_c2asym_1 | 18.14 | 189.2 | A 4.61, B 2.63 |
+| eg_c2rs_1 | 19.96 | 380.0 | A 6.03, B 5.60 |
 | eg_c2rst_1 | 27.22 | 305.6 | A 7.79, B 8.12, RESET_B 5.35 |
 | eg_c2sym_1 | 16.33 | 194.6 | A 5.21, B 5.14 |
 | eg_c2wk_1 | 18.14 | 282.8 | A 4.57, B 5.26 |
+| eg_c2wk_2 | 18.14 | 314.4 | A 4.57, B 5.27 |
 | sg13g2_inv_1 | 5.44 | 63.0 | A 2.87 |
 | sg13g2_nand2_1 | 7.26 | 81.2 | A 2.89, B 2.98 |
 
@@ -57,6 +67,10 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2asym_1 | A | fall | 16.44 | 28.24 |
 | eg_c2asym_1 | A | rise | 7.50 | 16.76 |
 | eg_c2asym_1 | B | rise | 7.69 | 13.29 |
+| eg_c2rs_1 | A | fall | 22.80 | 30.14 |
+| eg_c2rs_1 | A | rise | 12.50 | 21.18 |
+| eg_c2rs_1 | B | fall | 22.49 | 28.91 |
+| eg_c2rs_1 | B | rise | 13.41 | 20.55 |
 | eg_c2rst_1 | A | fall | 16.94 | 22.85 |
 | eg_c2rst_1 | A | rise | 6.44 | 10.67 |
 | eg_c2rst_1 | B | fall | 17.89 | 22.68 |
@@ -71,6 +85,10 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2wk_1 | A | rise | 9.86 | 27.04 |
 | eg_c2wk_1 | B | fall | 23.83 | 98.81 |
 | eg_c2wk_1 | B | rise | 7.93 | 24.66 |
+| eg_c2wk_2 | A | fall | 25.67 | 107.95 |
+| eg_c2wk_2 | A | rise | 11.49 | 28.08 |
+| eg_c2wk_2 | B | fall | 26.46 | 95.45 |
+| eg_c2wk_2 | B | rise | 9.63 | 25.20 |
 | sg13g2_inv_1 | A | fall | 1.75 | 2.99 |
 | sg13g2_inv_1 | A | rise | 1.71 | 2.98 |
 | sg13g2_nand2_1 | A | fall | 2.53 | 3.35 |
@@ -78,7 +96,7 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | sg13g2_nand2_1 | B | fall | 4.19 | 4.74 |
 | sg13g2_nand2_1 | B | rise | 1.93 | 2.96 |
 
-The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 172.0 ps, fall 276.2 ps, on 23.59 um2 of cells.
+The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 172.0 ps, fall 276.2 ps, on 23.59 um2 of cells. eg_c2rs_1, the same circuit drawn as one cell, takes rise 144.1 ps and fall 202.0 ps from the slower of A and B, on 19.96 um2.
 
 Constraints at the quickest slews of both pins:
 
@@ -101,6 +119,10 @@ Constraints at the quickest slews of both pins:
 | eg_c2asym_1 | A to Y | fall | 236.6 | 143.3 |
 | eg_c2asym_1 | A to Y | rise | 230.7 | 171.8 |
 | eg_c2asym_1 | B to Y | rise | 215.0 | 172.1 |
+| eg_c2rs_1 | A to Y | fall | 304.2 | 148.1 |
+| eg_c2rs_1 | A to Y | rise | 208.4 | 105.6 |
+| eg_c2rs_1 | B to Y | fall | 309.9 | 148.0 |
+| eg_c2rs_1 | B to Y | rise | 213.7 | 105.5 |
 | eg_c2rst_1 | A to Y | fall | 232.0 | 138.4 |
 | eg_c2rst_1 | A to Y | rise | 240.5 | 170.0 |
 | eg_c2rst_1 | B to Y | fall | 229.5 | 138.3 |
@@ -115,6 +137,10 @@ Constraints at the quickest slews of both pins:
 | eg_c2wk_1 | A to Y | rise | 229.5 | 181.5 |
 | eg_c2wk_1 | B to Y | fall | 252.6 | 157.8 |
 | eg_c2wk_1 | B to Y | rise | 226.2 | 181.5 |
+| eg_c2wk_2 | A to Y | fall | 219.3 | 92.6 |
+| eg_c2wk_2 | A to Y | rise | 179.5 | 95.7 |
+| eg_c2wk_2 | B to Y | fall | 217.8 | 92.6 |
+| eg_c2wk_2 | B to Y | rise | 176.8 | 95.7 |
 | sg13g2_inv_1 | A to Y | fall | 162.2 | 131.6 |
 | sg13g2_inv_1 | A to Y | rise | 172.2 | 159.3 |
 | sg13g2_nand2_1 | A to Y | fall | 240.9 | 232.1 |
@@ -126,9 +152,11 @@ Constraints at the quickest slews of both pins:
 |---|---|---|---|
 | eg_c2_1 | 21.77 | 982.1 | A 7.02, B 7.83 |
 | eg_c2asym_1 | 18.14 | 701.0 | A 4.44, B 2.56 |
+| eg_c2rs_1 | 19.96 | 1742.6 | A 5.86, B 5.40 |
 | eg_c2rst_1 | 27.22 | 1120.6 | A 7.57, B 7.89, RESET_B 5.10 |
 | eg_c2sym_1 | 16.33 | 840.0 | A 5.01, B 4.94 |
 | eg_c2wk_1 | 18.14 | 1154.5 | A 4.40, B 5.05 |
+| eg_c2wk_2 | 18.14 | 1363.0 | A 4.40, B 5.06 |
 | sg13g2_inv_1 | 5.44 | 306.5 | A 2.70 |
 | sg13g2_nand2_1 | 7.26 | 316.2 | A 2.72, B 2.79 |
 
@@ -143,6 +171,10 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2asym_1 | A | fall | 13.15 | 17.37 |
 | eg_c2asym_1 | A | rise | 6.18 | 8.75 |
 | eg_c2asym_1 | B | rise | 6.31 | 8.23 |
+| eg_c2rs_1 | A | fall | 18.23 | 20.66 |
+| eg_c2rs_1 | A | rise | 10.14 | 13.10 |
+| eg_c2rs_1 | B | fall | 17.93 | 19.83 |
+| eg_c2rs_1 | B | rise | 10.87 | 12.94 |
 | eg_c2rst_1 | A | fall | 13.61 | 15.34 |
 | eg_c2rst_1 | A | rise | 5.44 | 6.49 |
 | eg_c2rst_1 | B | fall | 14.24 | 15.51 |
@@ -157,6 +189,10 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2wk_1 | A | rise | 7.75 | 19.05 |
 | eg_c2wk_1 | B | fall | 17.69 | 60.11 |
 | eg_c2wk_1 | B | rise | 6.30 | 17.31 |
+| eg_c2wk_2 | A | fall | 19.12 | 61.56 |
+| eg_c2wk_2 | A | rise | 9.09 | 19.48 |
+| eg_c2wk_2 | B | fall | 19.83 | 56.66 |
+| eg_c2wk_2 | B | rise | 7.70 | 17.47 |
 | sg13g2_inv_1 | A | fall | 1.50 | 1.31 |
 | sg13g2_inv_1 | A | rise | 1.47 | 1.22 |
 | sg13g2_nand2_1 | A | fall | 2.11 | 1.91 |
@@ -164,7 +200,7 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | sg13g2_nand2_1 | B | fall | 3.35 | 3.04 |
 | sg13g2_nand2_1 | B | rise | 1.65 | 1.30 |
 
-The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 253.8 ps, fall 418.1 ps, on 23.59 um2 of cells.
+The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 253.8 ps, fall 418.1 ps, on 23.59 um2 of cells. eg_c2rs_1, the same circuit drawn as one cell, takes rise 213.7 ps and fall 309.9 ps from the slower of A and B, on 19.96 um2.
 
 Constraints at the quickest slews of both pins:
 
