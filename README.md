@@ -102,7 +102,7 @@ On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds 
 
 `make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
 
-`make sweep` is not part of `.ci/run` either. It ran its 158 ngspice runs in 106 s with all eight cores, in the run at b32fc73 that wrote reports/sweep_c2.md.
+`make sweep` is not part of `.ci/run` either. It ran its 162 ngspice runs in 86 s with all eight cores, in the run at e56bc73 that wrote reports/sweep_c2.md.
 
 ## Repository
 

@@ -2,7 +2,7 @@
 
 # Energy-delay sweep of the two-input C-elements
 
-This is the bench of section 4.1 of the C-element study on SG13G2. doc/sweep.md describes the bench and explains the ranking. This report comes from `egrv sweep c2 --dim 0.75:6` at commit b32fc73, run on 2026-12-21 with 8 parallel ngspice runs: 158 bench runs in 102 s.
+This is the bench of section 4.1 of the C-element study on SG13G2. doc/sweep.md describes the bench and explains the ranking. This report comes from `egrv sweep c2 --dim 0.75:6` at commit e56bc73, run on 2026-12-21 with 8 parallel ngspice runs: 162 bench runs in 86 s.
 
 ## Bench
 
@@ -134,9 +134,11 @@ The same bench on the netlists that `signoff extract` writes, for our cells and 
 | cell | delay (ps) | energy (fJ) | area (um2) | delay ratio | energy ratio | area ratio |
 |---|---|---|---|---|---|---|
 | eg_c2wk_1 | 132.7 Tf | 22.12 | 18.14 | 0.66 | 0.93 | 0.77 |
+| eg_c2wk_2 | 128.8 Tf | 24.42 | 18.14 | 0.64 | 1.03 | 0.77 |
 | eg_c2_1 | 129.3 Tr | 18.68 | 21.77 | 0.64 | 0.79 | 0.92 |
 | eg_c2sym_1 | 112.8 Tr | 17.04 | 16.33 | 0.56 | 0.72 | 0.69 |
 | eg_c2rst_1 | 141.6 Tr | 19.31 | 27.22 | 0.70 | 0.81 | 1.15 |
+| eg_c2rs_1 | 170.7 Tf | 28.66 | 19.96 | 0.85 | 1.21 | 0.85 |
 | kit-gate C-element | 200.9 Tf | 23.75 | 23.59 | 1.00 | 1.00 | 1.00 |
 | sg13g2_inv_1 | 57.0 Ar | 10.01 | 5.44 |  |  |  |
 | sg13g2_a21oi_1 | 103.5 Ar | 11.69 | 9.07 |  |  |  |
@@ -148,9 +150,11 @@ The same bench on the netlists that `signoff extract` writes, for our cells and 
 | cell | delay (ps) | energy (fJ) | area (um2) | delay ratio | energy ratio | area ratio |
 |---|---|---|---|---|---|---|
 | eg_c2wk_1 | 216.3 Af | 17.90 | 18.14 | 0.72 | 0.96 | 0.77 |
+| eg_c2wk_2 | 217.8 Af | 20.15 | 18.14 | 0.72 | 1.08 | 0.77 |
 | eg_c2_1 | 198.8 Tr | 14.56 | 21.77 | 0.66 | 0.78 | 0.92 |
 | eg_c2sym_1 | 172.5 Tr | 13.20 | 16.33 | 0.57 | 0.71 | 0.69 |
 | eg_c2rst_1 | 218.6 Tr | 15.07 | 27.22 | 0.72 | 0.81 | 1.15 |
+| eg_c2rs_1 | 271.9 Tf | 22.41 | 19.96 | 0.90 | 1.20 | 0.85 |
 | kit-gate C-element | 301.6 Tf | 18.67 | 23.59 | 1.00 | 1.00 | 1.00 |
 | sg13g2_inv_1 | 84.8 Af | 7.83 | 5.44 |  |  |  |
 | sg13g2_a21oi_1 | 150.5 Ar | 8.98 | 9.07 |  |  |  |
