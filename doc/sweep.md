@@ -31,7 +31,7 @@ At dim = 1 every N device of an element is 0.74 um and every P device 1.12 um, a
 | symmetric | 2.4 | 12 | chains in both orders, joined by a bridge that Y turns on |
 | RS latch | 2.5 | 14 | S = NAND(A, B), Q = OAI21(A, B, Y), Y = NAND(S, Q) |
 
-The extracted rows run eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 (RESET_B high) as `signoff extract` writes them. The kit's cells are extracted by the same command from the kit's GDS. The kit-gate C-element is what a user builds from kit cells: sg13g2_nand2_1 for S, sg13g2_o21ai_1 for Q and sg13g2_nand2_1 for Y. sg13g2_inv_1 and sg13g2_a21oi_1 have one switched input, so they run one order. The AOI is switched through A1, with A2 high and B1 low, so its path is the two-high N stack that the RS form fuses.
+The extracted rows run eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1 (RESET_B high) and eg_c2rs_1 as `signoff extract` writes them. eg_c2wk_2 takes the same three loads as the others, which is half the fan-out that it is drawn for. The kit's cells are extracted by the same command from the kit's GDS. The kit-gate C-element is what a user builds from kit cells: sg13g2_nand2_1 for S, sg13g2_o21ai_1 for Q and sg13g2_nand2_1 for Y. sg13g2_inv_1 and sg13g2_a21oi_1 have one switched input, so they run one order. The AOI is switched through A1, with A2 high and B1 low, so its path is the two-high N stack that the RS form fuses.
 
 ## Results
 
@@ -48,7 +48,9 @@ The figures below are from the `make sweep` run that wrote reports/sweep_c2.md, 
 
 Ranked by the energy-delay product at each optimum, the order is dynamic, symmetric, conventional, weak feedback with our keeper, RS latch and weak feedback with the study's keeper, at both corners. The study's order is dynamic, weak feedback, symmetric, RS latch, conventional.
 
-Our extracted cells are 0.56 to 0.72 times the kit-gate C-element's delay at both corners, and 0.71 to 0.96 times its energy. eg_c2sym_1 is the fastest (112.8 ps at typ) and the smallest (16.33 um2 against 23.59 um2). eg_c2rst_1 is 1.15 times the kit-gate element's area, for its reset footer and pull-up.
+Our extracted cells are 0.56 to 0.90 times the kit-gate C-element's delay at both corners. eg_c2sym_1 is the fastest (112.8 ps at typ) and the smallest (16.33 um2 against 23.59 um2). eg_c2rst_1 is 1.15 times the kit-gate element's area, for its reset footer and pull-up. The five single-drive elements other than eg_c2rs_1 take 0.71 to 0.96 times the kit-gate element's energy.
+
+eg_c2rs_1 is the kit-gate element's own circuit drawn as one cell, so it shows what drawing the three gates together gains. It takes 0.85 times the area (11 sites against 13) and 0.85 times the delay at typ (0.90 at slow), but 1.21 times the energy (1.20 at slow). Its output NAND pulls Y down as sg13g2_inv_1 does, with two series chains where the kit's sg13g2_nand2_1 has one, and its P devices come in pairs because they share the chains' gate columns. So S and Q each drive four gates instead of two, and that is where the extra energy goes. eg_c2wk_2 doubles eg_c2wk_1's output inverter. Into the bench's three loads that saves 3.9 ps at typ for 2.3 fJ more, and at slow it is 1.5 ps slower. Its keeper is stronger (L 0.40 um against 0.50 um) and its YB heavier, and both lengthen the keeper fight.
 
 ## Why the ranking differs from the study's
 
@@ -80,4 +82,4 @@ The fault worst_order_reversed plants a selector that pairs each delay with the 
 
 ## Running it
 
-`make sweep` runs the full grid of 12 points, both corners and the extracted rows, 158 ngspice runs, and copies the report and the plot into reports/. The README gives its time. `make test` runs `egrv sweep c2 --dim 1,1.73` into build/sweep/c2 only, so that CI runs the whole path on every change.
+`make sweep` runs the full grid of 12 points, both corners and the extracted rows, 162 ngspice runs, and copies the report and the plot into reports/. The README gives its time. `make test` runs `egrv sweep c2 --dim 1,1.73` into build/sweep/c2 only, so that CI runs the whole path on every change.
