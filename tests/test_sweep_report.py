@@ -1,7 +1,7 @@
 """The sweep's report: the optimum, the ranking, garbled numbers, the tables and the plot.
 
 tests/cases/sweep/results_two_dims.json is the genuine results.json of `make sweep` at commit
-a819ce9 (build/sweep/c2/results.json), with the rows of dims 1 and 1.73 and the extracted cells
+e56bc73 (build/sweep/c2/results.json), with the rows of dims 1 and 1.73 and the extracted cells
 kept. Its command, runs and seconds still describe the full run. We trimmed it with
 
     python -c "
@@ -233,7 +233,7 @@ def test_report_of_the_case():
     for heading in ("## Bench", "## Grid", "## Optimum", "## Ranking"):
         assert f"\n{heading}\n" in text, heading
     assert "The points are dim = 1, 1.73." in text
-    assert "`egrv sweep c2 --dim 0.75:6` at commit a819ce9, run on 2026-12-21" in text
+    assert "`egrv sweep c2 --dim 0.75:6` at commit e56bc73, run on 2026-12-21" in text
 
     # the study keeper's curve does not switch at either dim
     assert "| 1 | 122.4 Tf | does not switch (Ar) | 205.5 Tf |" in text
