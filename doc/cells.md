@@ -1,10 +1,10 @@
 # egrv cell datasheet
 
-This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2asym_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Each cell also has a LEF view in lef/, a CDL netlist in cdl/ in the kit's form, written from the hand schematic, and a Verilog model in verilog/. Figures name the run that made them.
+This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1, eg_c2asym_1 and eg_c2rs_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Each cell also has a LEF view in lef/, a CDL netlist in cdl/ in the kit's form, written from the hand schematic, and a Verilog model in verilog/. Figures name the run that made them.
 
 ## Function
 
-eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 are two-input Muller C-elements. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
+eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2rs_1 are two-input Muller C-elements. eg_c2wk_2 is eg_c2wk_1 with twice the output drive, for a net that forks to several receivers. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
 
 | pin | direction | layer | notes |
 |---|---|---|---|
@@ -12,8 +12,12 @@ eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 are two-input Muller C-elements. Y
 | B | input | Metal1 (and Metal2 in eg_c2_1 and eg_c2rst_1) | pad between the N and P devices, centred 0.65 um from the left edge, 0.48 um in eg_c2sym_1 |
 | A in eg_c2asym_1 | input | Metal1 and Metal2 | pad above the channel over the A gates, centred 0.77 um from the left edge and 2.225 um above the bottom, with Metal2 to the gate of PA |
 | B in eg_c2asym_1 | input | Metal1 | pad above the P devices, centred 2.155 um from the left edge and 2.78 um above the bottom |
+| A in eg_c2rs_1 | input | Metal1 | pad between the N and P devices, centred 0.405 um from the left edge, on a line across the P devices (y = 2.52 to 2.68 um) that reaches the second A gate at 4.21 um |
+| B in eg_c2rs_1 | input | Metal1 and Metal2 | pad between the N and P devices, centred 1.135 um from the left edge, with Metal2 over the N devices (y = 0.97 to 1.17 um) to the second B gate |
 | RESET_B | input, eg_c2rst_1 only | Metal1 | pad above the YB line, centred 3.615 um from the left edge and 2.225 um above the bottom |
 | Y | output | Metal1 | line above the VSS rail, joined to the N drain of the output inverter |
+| Y in eg_c2wk_2 | output | Metal1 | the drain column of both inverter fingers, 3.045 um from the left edge, and a line along the channel (y = 1.645 to 1.855 um) from there to 4.105 um, over the keeper gate |
+| Y in eg_c2rs_1 | output | Metal1 | line along the foot of the P devices (y = 2.06 to 2.27 um) from 1.71 to 3.61 um, with the N drain's column at 2.32 um |
 | VDD, VSS | supply | Metal1 | rails 0.44 um wide, centred on the cell's top and bottom edges |
 
 | A | B | Y next |
@@ -40,15 +44,17 @@ eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 are two-input Muller C-elements. Y
 
 ## Circuits
 
-eg_c2wk_1, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 pull the internal node YB through two series chains of B and A transistors, each chain of unit width, so that the stack is as strong as the kit's unit inverter (N 0.74 um, P 1.12 um, L 0.13 um). In eg_c2sym_1 the two chains run in opposite order. In eg_c2rst_1 a reset footer lies under the chains and costs some of that strength, as the section on its reset explains. eg_c2asym_1 has networks of its own, which its section below describes. The output inverter of every cell is of sg13g2_inv_1's size. The schematics in schematics/ are the design source and give every device's W and L.
+eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 pull the internal node YB through two series chains of B and A transistors, each chain of unit width, so that the stack is as strong as the kit's unit inverter (N 0.74 um, P 1.12 um, L 0.13 um). In eg_c2sym_1 the two chains run in opposite order. In eg_c2rst_1 a reset footer lies under the chains and costs some of that strength, as the section on its reset explains. eg_c2asym_1 and eg_c2rs_1 have networks of their own, which their sections below describe. The output inverter of every _1 cell is of sg13g2_inv_1's size, and that of eg_c2wk_2 has two such fingers. The schematics in schematics/ are the design source and give every device's W and L.
 
 | cell | topology (study section) | devices | what holds YB |
 |---|---|---|---|
 | eg_c2wk_1 | weak feedback (2.2) | 12 | a weak keeper inverter from Y back to YB, W 0.30 um, L 0.50 um |
+| eg_c2wk_2 | weak feedback (2.2) with a drive-2 output inverter | 14 | a weak keeper inverter, W 0.30 um, L 0.40 um |
 | eg_c2_1 | conventional, YB = not MAJ(A, B, Y) (2.3) | 16 | a feedback network NY in series with NA and NB in parallel, and its mirror, N 0.40 um and P 0.50 um |
 | eg_c2sym_1 | symmetric (2.4): one chain with A nearer YB and one with B nearer YB, their middle nodes joined by a bridge gated by Y, in each network | 12 | the chains themselves, through the bridge that the last output left on, N and P 0.30 um |
 | eg_c2rst_1 | conventional with reset (3.1): eg_c2_1's element, a P pull-up on YB and an N footer under the whole N network, both gated by RESET_B | 20 | as eg_c2_1 |
 | eg_c2asym_1 | asymmetric (3.2), both networks derived from Y = A&(B\|Y) | 10 | NY in series with NA, N 0.74 um, and PB in series with PY, P 0.50 um |
+| eg_c2rs_1 | RS latch (2.5): Y = NAND(S, Q) with S = NAND(A, B) and Q = OAI21(A, B, Y) | 18 | the latch of the output NAND and the OAI21, which hold each other while A and B differ |
 
 The feedback network of eg_c2_1 and eg_c2rst_1 only holds YB and never fights the stacks, so its devices are narrow. In eg_c2wk_1 the stacks must overpower the keeper whenever Y changes, which sets the keeper size. The bridges of eg_c2sym_1 fight nothing either, as the next section shows.
 
@@ -96,6 +102,20 @@ The order of each series pair is chosen against charge sharing in the events tha
 
 These widths come from adding conductances by hand, not from a simulation. signoff's logic item runs the extracted cell through every input vector and state, and in `egrv check eg_c2asym_1` it agreed with the Verilog model in all 48 steps at each of the five corners.
 
+## RS-latch element eg_c2rs_1
+
+eg_c2rs_1 is the study's RS-latch element (section 2.5). The set gate S = NAND(A, B) and the latch gate Q = OAI21(A, B, Y), in which the reset OR(A, B) is fused, drive the output gate Y = NAND(S, Q). When A and B are both 1, S falls and Y rises, and Q then falls because Y and A+B are both high. When both are 0, Q rises through its A-B pull-up, and with S high Y falls. While A and B differ, S is high and Q = not Y, so the OAI21 and the output NAND form a latch that holds Y. It is the circuit of the kit-gate C-element (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1) drawn as one cell.
+
+| gate | devices | size |
+|---|---|---|
+| S = NAND(A, B) | NSA over NSB, PSA beside PSB | N 0.74 um, P 1.12 um, the kit's nand2_1 |
+| Q = OAI21(A, B, Y) | NQA beside NQB from Q to q1, over NQY; PQY beside PQA over PQB | N 0.74 um, P 1.12 um, the kit's o21ai_1 widths |
+| Y = NAND(S, Q) | two chains of NYS over NYQ, and four P devices, two on S and two on Q | N 0.74 um, P 1.12 um |
+
+The sweep's RS-latch curve (reports/sweep_c2.md) is flat near unit size: at typ its worst delay is 200.3 ps at dim 1, 195.8 ps at its optimum dim 1.5 and 199.6 ps at dim 2, while its energy grows from 25.0 to 33.0 and 40.8 fJ. So the set and latch gates take the unit widths. The output gate must pull Y no weaker than sg13g2_inv_1, and a two-high N stack of unit devices pulls like a device of half the width, so the output NAND has two chains. Its four P devices are stronger than needed (one of them alone pulls like inv_1's P device), but they share the gate columns of the chains in the one diffusion island that the cell is drawn in. Nothing in the cell fights another device. Each gate is static CMOS, so the held state has a static path in every hold case.
+
+The cell takes 11 sites (19.96 um2) against the 13 sites (23.59 um2) of the three kit cells. In the Liberty of `make lib` at the point of the Verilog models (96.6 ps input slew, 23.4 fF), the later input reaches Y in 144.1 ps rising and 202.0 ps falling at typ, against 172.0 and 276.2 ps composed from the kit's own tables, and in 213.7 and 309.9 ps at slow against 253.8 and 418.1 ps (reports/liberty_summary.md). The energy goes the other way. On the sweep's bench of the extracted netlists (reports/sweep_c2.md, `make sweep` at e56bc73) it takes 0.85 times the kit-gate element's delay and 1.21 times its energy per output transition at typ, 0.90 and 1.20 at slow. The output gate's doubled chains and P devices make S and Q drive four gates each where the kit's nand2_1 has two, and they draw that energy on every edge. A and B load their drivers with 6.0 and 5.6 fF at typ, against 7.3 to 8.1 fF for eg_c2_1.
+
 ## Timing and power
 
 `egrv char` characterises each cell at the typical corner (tt, 1.20 V, 27 C) and the slow corner (ss, 1.08 V, 125 C) on the netlist that `signoff extract` writes, with the kit's device models. The Liberty header follows sg13g2_stdcell: times in ns, capacitance in pF, energy in pJ and leakage in pW, delays from 50% of the input to 50% of the output, and slews from 20% to 80%. The delay tables use the kit's own index of seven input slews (18.6 ps to 2.51 ns) and seven loads (1 fF to 300 fF), so our tables and the kit's line up in OpenSTA.
@@ -115,20 +135,22 @@ The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output ar
 
 A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
 
-The table gives the delay from the later input to Y at the point that the Verilog models use (96.6 ps input slew, 23.4 fF load), the slowest of A and B for each edge. The figures of our cells come from lib/, through reports/liberty_summary.md (written by `python -m egrv.char.summary` from the Liberty of `make lib`). The kit-gate C-element is composed by hand in that report from the kit's own tables, stage by stage, and tests/test_summary.py finds OpenSTA within 5% of it.
+The table gives the delay from the later input to Y at the point that the Verilog models use (96.6 ps input slew, 23.4 fF load), the slowest of A and B for each edge. The figures of our cells come from lib/, through reports/liberty_summary.md (written by `python -m egrv.char.summary` from the Liberty that `make lib` wrote for commit e56bc73). The kit-gate C-element is composed by hand in that report from the kit's own tables, stage by stage, and tests/test_summary.py finds OpenSTA within 5% of it.
 
 | cell | typ rise (ps) | typ fall (ps) | slow rise (ps) | slow fall (ps) | area (um2) |
 |---|---|---|---|---|---|
 | eg_c2wk_1 | 157.3 | 177.1 | 229.5 | 254.5 | 18.14 |
-| eg_c2_1 | 152.1 | 150.7 | 222.9 | 224.9 | 21.77 |
-| eg_c2sym_1 | 142.3 | 139.0 | 209.6 | 208.7 | 16.33 |
+| eg_c2wk_2 | 126.1 | 156.7 | 179.5 | 219.3 | 18.14 |
+| eg_c2_1 | 152.1 | 150.7 | 222.9 | 224.8 | 21.77 |
+| eg_c2sym_1 | 142.5 | 139.2 | 209.9 | 209.0 | 16.33 |
 | eg_c2rst_1 | 163.2 | 155.4 | 240.5 | 232.0 | 27.22 |
-| eg_c2asym_1, fall from A alone | 155.3 | 160.9 | 230.6 | 236.6 | 18.14 |
+| eg_c2asym_1, fall from A alone | 155.3 | 160.9 | 230.7 | 236.6 | 18.14 |
+| eg_c2rs_1 | 144.1 | 202.0 | 213.7 | 309.9 | 19.96 |
 | kit gates: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 172.0 | 276.2 | 253.8 | 418.1 | 23.59 |
 
-Every element of ours is faster than the kit-gate C-element, at typ by 9 to 30 ps on a rise and by 99 to 137 ps on a fall, and at slow by 13 to 44 ps and 164 to 209 ps. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
+Every element of ours is faster than the kit-gate C-element, at typ by 9 to 46 ps on a rise and by 74 to 137 ps on a fall, and at slow by 13 to 74 ps and 108 to 209 ps. eg_c2rs_1 gains least on a fall, since its fall passes the same two gates as the kit's, and eg_c2wk_2 most on a rise, since its inverter is twice as strong into the same load. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
 
-The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 9.9 fJ on a rise and 13.7 to 23.8 fJ on a fall at typ, the largest over the `when` conditions of each input. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
+The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 13.4 fJ on a rise and 13.7 to 26.5 fJ on a fall at typ, the largest over the `when` conditions of each input. eg_c2rs_1 takes the most on a rise, for its doubled output gate, and eg_c2wk_2 the most on a fall, for its keeper fight and its larger inverter. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
 
 Our output energy is split between the edges by where the charge from VDD goes. A rise carries what VDD gives over the window, so it holds the charge of the inner nodes and of Y's own capacitance, less the leakage of the settled final state and less what the load takes (the load's C V squared is left to the net). A fall carries only what VDD gives during the fall, less the same leakage, and at a fast input edge it can come out negative, because the input lifts Y above VDD through the gate-drain capacitance and the P device returns that charge to VDD. The kit's tables give the two edges about equal shares, so per edge ours differ from the kit's by a factor of two or more and only the sum of rise and fall compares. For sg13g2_inv_1 at typ and 25 C (the kit's corner), 18.6 ps and 1 fF, tests/test_char_kit.py measures 3.76 fJ on a rise and -0.54 fJ on a fall against the kit's 1.52 and 1.55 fJ, and a sum of 3.22 fJ against 3.07 fJ (ratio 1.05, checked within a factor of 1.2), and it keeps the negative fall as a listed miss.
 
@@ -140,9 +162,15 @@ The study starts the keeper at eight times the minimum width at minimum length (
 
 These are schematic figures. The specification's benches measure the extracted cell, as the next section shows, and find it faster: 139 ps rising and 179 ps falling at the slow corner at -40 C, against the trial's 154 and 205 ps. The schematic devices take the model's pre-layout estimate of their diffusion parasitics, which the extracted netlist replaces with the drawn ones (pre_layout=0). We have not run a trial that separates this effect from the wiring.
 
+## Keeper of eg_c2wk_2
+
+eg_c2wk_2 is eg_c2wk_1 with the output inverter drawn as two fingers of the unit inverter, so it drives six sg13g2_inv_1 loads as fast as eg_c2wk_1 drives three. Its YB carries twice the inverter gate, so the keeper was sized again with the same schematic trial (reports/keeper_c2wk_2.md, `make keeper-trial KEEPER_CELL=eg_c2wk_2`). The trial's contention bench loads Y with six sg13g2_inv_1, as does benches/contention_c2wk_2.sp. The description of the contention rows names three loads, and the bench takes six because that is the fan-out the cell is for. Its hold benches keep three loads, as the other hold benches do.
+
+The study's starting keeper (1.2/0.13 um) again does not let Y fall at the slow, sf and fs corners. Among the keepers of W 0.30 um that switch within the limit and droop by at most half of it, the trial takes the shortest whose margin lies within 10 ps of their best, W 0.30 um and L 0.40 um. The cell has room for a keeper gate of at most 0.55 um within its 11 sites, so the longer candidates are run but never chosen. In the trial the chosen keeper lets Y fall in at most 235 ps (slow, -40 C) and droops by at most 0.98% of vdd at 150 C. On the extracted cell the contention bench measures 200.0 ps, as the next section shows. The keeper of L 0.50 um would have been 7 ps faster in the trial. The rule prefers the shorter one, which keeps the cell at 10 sites either way.
+
 ## Contention and hold
 
-The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, and eg_c2rst_1 with RESET_B high) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml --only spec` on this machine.
+The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. contention_c2wk_2.sp does the same for eg_c2wk_2 into six loads. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, and eg_c2rst_1 with RESET_B high) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml` on this machine at commit e56bc73 with the committed views (the rows of the first five cells read the same as before).
 
 | row | worst figure | at | limit |
 |---|---|---|---|
@@ -153,15 +181,19 @@ The specification's benches in benches/ run on the extracted netlists at the loc
 | hold_c2sym_1_high, _low | 0.90%, 0.81% | fs, slow, 150 C | 10% |
 | hold_c2rst_1_high, _low | 1.08%, 1.10% | fs, sf, 150 C | 10% |
 | hold_c2asym_1_high, _low | 1.04%, 1.41% | fs, slow, 150 C | 10% |
+| contention_c2wk_2_rise | 143.7 ps | slow, -40 C | 400 ps |
+| contention_c2wk_2_fall | 200.0 ps | slow, -40 C | 400 ps |
+| hold_c2wk_2_high, _low | 0.77%, 2.03% | fs, slow, 150 C | 10% |
+| hold_c2rs_1_high, _low | 3.10%, 1.45% | typ, sf, 150 C | 10% |
 
-The keeper of eg_c2wk_1 loses its fight with 221 ps of margin on a falling Y. Every cell holds its output within 1.5% of vdd. A hand estimate of leakage alone gives about a fifth of the eg_c2wk_1 figure (a listed miss in tests/test_benches.py), so most of the droop comes at the parting edge itself. With the keeper cut from YB (the fault keeper_cut_design) Y droops by nearly 100% at four corners.
+The keeper of eg_c2wk_1 loses its fight with 221 ps of margin on a falling Y, and that of eg_c2wk_2 with 200 ps into its six loads. Every cell holds its output within 3.2% of vdd. eg_c2rs_1 droops most, 3.10% with Y held high at typ. Its output NAND has inner nodes y1 and y2 under the S devices, which are cut off while S is low, and when an input falls S turns those devices on and Y shares its charge with y1 and y2. That is our reading of the figure, since the bench does not measure y1 and y2. A hand estimate of leakage alone gives about a fifth of the eg_c2wk_1 figure (a listed miss in tests/test_benches.py), so most of the droop comes at the parting edge itself. With the keeper cut from YB (the fault keeper_cut_design) Y droops by nearly 100% at four corners.
 
-The rows judge contention at -40 C and hold at 150 C. reports/temps.md, written by `make temps`, runs every bench at every corner from -40 to 150 C in 10 C steps. There the falling contention delay of eg_c2wk_1, the binding one, is worst at -40 C as the rows assume, while the rising delay grows slightly with temperature, to 140 ps at the slow corner at 150 C. The hold droops peak at various temperatures, since they come mostly from the parting edge, and the largest of them is 1.67% of vdd (eg_c2asym_1 holding low, slow corner, 0 C).
+The rows judge contention at -40 C and hold at 150 C. reports/temps.md, written by `make temps`, runs every bench at every corner from -40 to 150 C in 10 C steps. In the run of commit e56bc73 (900 runs), the falling contention delay of eg_c2wk_1, the binding one, is worst at -40 C as the rows assume, while the rising delay grows slightly with temperature, to 140 ps at the slow corner at 150 C. Both contention delays of eg_c2wk_2 are worst at -40 C, 143.7 ps rising and 200.0 ps falling at the slow corner. The hold droops peak at various temperatures, since they come mostly from the parting edge. Among the first five cells the largest is 1.67% of vdd (eg_c2asym_1 holding low, slow corner, 10 C). eg_c2wk_2 droops by at most 2.04% (holding low, slow corner, 130 C), and eg_c2rs_1 by at most 3.13% (holding high, typ, 130 C) and 1.76% holding low (fs, -40 C).
 
 
 ## Layout
 
-All five cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of eg_c2wk_1, eg_c2_1 and eg_c2rst_1 uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
+All seven cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of eg_c2wk_1, eg_c2_1 and eg_c2rst_1 uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
 
 In eg_c2_1 the feedback A and B gates lie beyond the output inverter, where every Metal1 path back to the pins crosses a supply strap or the Y and YB lines. Two Metal2 wires carry A and B from the pin pads to contacts above the P devices, and the LEF lists that Metal2 in the pins' ports. Both wires run in the upper half of the cell, so a router can leave Y's pin line on Metal2 upwards as well as downwards.
 
@@ -173,6 +205,10 @@ eg_c2sym_1 has the diffusion columns VSS n1 YB n2 VSS Y under the gates B A B A 
 
 The plan reads every width from the schematic and stops with a message where its wires no longer fit: bridges below 0.30 um or above 0.64 um (N) and 0.97 um (P), stacks below 0.68 um (N) or 0.60 um (P), and devices of one strip with unequal widths. `egrv check eg_c2sym_1` passed on copies of the schematic at both ends of these ranges.
 
+eg_c2wk_2 keeps eg_c2wk_1's stack and puts both inverter fingers and the keeper on the same island, in the columns YB Y YB VSS Y YB after the stack's second VSS (gates c5, c6 and k over the drains d5, d6 and e0). The fingers share the Y drain, and the keeper shares the second finger's source on strips that step down to the keeper's 0.30 um past it. Y joins its N and P drains across the channel and runs along the channel, over the second finger and its source, to the keeper gate. That line is the Y pin, 0.21 um high, so a router can drop a Via1 anywhere along it. The source's straps stop short of the channel. YB comes along the channel from the stack to a contact beside the first finger's gate, and a poly bar under the N strip joins both finger gates and the keeper's YB contact. The cell uses no Metal2 and takes 10 sites. The plan reads the keeper's W and L from the schematic, and it would take 11 sites for a keeper gate from 0.55 to 1.025 um and refuses a longer one.
+
+eg_c2rs_1 is one island with no diffusion break, in the gate order A B | Q S S Q | Y A B, which a search of Euler paths over the set, latch and output gates found. The N strip carries S, s1, VSS, y1, Y, y2, VSS, q1, Q and q1 between the gates, and the P strip VDD, S, VDD, Y, VDD, Y, VDD, Q, q2 and VDD, so the set gate's VSS and VDD are shared with the output gate's first chain and the output gate's second chain with the latch gate. S runs on a Metal1 line over the top of the N strip from its drains to a pad on the first S gate, whose poly bridge reaches the second one. Q meets both Q gates on the line above the VSS rail, climbs between them to the line over the N strip, whose left part carries S, and runs on it to its drains. Y joins its three drains on a line over the foot of the P strip, which is the Y pin and reaches the latch gate's Y input. A runs on a third line across the P strip, and B on Metal2 from its pin pad to the second B gate. Where the A line crosses the P strip, the VDD columns keep their contacts above it and the other columns below it, so many columns have a single contact (four VDD columns, four P drains, both VSS columns and one q1 column). signoff extracts no resistance, so characterisation does not see the difference from the two or three contacts of a kit cell. The cell takes 11 sites.
+
 | cell | sites | size (um) | area (um2) |
 |---|---|---|---|
 | eg_c2wk_1 | 10 | 4.80 x 3.78 | 18.14 |
@@ -180,6 +216,8 @@ The plan reads every width from the schematic and stops with a message where its
 | eg_c2sym_1 | 9 | 4.32 x 3.78 | 16.33 |
 | eg_c2rst_1 | 15 | 7.20 x 3.78 | 27.22 |
 | eg_c2asym_1 | 10 | 4.80 x 3.78 | 18.14 |
+| eg_c2rs_1 | 11 | 5.28 x 3.78 | 19.96 |
+| eg_c2wk_2 | 10 | 4.80 x 3.78 | 18.14 |
 | kit gates for one C-element: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 13 | 6.24 x 3.78 | 23.59 |
 
 The kit-gate C-element is Y = NAND(NAND(A, B), O21AI(A, B, Y)), the gate-level form of the conventional element, with widths from the kit's LEF.
