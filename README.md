@@ -100,7 +100,7 @@ The rest of a run's cost is set by the charge tolerance. chgtol=1e-15 instead of
 
 On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before and 0.26 after, session loads included. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.26 s a run that is about 48 CPU minutes for both corners, so about 24 minutes on two cores. The other steps took about 9.5 minutes on two cores in the run above, and signoff's arcs and logic items and the benches of the security cells will add to them, so eleven cells should take about 35 to 40 minutes on two cores. A third corner of the same size would add about 12 minutes. For the release (14 cells at three corners, the hv set at two, both blocks, both signoff runs and the PUF study at four dies) the plan's release budget comes to about 150 CPU minutes at these rates, about 75 minutes on two cores, so the release still does not fit in 60 minutes on two cores.
 
-`make temps` is not part of `.ci/run`. It ran its 600 ngspice runs in 17.1 minutes with all eight cores (the run that wrote reports/temps.md).
+`make temps` is not part of `.ci/run`. It ran its 900 ngspice runs in 4.9 minutes with all eight cores, partly beside a signoff run, at e56bc73 (the run that wrote reports/temps.md). The hold runs take about 1 s each since their larger step.
 
 `make sweep` is not part of `.ci/run` either. It ran its 162 ngspice runs in 86 s with all eight cores, in the run at e56bc73 that wrote reports/sweep_c2.md.
 
