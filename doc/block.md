@@ -42,7 +42,7 @@ The flow must not rewrite the netlist. GPL_TIMING_DRIVEN = 0 and SKIP_INCREMENTA
 
 ## Result
 
-The picture and the figures below are from the earlier netlist with two consumers, before ack_join_cd, ack_root and ACK_OUT_ALL were added. The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` on this machine. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The four stages, their inverters and the input acknowledge buffer sit in four rows at the middle of the core, where the stages abut the kit's inverters and buffers, flipped and unflipped. The request join sits to the left, near REQ_A, REQ_B and ACK_IN on the left edge. The done join, the completion gate and the output buffer sit to the right, near DONE_A, DONE_B, RESET_B and REQ_OUT on the right edge. The acknowledge join sits near the top edge, under ACK_OUT_A and ACK_OUT_B.
+The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` at commit e56bc73 on this machine. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The request join, the four stages, three of their inverters and the input acknowledge buffer sit in a column of rows above the middle of the core, under REQ_A, REQ_B, RESET_B and ACK_IN on the top edge, where the stages abut the kit's inverters and buffers, flipped and unflipped. The done join, the completion gate and the output buffer sit near the bottom edge, by DONE_A, DONE_B and REQ_OUT. The acknowledge tree (ack_join_ab, ack_join_cd and ack_root), the fourth inverter and the ACK_OUT_ALL buffer sit near the left edge, by the four acknowledge inputs, so the inverted joint acknowledge runs about 40 um to stage 4.
 
 ![routed pipeline block](pipeline_block.png)
 
@@ -50,9 +50,9 @@ The picture and the figures below are from the earlier netlist with two consumer
 |---|---|
 | die | 145 x 145 um (21025 um2) |
 | core | 104.64 x 102.06 um (10680 um2, 27 rows) |
-| cell area of the netlist | 223 um2 |
-| utilisation | 2% |
-| instances added by the flow | 815 sg13g2_decap_8, 2 sg13g2_decap_4, 32 sg13g2_fill_1, 9 sg13g2_fill_2 |
+| cell area of the netlist | 270 um2 |
+| utilisation | 3% |
+| instances added by the flow | 807 sg13g2_decap_8, 10 sg13g2_decap_4, 24 sg13g2_fill_1, 12 sg13g2_fill_2 |
 | router DRC violations | 0 |
 
 The platform adds no tap, tie or port buffer cells here. Our check (egrv/block.py) compares the instance-to-master map of 6_final.odb with the hand netlist and allows only fill cells and kit buffers on port nets beside it. Its tests in tests/test_block.py remove an instance, swap a master for another egrv cell and add a buffer on an inner net in copies of the routed database, and give a missing and a garbled .odb; each must fail. signoff's routed item runs the kit's DRC and LVS on 6_final.gds and finds every listed cell in it as now drawn.
