@@ -8,7 +8,7 @@ Each stage is an eg_c2rst_1. Its A input is the request from the left and its B 
 
 The output side is the completion logic of a bundled-data stage. The two halves of the data path report completion on DONE_A and DONE_B, typically from matched delays, and the done join (eg_c2_1) combines them. The completion gate (eg_c2asym_1, Y = A&(B|Y)) takes the last stage's request on A and the joined completion on B. REQ_OUT rises when both are high and falls when the last stage falls, so the matched delays' return to zero is not awaited.
 
-The output request forks to four consumers, and a tree of three joins combines their acknowledges. ack_join_ab (eg_c2sym_1) joins ACK_OUT_A and ACK_OUT_B, ack_join_cd (eg_c2rs_1, the RS-latch element) joins ACK_OUT_C and ACK_OUT_D, and ack_root (eg_c2wk_2) joins the two pairs. The root's output is the joint acknowledge. Inverted by ack_inverter_4, it is the B input of the last stage, and through a buffer it leaves the block on ACK_OUT_ALL, which tells the consumers' side that all four have taken the token (high) or released it (low). We use the drive-2 element at the root because its net forks to stage 4 and to the port buffer, and the route to the buffer can be long. Three sg13g2_buf_2 drive the output ports, so that no C-element output sees a port load.
+The output request forks to four consumers, and a tree of three joins combines their acknowledges. ack_join_ab (eg_c2sym_1) joins ACK_OUT_A and ACK_OUT_B, ack_join_cd (eg_c2rs_1, the RS-latch element) joins ACK_OUT_C and ACK_OUT_D, and ack_root (eg_c2wk_2) joins the two pairs. The root's output is the joint acknowledge. Inverted by ack_inverter_4, it is the B input of the last stage, and through a buffer it leaves the block on ACK_OUT_ALL, which tells the consumers' side that all four have taken the token (high) or released it (low). We use the drive-2 element at the root because its net forks to stage 4's inverter and to the port buffer, and either branch can be long. In the routed block the placer put both receivers beside the root and the long wire after the inverter (see the result below). Three sg13g2_buf_2 drive the output ports, so that no C-element output sees a port load.
 
 The joins have no reset. They settle low during reset because the environment holds every input low while RESET_B is low, and ack_root follows once both pairs are low. The completion gate is cleared through its A input by the last stage. The environment must return DONE_A and DONE_B to zero before the last stage takes the next token, because the gate would otherwise pass the old completion to the new request.
 
