@@ -87,6 +87,8 @@ Each step prints its wall time. The table holds the times that `.ci/run` printed
 | within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 144 s | 42 s | 477 s | 152 s |
 | total of .ci/run | 1397 s | 577 s | 1886 s | 1265 s |
 
+With seven cells (at 52971a3, eg_c2rs_1 and eg_c2wk_2 added), `.ci/run` took 1237 s under `taskset -c 0,1` on a clean clone with an empty HOME, on an otherwise idle machine: install 66 s, build 4 s, char typ and char slow 316 s each, views 3 s, block 91 s, the sweep at two dims 97 s, pytest 84 s and signoff 260 s.
+
 A hold run used to step at most 1 ns through its 10 us hold and took 26 to 30 s. Once the parting edge has settled nothing moves faster than the droop, so it now steps up to 50 ns and takes about 1 s, with every hold figure unchanged to the printed digit. The contention runs step up to 10 ps instead of 1 ps (31 s to 4 s a run), and their figures moved by at most 0.35 ps.
 
 A characterisation run spends its time in the steps that ngspice takes around each edge, and each run replays its whole history. In the main session of eg_c2_1 at typ, run alone on one core, a run took 190 ms at 1 fF and 290 ms at 300 fF, with 360 to 510 time points, nearly whatever its window. The step cap of a hundredth of the window set about a third of those points in the flat parts, and the reset before every run, which re-reads the circuit, cost another 68 ms. The session took 74 s before and 50 s after these changes:
