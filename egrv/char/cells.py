@@ -21,4 +21,5 @@ LOGIC = {
     "eg_c2asym_1": CellLogic(asymmetric_c_element(("A", "B")), footprint="eg_c2asym"),
     "eg_c2rs_1": CellLogic(c_element(("A", "B")), footprint="eg_c2rs"),
     "eg_c2wk_2": CellLogic(c_element(("A", "B")), footprint="eg_c2wk2"),
+    "eg_c3_1": CellLogic(c_element(("A", "B", "C")), footprint="eg_c3"),
 }
