@@ -111,3 +111,52 @@ def test_slowest_edges_take_the_larger_delay_in_both_orders(first, second):
 def test_slowest_edges_need_both_edges(rows):
     with pytest.raises(SpecifyError):
         summary.slowest_edges(rows)
+
+
+# Two eg_c2_1 in series against eg_c3_1
+
+@pytest.mark.parametrize("name", ["slower_first", "slower_second"])
+def test_slowest_arc_takes_the_larger_delay_and_transition(name):
+    cell = case_cell(name, "timing_groups.lib")
+
+    # at the second slew and the second load, the slower group's delay and the other's transition
+    assert summary.slowest_arc(cell, "A", "rise", 0.0966, 0.0234) == pytest.approx((0.16, 0.05))
+
+
+def test_slowest_arc_without_a_table_fails():
+    with pytest.raises(SpecifyError, match="no cell_fall table from A"):
+        summary.slowest_arc(case_cell("slower_first", "timing_groups.lib"), "A", "fall", 0.0966, 0.0234)
+
+
+def test_three_input_lines_wait_for_the_cell():
+    assert summary.three_input_lines(read_library(CASES / "timing_groups.lib")) == []
+
+
+def test_two_in_series_against_opensta(tmp_path):
+    if shutil.which("sta") is None:
+        pytest.fail("sta (OpenSTA) is not on PATH")
+    ours = summary.ROOT / "lib" / "egrv_typ_1p20V_27C.lib"
+    (tmp_path / "pair.v").write_text(
+        "module pair (A, B, C, Y);\n  input A, B, C; output Y;\n  wire inner;\n"
+        "  eg_c2_1 first (.A(A), .B(B), .Y(inner));\n  eg_c2_1 second (.A(inner), .B(C), .Y(Y));\nendmodule\n")
+    (tmp_path / "run.tcl").write_text("\n".join([
+        f"read_liberty {ours}",
+        "read_verilog pair.v",
+        "link_design pair",
+        f"set_input_transition {SPECIFY_SLEW_NS} [get_ports {{A B C}}]",
+        f"set_load {SPECIFY_LOAD_PF} [get_ports Y]",
+        "report_checks -from [get_ports {A B}] -rise_to [get_ports Y] -unconstrained -digits 4",
+        "report_checks -from [get_ports {A B}] -fall_to [get_ports Y] -unconstrained -digits 4",
+        "",
+    ]))
+    run = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp_path, capture_output=True, text=True)
+    arrivals = [float(value) for value in re.findall(r"^\s+([\d.]+)\s+data arrival time", run.stdout, re.M)]
+    assert run.returncode == 0 and len(arrivals) == 2, run.stdout + run.stderr
+
+    pair = summary.two_in_series(read_library(ours))
+    print(f"two eg_c2_1 in series, hand {pair['rise'] * 1000:.1f} / {pair['fall'] * 1000:.1f} ps, "
+          f"OpenSTA {arrivals[0] * 1000:.1f} / {arrivals[1] * 1000:.1f} ps")
+
+    # OpenSTA times the pair through the same arcs, so the hand composition agrees within a few %
+    assert pair["rise"] == pytest.approx(arrivals[0], rel=0.05)
+    assert pair["fall"] == pytest.approx(arrivals[1], rel=0.05)

@@ -17,6 +17,9 @@ KIT_CELLS = ("sg13g2_inv_1", "sg13g2_nand2_1")
 
 # the kit-gate C-element drawn as one cell
 RS_CELL = "eg_c2rs_1"
+
+# the three-input element and the two-input one that it replaces twice
+THREE_INPUT, TWO_INPUT = "eg_c3_1", "eg_c2_1"
 SLOWEST_NS, LARGEST_PF = max(SLEWS_NS), max(LOADS_PF)
 
 
@@ -81,6 +84,67 @@ def kit_gate_c_element(library):
             slew = interpolate(kit_timing(library, cell, related, "Y", transition), slew, stage_load)
         found[edge] = delay
     return found["rise"], found["fall"]
+
+
+def cell_group(library, name):
+    found = [group for group in library.get_groups("cell") if name_of(group) == name]
+    if not found:
+        raise SpecifyError(f"the library has no cell {name}")
+    return found[0]
+
+
+def pin_capacitance(cell, pin):
+    return float(next(entry for entry in cell.get_groups("pin") if name_of(entry) == pin)["capacitance"])
+
+
+def slowest_arc(cell, related, edge, slew, load):
+    """(delay, slew) in ns of the slowest timing group from related to Y on one output edge."""
+    delay_kind, slew_kind = ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+    found = None
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if str(timing["related_pin"]).strip('"') != related or not timing.get_groups(delay_kind):
+                continue
+            value = (interpolate(timing.get_groups(delay_kind)[0], slew, load),
+                     interpolate(timing.get_groups(slew_kind)[0], slew, load))
+            found = value if found is None else (max(found[0], value[0]), max(found[1], value[1]))
+    if found is None:
+        raise SpecifyError(f"{name_of(cell)} has no {delay_kind} table from {related}")
+    return found
+
+
+def two_in_series(library):
+    """{edge: delay in ns} of two eg_c2_1 in series, Y = C(C(A, B), C), from the later input at the Verilog
+    point, composed stage by stage from our tables. A and B pass both stages and C only the second, whose
+    A input loads the first stage."""
+    cell = cell_group(library, TWO_INPUT)
+    inner = pin_capacitance(cell, "A")
+    found = {}
+    for edge in ("rise", "fall"):
+        paths = []
+        for related in ("A", "B"):
+            delay, slew = slowest_arc(cell, related, edge, SPECIFY_SLEW_NS, inner)
+            paths.append(delay + slowest_arc(cell, "A", edge, slew, SPECIFY_LOAD_PF)[0])
+        paths.append(slowest_arc(cell, "B", edge, SPECIFY_SLEW_NS, SPECIFY_LOAD_PF)[0])
+        found[edge] = max(paths)
+    return found
+
+
+def three_input_lines(library):
+    """The comparison of eg_c3_1 with two eg_c2_1 in series, or nothing while the library lacks eg_c3_1."""
+    if not any(name_of(group) == THREE_INPUT for group in library.get_groups("cell")):
+        return []
+    three, two = cell_group(library, THREE_INPUT), cell_group(library, TWO_INPUT)
+    ours = slowest_edges(cell_rows(three))
+    pair = two_in_series(library)
+    caps = lambda values: ", ".join(f"{pin} {value * 1000:.2f}" for pin, value in values)
+    three_caps = caps((pin, pin_capacitance(three, pin)) for pin in "ABC")
+    two_caps = caps((("A", pin_capacitance(two, "A")), ("B", pin_capacitance(two, "B")), ("C", pin_capacitance(two, "B"))))
+    return ["", f"{THREE_INPUT} against two {TWO_INPUT} in series (the first joining A and B, the second its output and C), "
+            "from the later input to Y at the same point. The pair's delay is composed stage by stage from our tables.", "",
+            "| cells | rise (ps) | fall (ps) | area (um2) | input capacitance (fF) |", "|---|---|---|---|---|",
+            f"| {THREE_INPUT} | {ours['rise'] * 1000:.1f} | {ours['fall'] * 1000:.1f} | {float(three['area']):.2f} | {three_caps} |",
+            f"| two {TWO_INPUT} | {pair['rise'] * 1000:.1f} | {pair['fall'] * 1000:.1f} | {2 * float(two['area']):.2f} | {two_caps} |"]
 
 
 def first(table):
@@ -189,6 +253,7 @@ def summary(root=ROOT):
             lines[-1] += (f" {RS_CELL}, the same circuit drawn as one cell, takes rise {worst['rise'] * 1000:.1f} ps "
                           f"and fall {worst['fall'] * 1000:.1f} ps from the slower of A and B, on "
                           f"{float(drawn['area']):.2f} um2.")
+        lines += three_input_lines(library)
         constraints = [(name_of(cell), text, value) for cell in cells for text, value in constraint_rows(cell)]
         if constraints:
             lines += ["", "Constraints at the quickest slews of both pins:", "",
