@@ -15,8 +15,8 @@ from egrv.block import (FILL_MASTERS, ROOT, BlockError, check_netlist, compare, 
 NETLIST = ROOT / "block" / "pipeline" / "pipeline.v"
 ROUTED = ROOT / "build" / "block" / "6_final.odb"
 
-HAND = {"stage_1": "eg_c2rst_1", "done_join": "eg_c2_1", "completion_gate": "eg_c2asym_1", "ack_join_ab": "eg_c2sym_1",
-        "ack_join_cd": "eg_c2rs_1", "ack_root": "eg_c2wk_2", "ack_in_buffer": "sg13g2_buf_2"}
+HAND = {"stage_1": "eg_c2rst_1", "done_join": "eg_c3_1", "completion_gate": "eg_c2asym_1", "ack_join_ab": "eg_c2sym_1",
+        "ack_join_cd": "eg_c2rs_1", "ack_join_cde": "eg_c2_1", "ack_root": "eg_c2wk_2", "ack_in_buffer": "sg13g2_buf_2"}
 
 
 def routed_map(**changes):
@@ -35,7 +35,7 @@ def write(path, text):
 def test_pipeline_netlist():
     masters = Counter(read_netlist(NETLIST).values())
 
-    assert masters == {"eg_c2rst_1": 4, "eg_c2wk_1": 1, "eg_c2_1": 1, "eg_c2sym_1": 1, "eg_c2asym_1": 1,
+    assert masters == {"eg_c2rst_1": 4, "eg_c2wk_1": 1, "eg_c2_1": 1, "eg_c3_1": 1, "eg_c2sym_1": 1, "eg_c2asym_1": 1,
                        "eg_c2rs_1": 1, "eg_c2wk_2": 1, "sg13g2_inv_1": 4, "sg13g2_buf_2": 3}
 
 
@@ -98,6 +98,8 @@ def test_fill_and_port_buffers_are_counted():
 @pytest.mark.parametrize("changes, message", [
     ({"stage_1": None}, "stage_1 (eg_c2rst_1) is missing"),
     ({"completion_gate": dict(master="eg_c2_1", port=False)}, "completion_gate is eg_c2_1 in the routed block"),
+    ({"done_join": dict(master="eg_c2_1", port=False)}, "done_join is eg_c2_1 in the routed block, eg_c3_1"),
+    ({"ack_join_cde": dict(master="eg_c2wk_1", port=False)}, "ack_join_cde is eg_c2wk_1 in the routed block, eg_c2_1"),
     ({"ack_join_ab": dict(master="eg_c2_1", port=False)}, "ack_join_ab is eg_c2_1 in the routed block, eg_c2sym_1"),
     ({"ack_join_cd": dict(master="eg_c2_1", port=False)}, "ack_join_cd is eg_c2_1 in the routed block, eg_c2rs_1"),
     ({"ack_root": dict(master="eg_c2wk_1", port=False)}, "ack_root is eg_c2wk_1 in the routed block, eg_c2wk_2"),
@@ -161,7 +163,7 @@ def edited(tmp_path, routed, body):
 def test_routed_block_matches_netlist(routed):
     count, added = check_netlist(NETLIST, routed)
 
-    assert count == 17
+    assert count == 18
     assert added and set(added) <= set(FILL_MASTERS)
 
 
@@ -278,7 +280,7 @@ def copy_with_netlist(tmp_path, old=None, new=None):
 def test_testbench_passes(tmp_path):
     verdict = run_testbench("pipeline", work=tmp_path)
 
-    assert verdict.startswith("PASS pipeline testbench: reset, 6 handshakes in, 6 out")
+    assert verdict.startswith("PASS pipeline testbench: reset, 9 handshakes in, 9 out")
     assert re.search(r", [1-9]\d* REQ_OUT falls before DONE$", verdict), verdict
 
 
@@ -288,27 +290,45 @@ def test_testbench_passes(tmp_path):
      "stage_3 not cleared by reset"),
     # REQ_OUT no longer waits for the completion
     ("eg_c2asym_1 completion_gate (.A(request_4), .B(done), .Y(request_done));",
-     "sg13g2_buf_1 completion_gate (.A(request_4), .X(request_done));", "REQ_OUT rose before both DONE inputs"),
+     "sg13g2_buf_1 completion_gate (.A(request_4), .X(request_done));", "REQ_OUT rose before all three DONE inputs"),
     # REQ_OUT waits for the completion's return to zero
     ("eg_c2asym_1 completion_gate", "eg_c2_1 completion_gate",
      "REQ_OUT never fell before the completion returned to zero"),
     # DONE_B ignored by the done join
-    ("done_join (.A(DONE_A), .B(DONE_B)", "done_join (.A(DONE_A), .B(DONE_A)", "REQ_OUT rose before both DONE inputs"),
+    ("done_join (.A(DONE_A), .B(DONE_B)", "done_join (.A(DONE_A), .B(DONE_A)",
+     "REQ_OUT rose before all three DONE inputs"),
+    # the done join's C on DONE_B, so DONE_C is ignored
+    ("done_join (.A(DONE_A), .B(DONE_B), .C(DONE_C)", "done_join (.A(DONE_A), .B(DONE_B), .C(DONE_B)",
+     "done join rose before all three DONE inputs"),
+    # the old two-input done join, with DONE_C left open
+    ("eg_c3_1 done_join (.A(DONE_A), .B(DONE_B), .C(DONE_C), .Y(done));",
+     "eg_c2_1 done_join (.A(DONE_A), .B(DONE_B), .Y(done));", "REQ_OUT rose before all three DONE inputs"),
+    # an AND gate as the done join, which falls with the first DONE input
+    ("eg_c3_1 done_join (.A(DONE_A), .B(DONE_B), .C(DONE_C), .Y(done));",
+     "sg13g2_and3_1 done_join (.A(DONE_A), .B(DONE_B), .C(DONE_C), .X(done));",
+     "done join fell before all three DONE inputs fell"),
     # ACK_OUT_B ignored by the A and B join
     ("ack_join_ab (.A(ACK_OUT_A), .B(ACK_OUT_B)", "ack_join_ab (.A(ACK_OUT_A), .B(ACK_OUT_A)",
-     "REQ_OUT fell before all four acknowledges"),
+     "REQ_OUT fell before all five acknowledges"),
     # ACK_OUT_D ignored by the C and D join
     ("ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D)", "ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_C)",
-     "REQ_OUT fell before all four acknowledges"),
+     "REQ_OUT fell before all five acknowledges"),
     # C and D joined by an AND gate, which falls with the first acknowledge
     ("eg_c2rs_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .Y(ack_cd));",
      "sg13g2_and2_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .X(ack_cd));",
-     "ACK_OUT_ALL fell before all four acknowledges fell"),
-    # the C and D pair ignored by the root join
-    ("ack_root (.A(ack_ab), .B(ack_cd)", "ack_root (.A(ack_ab), .B(ack_ab)",
-     "REQ_OUT fell before all four acknowledges"),
+     "ACK_OUT_ALL fell before all five acknowledges fell"),
+    # C and D joined by eg_c2asym_1, which falls with D alone
+    ("eg_c2rs_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .Y(ack_cd));",
+     "eg_c2asym_1 ack_join_cd (.A(ACK_OUT_D), .B(ACK_OUT_C), .Y(ack_cd));",
+     "ACK_OUT_ALL fell before all five acknowledges fell"),
+    # ACK_OUT_E ignored by the join of E with the C and D pair
+    ("ack_join_cde (.A(ack_cd), .B(ACK_OUT_E)", "ack_join_cde (.A(ack_cd), .B(ack_cd)",
+     "REQ_OUT fell before all five acknowledges"),
+    # C, D and E ignored by the root join
+    ("ack_root (.A(ack_ab), .B(ack_cde)", "ack_root (.A(ack_ab), .B(ack_ab)",
+     "REQ_OUT fell before all five acknowledges"),
     # ACK_OUT_ALL taken from the A and B pair
-    ("ack_out_buffer (.A(ack_out)", "ack_out_buffer (.A(ack_ab)", "ACK_OUT_ALL rose before all four acknowledges"),
+    ("ack_out_buffer (.A(ack_out)", "ack_out_buffer (.A(ack_ab)", "ACK_OUT_ALL rose before all five acknowledges"),
     # the acknowledge of stage_2 taken from the wrong stage
     ("ack_inverter_2 (.A(request_3)", "ack_inverter_2 (.A(request_4)", "handshakes did not finish"),
 ])

@@ -22,7 +22,7 @@ export SDC_FILE = $(BLOCK_DIR)/constraint.sdc
 # sets CORNERS then still links our cells (with no Liberty of ours at the fast
 # corner, link_design stops with STA-1112). The typical data are slower than the
 # fast corner, which could hide a hold failure, but the block has no clock.
-EGRV_CELLS = eg_c2wk_1 eg_c2_1 eg_c2rst_1 eg_c2sym_1 eg_c2asym_1 eg_c2rs_1 eg_c2wk_2
+EGRV_CELLS = eg_c2wk_1 eg_c2_1 eg_c2rst_1 eg_c2sym_1 eg_c2asym_1 eg_c2rs_1 eg_c2wk_2 eg_c3_1
 export ADDITIONAL_LEFS = $(foreach cell,$(EGRV_CELLS),$(EGRV_ROOT)/lef/$(cell).lef)
 export ADDITIONAL_GDS = $(foreach cell,$(EGRV_CELLS),$(EGRV_ROOT)/build/gds/$(cell).gds)
 export ADDITIONAL_TYP_LIBS = $(EGRV_ROOT)/lib/egrv_typ_1p20V_27C.lib

@@ -8,26 +8,27 @@
 //
 // Two request streams enter through a join (eg_c2wk_1) and share ACK_IN.
 //
-// On the output side, the two halves of the data path report completion on
-// DONE_A and DONE_B, and eg_c2_1 joins them. The completion gate (eg_c2asym_1,
-// Y = A&(B|Y)) raises the output request when stage 4 and the joined completion
-// are both high, and lowers it when stage 4 falls, without waiting for the
-// matched delays to return to zero. The output request forks to four
-// consumers. Their acknowledges are joined in pairs (eg_c2sym_1 for A and B,
-// eg_c2rs_1 for C and D), and eg_c2wk_2 joins the pairs. Its output forks to
-// stage 4, inverted, and to ACK_OUT_ALL, which tells the consumers' side that
-// every consumer has taken or released the token.
+// On the output side, the three parts of the data path report completion on
+// DONE_A, DONE_B and DONE_C, and eg_c3_1 joins them in one level. The
+// completion gate (eg_c2asym_1, Y = A&(B|Y)) raises the output request when
+// stage 4 and the joined completion are both high, and lowers it when stage 4
+// falls, without waiting for the matched delays to return to zero. The output
+// request forks to five consumers. Their acknowledges are joined in pairs
+// (eg_c2sym_1 for A and B, eg_c2rs_1 for C and D), eg_c2_1 adds E to the C and
+// D pair, and eg_c2wk_2 joins the A and B pair with the other three. Its output
+// forks to stage 4, inverted, and to ACK_OUT_ALL, which tells the consumers'
+// side that every consumer has taken or released the token.
 //
 // The joins have no reset. They settle low during reset because the
 // environment holds every input low while RESET_B is low. The environment must
-// also return DONE_A and DONE_B to zero before stage 4 takes the next token,
-// because the gate would otherwise pass the old completion.
+// also return DONE_A, DONE_B and DONE_C to zero before stage 4 takes the next
+// token, because the gate would otherwise pass the old completion.
 //
 // `egrv block pipeline` checks that the routed block holds exactly these
 // instances, beside fill and port buffers.
 
-module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT_A, ACK_OUT_B, ACK_OUT_C,
-	ACK_OUT_D, ACK_OUT_ALL);
+module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, DONE_C, REQ_OUT, ACK_OUT_A, ACK_OUT_B,
+	ACK_OUT_C, ACK_OUT_D, ACK_OUT_E, ACK_OUT_ALL);
 
 	input RESET_B;
 	input REQ_A;
@@ -35,11 +36,13 @@ module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT
 	output ACK_IN;
 	input DONE_A;
 	input DONE_B;
+	input DONE_C;
 	output REQ_OUT;
 	input ACK_OUT_A;
 	input ACK_OUT_B;
 	input ACK_OUT_C;
 	input ACK_OUT_D;
+	input ACK_OUT_E;
 	output ACK_OUT_ALL;
 
 	wire request_in;
@@ -47,7 +50,7 @@ module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT
 	wire ack_b_1, ack_b_2, ack_b_3, ack_b_4;
 	wire done;
 	wire request_done;
-	wire ack_ab, ack_cd;
+	wire ack_ab, ack_cd, ack_cde;
 	wire ack_out;
 
 	// Join of the two request streams
@@ -65,16 +68,17 @@ module pipeline (RESET_B, REQ_A, REQ_B, ACK_IN, DONE_A, DONE_B, REQ_OUT, ACK_OUT
 	sg13g2_inv_1 ack_inverter_3 (.A(request_4), .Y(ack_b_3));
 	sg13g2_inv_1 ack_inverter_4 (.A(ack_out), .Y(ack_b_4));
 
-	// Completion of the two data path halves
-	eg_c2_1 done_join (.A(DONE_A), .B(DONE_B), .Y(done));
+	// Completion of the three data path parts
+	eg_c3_1 done_join (.A(DONE_A), .B(DONE_B), .C(DONE_C), .Y(done));
 
 	// Output request, up with stage 4 and the completion, down with stage 4 alone
 	eg_c2asym_1 completion_gate (.A(request_4), .B(done), .Y(request_done));
 
-	// Acknowledge tree of the four consumers
+	// Acknowledge tree of the five consumers
 	eg_c2sym_1 ack_join_ab (.A(ACK_OUT_A), .B(ACK_OUT_B), .Y(ack_ab));
 	eg_c2rs_1 ack_join_cd (.A(ACK_OUT_C), .B(ACK_OUT_D), .Y(ack_cd));
-	eg_c2wk_2 ack_root (.A(ack_ab), .B(ack_cd), .Y(ack_out));
+	eg_c2_1 ack_join_cde (.A(ack_cd), .B(ACK_OUT_E), .Y(ack_cde));
+	eg_c2wk_2 ack_root (.A(ack_ab), .B(ack_cde), .Y(ack_out));
 
 	// Port drivers, so that the C-element outputs do not see the port loads
 	sg13g2_buf_2 ack_in_buffer (.A(request_1), .X(ACK_IN));
