@@ -25,6 +25,8 @@ COLUMNS = {
     "eg_c2asym_1": [("XNB1", "XPB"), ("XNY", "XPY")] + INVERTER,
     "eg_c2rs_1": [("XNSA", "XPSA"), ("XNSB", "XPSB"), ("XNYQ1", "XPYQ1"), ("XNYS1", "XPYS1"), ("XNYS2", "XPYS2"),
                   ("XNYQ2", "XPYQ2"), ("XNQY", "XPQY"), ("XNQA", "XPQA"), ("XNQB", "XPQB")],
+    "eg_c3_1": [(f"XN{gate}{chain}", f"XP{gate}{chain}") for chain in (1, 2, 3) for gate in "ABC"]
+               + [("XNY", "XPY"), ("XNA4", "XPA4"), ("XNB4", "XPB4"), ("XNC4", "XPC4")] + INVERTER,
 }
 PAIRS = [(cell, n_name, p_name) for cell, pairs in COLUMNS.items() for n_name, p_name in pairs]
 
@@ -59,7 +61,8 @@ def test_p_length_one_nm_off_fails(tmp_path, cell, n_name, p_name, step):
 
 
 @pytest.mark.parametrize("cell, device", [("eg_c2wk_1", "XKP"), ("eg_c2wk_2", "XPO2"), ("eg_c2_1", "XPB3"),
-                                          ("eg_c2sym_1", "XPY"), ("eg_c2rst_1", "XPR"), ("eg_c2asym_1", "XPB")])
+                                          ("eg_c2sym_1", "XPY"), ("eg_c2rst_1", "XPR"), ("eg_c2asym_1", "XPB"),
+                                          ("eg_c3_1", "XPC4")])
 def test_missing_length_fails(tmp_path, cell, device):
     def change(name, line):
         return re.sub(r" l=[0-9.]+u", "", line) if name == device else line

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from egrv.cells import c2, c2rst, c2wk
+from egrv.cells import c2, c2rst, c2wk, c3
 from egrv.schematic import read_schematic
 from egrv.views.lef import write_lef
 
@@ -141,3 +141,10 @@ def test_c2rst_footer_node_in_obstruction(tmp_path):
     assert ("RESET_B", "Metal2") not in found
     assert len(list(found[("OBS", "Metal2")].each())) == 1
     assert same(found[("A", "Metal2")] + found[("B", "Metal2")] + found[("OBS", "Metal2")], metal2)
+
+
+def test_c3_metal2_belongs_to_a_and_c(tmp_path):
+    found, metal2 = drawn_lef(tmp_path, "eg_c3_1", c3)
+
+    assert same(found[("A", "Metal2")] + found[("C", "Metal2")], metal2)
+    assert not any(layer == "Metal2" for owner, layer in found if owner not in ("A", "C"))

@@ -24,6 +24,11 @@ SHARED = [
     ("eg_c2sym_1", "XPO", "XPB1"),
     ("eg_c2rs_1", "XNQB", "XNSA"),
     ("eg_c2rs_1", "XPYS2", "XPSA"),
+    ("eg_c3_1", "XNB2", "XNC1"),
+    ("eg_c3_1", "XNO", "XNC1"),
+    ("eg_c3_1", "XPA3", "XPC1"),
+    ("eg_c3_1", "XNC4", "XNY"),
+    ("eg_c3_1", "XPB4", "XPY"),
 ]
 
 
@@ -73,7 +78,7 @@ def test_just_inside_tolerance_draws(tmp_path, cell, device, drawn, step):
 
 
 @pytest.mark.parametrize("cell, device", [("eg_c2_1", "XNB1"), ("eg_c2wk_2", "XKN"), ("eg_c2rst_1", "XNR3"),
-                                          ("eg_c2asym_1", "XPB"), ("eg_c2sym_1", "XNA2")])
+                                          ("eg_c2asym_1", "XPB"), ("eg_c2sym_1", "XNA2"), ("eg_c3_1", "XPO")])
 def test_missing_width_fails(tmp_path, cell, device):
     def change(name, line):
         return re.sub(r" w=[0-9.]+u", "", line) if name == device else line

@@ -1,9 +1,10 @@
 """The cells of the library and their layout plans."""
 
-from egrv.cells import c2, c2asym, c2rs, c2rst, c2sym, c2wk, c2wk2
+from egrv.cells import c2, c2asym, c2rs, c2rst, c2sym, c2wk, c2wk2, c3
 from egrv.views.verilog import UDP_PREFIX, UdpTable, c_element_table, sequential_rows
 
 C_ELEMENT = c_element_table(("A", "B"))
+C_ELEMENT_3 = c_element_table(("A", "B", "C"))
 
 
 def c_element_with_reset(values, state):
@@ -44,4 +45,5 @@ CELLS = {
     "eg_c2rst_1": (c2rst, C_ELEMENT_RESET),
     "eg_c2asym_1": (c2asym, C_ELEMENT_ASYMMETRIC),
     "eg_c2rs_1": (c2rs, C_ELEMENT),
+    "eg_c3_1": (c3, C_ELEMENT_3),
 }
