@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from egrv.char.cells import LOGIC
-from egrv.char.characterise import (CharError, delay_runs, netlist_ports, settled_leakage, settled_runs, simulate,
-                                    switching_energy)
+from egrv.char.characterise import (CharError, delay_runs, netlist_ports, power_runs, settled_leakage, settled_runs,
+                                    simulate, switching_energy)
 from egrv.char.plan import LOADS_PF, SLEWS_NS, plan_cell
 from egrv.char.run import load_corner
 from egrv.char.session import settle_time
@@ -197,3 +197,18 @@ def test_traces_of_an_earlier_session_are_removed(tmp_path):
 
     assert not (tmp_path / "trace0.txt").exists()
     assert "trace" not in values[runs[0].key] and "trace" in values[runs[1].key]
+
+
+def test_three_input_held_states_keep_their_output(tmp_path):
+    """Every settled state of eg_c3_1 holds its output in the operating point. With ngspice's
+    default DC iteration limit the state A=0 B=1 C=0 holding 1 fell to 0 through gmin stepping."""
+    netlist = extracted("eg_c3_1")
+    plan = plan_cell("eg_c3_1", LOGIC["eg_c3_1"].function)
+    corner = load_corner("typ")
+    runs = settled_runs(plan, delay_runs(plan) + power_runs(plan))
+    values = simulate("eg_c3_1", netlist_ports(netlist, "eg_c3_1"), netlist, corner, runs, tmp_path)
+
+    assert ("settled", (0, 1, 0), 1) in values
+    for run in runs:
+        level = values[run.key]["y"] / corner.vdd
+        assert level == pytest.approx(run.start_level, abs=0.01), run.key

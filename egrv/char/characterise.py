@@ -17,8 +17,11 @@ from egrv.ngspice import NgspiceError, map_jobs, read_echoed, run_deck
 NS, PF = 1e-9, 1e-12
 
 # Simulator settings of every session. Gear integration, since the trapezoidal rule rings on
-# the small internal nodes and leaves microamperes of false current in a held state.
-OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+# the small internal nodes and leaves microamperes of false current in a held state. An operating
+# point of a held state must converge from the output's nodeset. Within ngspice's default of 100
+# iterations eg_c3_1 holding 1 at A=0 B=1 C=0 did not, and the gmin stepping that followed settled
+# in the other stable state, so the limit is 500.
+OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 itl1=500"
 
 # A constraint is the shortest time at which the output still ends right with its delay pushed
 # out by at most this share, or an output that must stand moves by at most this share of vdd.
