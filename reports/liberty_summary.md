@@ -37,6 +37,12 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2wk_2 | A to Y | rise | 126.1 | 62.1 |
 | eg_c2wk_2 | B to Y | fall | 152.0 | 58.8 |
 | eg_c2wk_2 | B to Y | rise | 121.6 | 62.1 |
+| eg_c3_1 | A to Y | fall | 169.0 | 87.5 |
+| eg_c3_1 | A to Y | rise | 165.0 | 111.4 |
+| eg_c3_1 | B to Y | fall | 175.5 | 88.3 |
+| eg_c3_1 | B to Y | rise | 167.8 | 111.9 |
+| eg_c3_1 | C to Y | fall | 171.0 | 87.5 |
+| eg_c3_1 | C to Y | rise | 164.0 | 111.4 |
 | sg13g2_inv_1 | A to Y | fall | 117.8 | 88.9 |
 | sg13g2_inv_1 | A to Y | rise | 127.4 | 110.2 |
 | sg13g2_nand2_1 | A to Y | fall | 165.6 | 146.4 |
@@ -53,6 +59,7 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2sym_1 | 16.33 | 194.6 | A 5.21, B 5.14 |
 | eg_c2wk_1 | 18.14 | 282.8 | A 4.57, B 5.26 |
 | eg_c2wk_2 | 18.14 | 314.4 | A 4.57, B 5.27 |
+| eg_c3_1 | 27.22 | 311.3 | A 9.23, B 9.19, C 9.44 |
 | sg13g2_inv_1 | 5.44 | 63.0 | A 2.87 |
 | sg13g2_nand2_1 | 7.26 | 81.2 | A 2.89, B 2.98 |
 
@@ -89,6 +96,12 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2wk_2 | A | rise | 11.49 | 28.08 |
 | eg_c2wk_2 | B | fall | 26.46 | 95.45 |
 | eg_c2wk_2 | B | rise | 9.63 | 25.20 |
+| eg_c3_1 | A | fall | 21.67 | 28.04 |
+| eg_c3_1 | A | rise | 7.27 | 11.55 |
+| eg_c3_1 | B | fall | 26.10 | 31.23 |
+| eg_c3_1 | B | rise | 5.56 | 9.65 |
+| eg_c3_1 | C | fall | 26.51 | 30.68 |
+| eg_c3_1 | C | rise | 4.35 | 7.60 |
 | sg13g2_inv_1 | A | fall | 1.75 | 2.99 |
 | sg13g2_inv_1 | A | rise | 1.71 | 2.98 |
 | sg13g2_nand2_1 | A | fall | 2.53 | 3.35 |
@@ -97,6 +110,13 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | sg13g2_nand2_1 | B | rise | 1.93 | 2.96 |
 
 The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 172.0 ps, fall 276.2 ps, on 23.59 um2 of cells. eg_c2rs_1, the same circuit drawn as one cell, takes rise 144.1 ps and fall 202.0 ps from the slower of A and B, on 19.96 um2.
+
+eg_c3_1 against two eg_c2_1 in series (the first joining A and B, the second its output and C), from the later input to Y at the same point. The pair's delay is composed stage by stage from our tables.
+
+| cells | rise (ps) | fall (ps) | area (um2) | input capacitance (fF) |
+|---|---|---|---|---|
+| eg_c3_1 | 167.8 | 175.5 | 27.22 | A 9.23, B 9.19, C 9.44 |
+| two eg_c2_1 | 238.4 | 241.6 | 43.55 | A 7.25, B 8.10, C 8.10 |
 
 Constraints at the quickest slews of both pins:
 
@@ -141,6 +161,12 @@ Constraints at the quickest slews of both pins:
 | eg_c2wk_2 | A to Y | rise | 179.5 | 95.7 |
 | eg_c2wk_2 | B to Y | fall | 217.8 | 92.6 |
 | eg_c2wk_2 | B to Y | rise | 176.8 | 95.7 |
+| eg_c3_1 | A to Y | fall | 255.3 | 143.7 |
+| eg_c3_1 | A to Y | rise | 244.4 | 172.3 |
+| eg_c3_1 | B to Y | fall | 266.9 | 144.8 |
+| eg_c3_1 | B to Y | rise | 250.8 | 173.4 |
+| eg_c3_1 | C to Y | fall | 262.9 | 143.7 |
+| eg_c3_1 | C to Y | rise | 247.4 | 172.4 |
 | sg13g2_inv_1 | A to Y | fall | 162.2 | 131.6 |
 | sg13g2_inv_1 | A to Y | rise | 172.2 | 159.3 |
 | sg13g2_nand2_1 | A to Y | fall | 240.9 | 232.1 |
@@ -157,6 +183,7 @@ Constraints at the quickest slews of both pins:
 | eg_c2sym_1 | 16.33 | 840.0 | A 5.01, B 4.94 |
 | eg_c2wk_1 | 18.14 | 1154.5 | A 4.40, B 5.05 |
 | eg_c2wk_2 | 18.14 | 1363.0 | A 4.40, B 5.06 |
+| eg_c3_1 | 27.22 | 1075.5 | A 8.92, B 8.90, C 9.05 |
 | sg13g2_inv_1 | 5.44 | 306.5 | A 2.70 |
 | sg13g2_nand2_1 | 7.26 | 316.2 | A 2.72, B 2.79 |
 
@@ -193,6 +220,12 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2wk_2 | A | rise | 9.09 | 19.48 |
 | eg_c2wk_2 | B | fall | 19.83 | 56.66 |
 | eg_c2wk_2 | B | rise | 7.70 | 17.47 |
+| eg_c3_1 | A | fall | 17.42 | 19.18 |
+| eg_c3_1 | A | rise | 6.20 | 7.03 |
+| eg_c3_1 | B | fall | 20.70 | 22.08 |
+| eg_c3_1 | B | rise | 4.77 | 5.71 |
+| eg_c3_1 | C | fall | 20.88 | 21.86 |
+| eg_c3_1 | C | rise | 3.84 | 4.44 |
 | sg13g2_inv_1 | A | fall | 1.50 | 1.31 |
 | sg13g2_inv_1 | A | rise | 1.47 | 1.22 |
 | sg13g2_nand2_1 | A | fall | 2.11 | 1.91 |
@@ -201,6 +234,13 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | sg13g2_nand2_1 | B | rise | 1.65 | 1.30 |
 
 The kit-gate C-element, Y = NAND(NAND(A, B), O21AI(A, B, Y)) of sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1, composed by hand from the kit's tables at the same point (the later input through two gates, with Y also loading the O21AI): rise 253.8 ps, fall 418.1 ps, on 23.59 um2 of cells. eg_c2rs_1, the same circuit drawn as one cell, takes rise 213.7 ps and fall 309.9 ps from the slower of A and B, on 19.96 um2.
+
+eg_c3_1 against two eg_c2_1 in series (the first joining A and B, the second its output and C), from the later input to Y at the same point. The pair's delay is composed stage by stage from our tables.
+
+| cells | rise (ps) | fall (ps) | area (um2) | input capacitance (fF) |
+|---|---|---|---|---|
+| eg_c3_1 | 250.8 | 266.9 | 27.22 | A 8.92, B 8.90, C 9.05 |
+| two eg_c2_1 | 360.1 | 370.3 | 43.55 | A 7.02, B 7.83, C 7.83 |
 
 Constraints at the quickest slews of both pins:
 
