@@ -45,7 +45,7 @@ The flow must not rewrite the netlist. GPL_TIMING_DRIVEN = 0 and SKIP_INCREMENTA
 
 ## Result
 
-The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` at commit e56bc73 on this machine. That run predates the three-input done join and consumer E, so the picture and the figures below show the earlier netlist of 17 instances. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The request join, the four stages, three of their inverters and the input acknowledge buffer sit in a column of rows above the middle of the core, under REQ_A, REQ_B, RESET_B and ACK_IN on the top edge, where the stages abut the kit's inverters and buffers, flipped and unflipped. The done join, the completion gate and the output buffer sit near the bottom edge, by DONE_A, DONE_B and REQ_OUT. The acknowledge tree (ack_join_ab, ack_join_cd and ack_root), the fourth inverter and the ACK_OUT_ALL buffer sit near the left edge, by the four acknowledge inputs, so the inverted joint acknowledge runs about 40 um to stage 4.
+The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/base/final_all.webp.png of the work folder build/block/flow), scaled to half size, from an `egrv block pipeline` run after `make lib` at commit 2a1a907 on this machine. The power ring and the Metal stripes frame the core, and fill and decap cells cover the rows. The request join, the four stages, three of their inverters and the input acknowledge buffer sit in a column of rows above the middle of the core, under REQ_A, REQ_B, RESET_B and ACK_IN on the top edge, where the stages abut the kit's inverters and buffers, flipped and unflipped. The three-input done join, the completion gate and the output buffer sit near the bottom edge, by DONE_A, DONE_B, DONE_C and REQ_OUT. The acknowledge tree (ack_join_ab, ack_join_cd, ack_join_cde and ack_root), the fourth inverter and the ACK_OUT_ALL buffer sit near the left edge, by the five acknowledge inputs, so the inverted joint acknowledge runs about 35 um to stage 4.
 
 ![routed pipeline block](pipeline_block.png)
 
@@ -53,9 +53,9 @@ The picture below is the flow's final_all image (reports/ihp-sg13g2/pipeline/bas
 |---|---|
 | die | 145 x 145 um (21025 um2) |
 | core | 104.64 x 102.06 um (10680 um2, 27 rows) |
-| cell area of the netlist | 270 um2 |
+| cell area of the netlist | 298 um2 |
 | utilisation | 3% |
-| instances added by the flow | 807 sg13g2_decap_8, 10 sg13g2_decap_4, 24 sg13g2_fill_1, 12 sg13g2_fill_2 |
+| instances added by the flow | 805 sg13g2_decap_8, 10 sg13g2_decap_4, 33 sg13g2_fill_1, 7 sg13g2_fill_2 |
 | router DRC violations | 0 |
 
 The platform adds no tap, tie or port buffer cells here. Our check (egrv/block.py) compares the instance-to-master map of 6_final.odb with the hand netlist and allows only fill cells and kit buffers on port nets beside it. Its tests in tests/test_block.py remove an instance, swap a master for another egrv cell and add a buffer on an inner net in copies of the routed database, and give a missing and a garbled .odb; each must fail. signoff's routed item runs the kit's DRC and LVS on 6_final.gds and finds every listed cell in it as now drawn.
