@@ -13,8 +13,9 @@ egrv is a cell library for the IHP SG13G2 process: Muller C-elements and, later,
 | eg_c2asym_1 | A B -> Y | Y rises when A=B=1, falls when A=0, so Y = A&(B\|Y) | as eg_c2wk_1 |
 | eg_c2rs_1 | A B -> Y | as eg_c2wk_1 | as eg_c2wk_1 |
 | eg_c2wk_2 | A B -> Y | as eg_c2wk_1, with twice the output drive | as eg_c2wk_1 |
+| eg_c3_1 | A B C -> Y | Y rises when A=B=C=1, falls when A=B=C=0, else holds | as eg_c2wk_1 |
 
-eg_c2wk_1 is the weak-feedback element of the C-element study (section 2.2), with a weak keeper inverter from Y back to the internal node YB. eg_c2_1 is the conventional element (section 2.3), whose YB is the inverted majority of A, B and Y. Both pull YB through two series chains of A and B whose pull-down and pull-up are no weaker than the kit's unit inverter, and both drive Y through an inverter of sg13g2_inv_1's size. eg_c2sym_1 is the symmetric element (section 2.4): its two chains run in opposite order, and a bridge gated by Y joins their middle nodes, so A and B are interchangeable and a static path holds YB in every hold state. eg_c2rst_1 is eg_c2_1 with the study's reset (section 3.1): RESET_B gates a P pull-up on YB and an N footer under the whole N network, so a low RESET_B sets Y to 0 with no device fighting another. eg_c2asym_1 is the study's asymmetric element (section 3.2), which does not await B on the return to 0. Both of its networks are derived from Y = A&(B|Y), so that a falling A raises YB through PA with no N device in its way. eg_c2rs_1 is the study's RS-latch element (section 2.5), the circuit of the kit-gate C-element (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1) drawn as one cell in 11 sites instead of 13: Y = NAND(NAND(A, B), OAI21(A, B, Y)), with the output gate in two chains so that it pulls Y as sg13g2_inv_1 does. eg_c2wk_2 is eg_c2wk_1 with a two-finger output inverter of twice the unit size and a keeper of W 0.30 um and L 0.40 um from its own keeper trial, for a net that forks to several receivers. doc/cells.md is the datasheet. The other cells of the plan are listed in signoff/pending until they are drawn.
+eg_c2wk_1 is the weak-feedback element of the C-element study (section 2.2), with a weak keeper inverter from Y back to the internal node YB. eg_c2_1 is the conventional element (section 2.3), whose YB is the inverted majority of A, B and Y. Both pull YB through two series chains of A and B whose pull-down and pull-up are no weaker than the kit's unit inverter, and both drive Y through an inverter of sg13g2_inv_1's size. eg_c2sym_1 is the symmetric element (section 2.4): its two chains run in opposite order, and a bridge gated by Y joins their middle nodes, so A and B are interchangeable and a static path holds YB in every hold state. eg_c2rst_1 is eg_c2_1 with the study's reset (section 3.1): RESET_B gates a P pull-up on YB and an N footer under the whole N network, so a low RESET_B sets Y to 0 with no device fighting another. eg_c2asym_1 is the study's asymmetric element (section 3.2), which does not await B on the return to 0. Both of its networks are derived from Y = A&(B|Y), so that a falling A raises YB through PA with no N device in its way. eg_c2rs_1 is the study's RS-latch element (section 2.5), the circuit of the kit-gate C-element (sg13g2_nand2_1, sg13g2_o21ai_1 and sg13g2_nand2_1) drawn as one cell in 11 sites instead of 13: Y = NAND(NAND(A, B), OAI21(A, B, Y)), with the output gate in two chains so that it pulls Y as sg13g2_inv_1 does. eg_c2wk_2 is eg_c2wk_1 with a two-finger output inverter of twice the unit size and a keeper of W 0.30 um and L 0.40 um from its own keeper trial, for a net that forks to several receivers. eg_c3_1 is the three-input conventional element, Y = ABC + Y(A+B+C), which joins three signals in one level: three chains of A, B and C pull YB as the unit inverter does, beside a narrow feedback network as in eg_c2_1. doc/cells.md is the datasheet. The other cells of the plan are listed in signoff/pending until they are drawn.
 
 ## Layout backends
 
@@ -29,6 +30,7 @@ Every cell is drawn from source. Device sizes come from the hand-written schemat
 | eg_c2asym_1 | klayout.db (egrv/cells/c2asym.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its islands also have gates that cross only the N or only the P strip |
 | eg_c2rs_1 | klayout.db (egrv/cells/c2rs.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its three gates share one island in the gate order A B Q S S Q Y A B, whose wiring needs Metal1 lines over the strips and a Metal2 wire for B, which the canvas does not draw |
 | eg_c2wk_2 | klayout.db (egrv/cells/c2wk2.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its keeper shares the stack island's diffusion on strips that step down to the keeper's width |
+| eg_c3_1 | klayout.db (egrv/cells/c3.py) | not drawn with flexcell, for the same reason as eg_c2_1. Its chains and feedback share one island whose strips narrow for the feedback, and its A and C gates meet over Metal2 |
 
 PDKMaster and c4m-pdk-ihpsg13g2 provide the technology data for both backends. The flexcell trial stays in egrv/layout/flexcell_trial.py, and `make flexcell-trial` draws it and runs the kit's DRC on it through signoff, which fails as the report describes.
 
@@ -102,7 +104,7 @@ The rest of a run's cost is set by the charge tolerance. chgtol=1e-15 instead of
 
 On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before and 0.26 after, session loads included. For eleven cells we count about 5,500 runs a corner (five two-input elements of about 245 runs, eg_c2asym_1 about 480, eg_c3_1 about 400, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.26 s a run that is about 48 CPU minutes for both corners, so about 24 minutes on two cores. The other steps took about 9.5 minutes on two cores in the run above, and signoff's arcs and logic items and the benches of the security cells will add to them, so eleven cells should take about 35 to 40 minutes on two cores. A third corner of the same size would add about 12 minutes. For the release (14 cells at three corners, the hv set at two, both blocks, both signoff runs and the PUF study at four dies) the plan's release budget comes to about 150 CPU minutes at these rates, about 75 minutes on two cores, so the release still does not fit in 60 minutes on two cores.
 
-`make temps` is not part of `.ci/run`. It ran its 900 ngspice runs in 4.9 minutes with all eight cores, partly beside a signoff run, at e56bc73 (the run that wrote reports/temps.md). The hold runs take about 1 s each since their larger step.
+`make temps` is not part of `.ci/run`. It ran its 1000 ngspice runs in 6.7 minutes with all eight cores, partly beside a signoff run, at 2a1a907 (the run that wrote reports/temps.md). The hold runs take about 1 s each since their larger step.
 
 `make sweep` is not part of `.ci/run` either. It ran its 162 ngspice runs in 86 s with all eight cores, in the run at e56bc73 that wrote reports/sweep_c2.md.
 

@@ -1,10 +1,10 @@
 # egrv cell datasheet
 
-This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1, eg_c2asym_1 and eg_c2rs_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Each cell also has a LEF view in lef/, a CDL netlist in cdl/ in the kit's form, written from the hand schematic, and a Verilog model in verilog/. Figures name the run that made them.
+This datasheet covers the cells drawn so far, eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1, eg_c2asym_1, eg_c2rs_1 and eg_c3_1. Their timing, power and pin capacitance are in the committed Liberty files lib/egrv_typ_1p20V_27C.lib and lib/egrv_slow_1p08V_125C.lib, and reports/liberty_summary.md lists the main figures beside the kit's inverter and NAND. Each cell also has a LEF view in lef/, a CDL netlist in cdl/ in the kit's form, written from the hand schematic, and a Verilog model in verilog/. Figures name the run that made them.
 
 ## Function
 
-eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2rs_1 are two-input Muller C-elements. eg_c2wk_2 is eg_c2wk_1 with twice the output drive, for a net that forks to several receivers. Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
+eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2rs_1 are two-input Muller C-elements. eg_c2wk_2 is eg_c2wk_1 with twice the output drive, for a net that forks to several receivers. eg_c3_1 is the three-input element: Y rises when A, B and C are all 1, falls when all three are 0, and holds while they differ, so Y = ABC + Y(A+B+C). Y rises when A and B are both 1, falls when both are 0, and holds its value while they differ. eg_c2rst_1 adds an active-low reset: while RESET_B is low, Y is 0 whatever A and B are, and once RESET_B is high again the cell behaves as eg_c2_1 from that state. eg_c2asym_1 is the asymmetric element, which awaits both inputs on the way up but only A on the way down, so Y = A&(B|Y). Y rises when A and B are both 1 and falls as soon as A is 0, whatever B is. The Verilog model is a UDP with no initial value, so an element that neither an input pair nor a reset has set reads x in simulation.
 
 | pin | direction | layer | notes |
 |---|---|---|---|
@@ -14,9 +14,13 @@ eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2rs_1 are two-inpu
 | B in eg_c2asym_1 | input | Metal1 | pad above the P devices, centred 2.155 um from the left edge and 2.78 um above the bottom |
 | A in eg_c2rs_1 | input | Metal1 | pad between the N and P devices, centred 0.405 um from the left edge, on a line across the P devices (y = 2.52 to 2.68 um) that reaches the second A gate at 4.21 um |
 | B in eg_c2rs_1 | input | Metal1 and Metal2 | pad between the N and P devices, centred 1.135 um from the left edge, with Metal2 over the N devices (y = 0.97 to 1.17 um) to the second B gate |
+| A in eg_c3_1 | input | Metal1 and Metal2 | line above the VSS rail (y = 0.44 to 0.65 um) from 1.43 to 2.60 um, with a Metal2 hop over the middle VSS strap to the feedback's A gate |
+| B in eg_c3_1 | input | Metal1 | line across the P devices (y = 2.52 to 2.68 um) from 0.83 to 4.58 um, which steps down to the feedback's B gate, widened to 2.81 um between 1.82 and 2.60 um to take a Via1 |
+| C in eg_c3_1 | input | Metal1 and Metal2 | pad between the N and P devices, centred 0.43 um from the left edge, with Metal2 along the channel to the other C gates |
 | RESET_B | input, eg_c2rst_1 only | Metal1 | pad above the YB line, centred 3.615 um from the left edge and 2.225 um above the bottom |
 | Y | output | Metal1 | line above the VSS rail, joined to the N drain of the output inverter |
 | Y in eg_c2wk_2 | output | Metal1 | the drain column of both inverter fingers, 3.045 um from the left edge, and a line along the channel (y = 1.645 to 1.855 um) from there to 4.105 um, over the keeper gate |
+| Y in eg_c3_1 | output | Metal1 | line between the N and P devices (y = 1.92 to 2.13 um) from 4.42 to 6.99 um, joined to the output inverter's drains at 6.91 um |
 | Y in eg_c2rs_1 | output | Metal1 | line along the foot of the P devices (y = 2.06 to 2.27 um) from 1.71 to 3.61 um, with the N drain's column at 2.32 um |
 | VDD, VSS | supply | Metal1 | rails 0.44 um wide, centred on the cell's top and bottom edges |
 
@@ -26,6 +30,12 @@ eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1, eg_c2rst_1 and eg_c2rs_1 are two-inpu
 | 0 | 1 | Y |
 | 1 | 0 | Y |
 | 1 | 1 | 1 |
+
+| A | B | C | Y next (eg_c3_1) |
+|---|---|---|---|
+| 0 | 0 | 0 | 0 |
+| 1 | 1 | 1 | 1 |
+| any other | | | Y |
 
 | RESET_B | A | B | Y next (eg_c2rst_1) |
 |---|---|---|---|
@@ -54,6 +64,7 @@ eg_c2wk_1, eg_c2wk_2, eg_c2_1, eg_c2sym_1 and eg_c2rst_1 pull the internal node 
 | eg_c2sym_1 | symmetric (2.4): one chain with A nearer YB and one with B nearer YB, their middle nodes joined by a bridge gated by Y, in each network | 12 | the chains themselves, through the bridge that the last output left on, N and P 0.30 um |
 | eg_c2rst_1 | conventional with reset (3.1): eg_c2_1's element, a P pull-up on YB and an N footer under the whole N network, both gated by RESET_B | 20 | as eg_c2_1 |
 | eg_c2asym_1 | asymmetric (3.2), both networks derived from Y = A&(B\|Y) | 10 | NY in series with NA, N 0.74 um, and PB in series with PY, P 0.50 um |
+| eg_c3_1 | conventional with three inputs, YB = not (ABC + Y(A+B+C)) | 28 | a feedback network NY in series with NA, NB and NC in parallel, and its mirror, N 0.40 um and P 0.50 um |
 | eg_c2rs_1 | RS latch (2.5): Y = NAND(S, Q) with S = NAND(A, B) and Q = OAI21(A, B, Y) | 18 | the latch of the output NAND and the OAI21, which hold each other while A and B differ |
 
 The feedback network of eg_c2_1 and eg_c2rst_1 only holds YB and never fights the stacks, so its devices are narrow. In eg_c2wk_1 the stacks must overpower the keeper whenever Y changes, which sets the keeper size. The bridges of eg_c2sym_1 fight nothing either, as the next section shows.
@@ -116,6 +127,29 @@ The sweep's RS-latch curve (reports/sweep_c2.md) is flat near unit size: at typ 
 
 The cell takes 11 sites (19.96 um2) against the 13 sites (23.59 um2) of the three kit cells. In the Liberty of `make lib` at the point of the Verilog models (96.6 ps input slew, 23.4 fF), the later input reaches Y in 144.1 ps rising and 202.0 ps falling at typ, against 172.0 and 276.2 ps composed from the kit's own tables, and in 213.7 and 309.9 ps at slow against 253.8 and 418.1 ps (reports/liberty_summary.md). The energy goes the other way. On the sweep's bench of the extracted netlists (reports/sweep_c2.md, `make sweep` at e56bc73) it takes 0.85 times the kit-gate element's delay and 1.21 times its energy per output transition at typ, 0.90 and 1.20 at slow. The output gate's doubled chains and P devices make S and Q drive four gates each where the kit's nand2_1 has two, and they draw that energy on every edge. A and B load their drivers with 6.0 and 5.6 fF at typ, against 7.3 to 8.1 fF for eg_c2_1.
 
+## Three-input element eg_c3_1
+
+eg_c3_1 is the conventional element with three inputs, YB = not (ABC + Y(A+B+C)). It joins three signals in one level, where a tree of two-input elements needs two. YB is pulled down by three series chains of NA over NB over NC, beside NY in series with NA4, NB4 and NC4 in parallel, and pulled up by the mirror. Once all three inputs agree, the chains of one network conduct and the feedback branch towards the old rail is already cut by the inputs' own devices, so nothing fights the chains. While the inputs differ, the feedback branch that the stored Y turns on holds YB through the inputs that are still at the old level.
+
+| devices | size | why |
+|---|---|---|
+| chains NA1 to NC3, PA1 to PC3 | three chains of three, N 0.74 um and P 1.12 um, L 0.13 um | Three devices in series pull like one of a third of the width, and three such chains in parallel like one of full width, so YB is pulled as the unit inverter pulls. |
+| feedback NY, NA4 to NC4, PY, PA4 to PC4 | N 0.40 um, P 0.50 um | They only hold YB, as in eg_c2_1. |
+| output inverter | N 0.74 um, P 1.12 um | the kit's sg13g2_inv_1 |
+
+The strength costs input capacitance. Each input drives three chain gates of N 0.74 um and P 1.12 um and one feedback pair, 6.48 um of gate width against 4.62 um in eg_c2_1 and 1.86 um in sg13g2_inv_1. In the Liberty of `make lib` at 2a1a907 the inputs take 9.2 to 9.4 fF at typ, against 7.3 to 8.1 fF for eg_c2_1 and 2.9 fF for sg13g2_inv_1, so a driver sees about 1.2 times the load of a two-input element's input.
+
+The same Liberty compares eg_c3_1 with two eg_c2_1 in series, the first joining A and B and the second its output and C (reports/liberty_summary.md). The pair's delay is composed stage by stage from our tables, and tests/test_summary.py finds OpenSTA equal to it within 5% (it agreed to 0.1 ps).
+
+| corner | cells | later input to Y, rise (ps) | fall (ps) | area (um2) | input capacitance (fF) |
+|---|---|---|---|---|---|
+| typ | eg_c3_1 | 167.8 | 175.5 | 27.22 | A 9.23, B 9.19, C 9.44 |
+| typ | two eg_c2_1 | 238.4 | 241.6 | 43.55 | A 7.25, B 8.10, C 8.10 |
+| slow | eg_c3_1 | 250.8 | 266.9 | 27.22 | A 8.92, B 8.90, C 9.05 |
+| slow | two eg_c2_1 | 360.1 | 370.3 | 43.55 | A 7.02, B 7.83, C 7.83 |
+
+eg_c3_1 is 70 ps faster on a rise and 66 ps on a fall at typ, and takes 15 sites against 24. Its inputs load their drivers by 0.5 to 2 fF more, which at a unit driver costs a few ps of the gain. signoff's logic item runs the extracted cell through every input vector and state, and in `egrv check eg_c3_1` it agreed with the Verilog model in all 96 steps at each of the five corners.
+
 ## Timing and power
 
 `egrv char` characterises each cell at the typical corner (tt, 1.20 V, 27 C) and the slow corner (ss, 1.08 V, 125 C) on the netlist that `signoff extract` writes, with the kit's device models. The Liberty header follows sg13g2_stdcell: times in ns, capacitance in pF, energy in pJ and leakage in pW, delays from 50% of the input to 50% of the output, and slews from 20% to 80%. The delay tables use the kit's own index of seven input slews (18.6 ps to 2.51 ns) and seven loads (1 fF to 300 fF), so our tables and the kit's line up in OpenSTA.
@@ -135,7 +169,7 @@ The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output ar
 
 A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
 
-The table gives the delay from the later input to Y at the point that the Verilog models use (96.6 ps input slew, 23.4 fF load), the slowest of A and B for each edge. The figures of our cells come from lib/, through reports/liberty_summary.md (written by `python -m egrv.char.summary` from the Liberty that `make lib` wrote for commit e56bc73). The kit-gate C-element is composed by hand in that report from the kit's own tables, stage by stage, and tests/test_summary.py finds OpenSTA within 5% of it.
+The table gives the delay from the later input to Y at the point that the Verilog models use (96.6 ps input slew, 23.4 fF load), the slowest of A and B for each edge. The figures of our cells come from lib/, through reports/liberty_summary.md (written by `python -m egrv.char.summary` from the Liberty that `make lib` wrote for commit 2a1a907). The kit-gate C-element is composed by hand in that report from the kit's own tables, stage by stage, and tests/test_summary.py finds OpenSTA within 5% of it.
 
 | cell | typ rise (ps) | typ fall (ps) | slow rise (ps) | slow fall (ps) | area (um2) |
 |---|---|---|---|---|---|
@@ -146,9 +180,10 @@ The table gives the delay from the later input to Y at the point that the Verilo
 | eg_c2rst_1 | 163.2 | 155.4 | 240.5 | 232.0 | 27.22 |
 | eg_c2asym_1, fall from A alone | 155.3 | 160.9 | 230.7 | 236.6 | 18.14 |
 | eg_c2rs_1 | 144.1 | 202.0 | 213.7 | 309.9 | 19.96 |
+| eg_c3_1, the slowest of A, B and C | 167.8 | 175.5 | 250.8 | 266.9 | 27.22 |
 | kit gates: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 172.0 | 276.2 | 253.8 | 418.1 | 23.59 |
 
-Every element of ours is faster than the kit-gate C-element, at typ by 9 to 46 ps on a rise and by 74 to 137 ps on a fall, and at slow by 13 to 74 ps and 108 to 209 ps. eg_c2rs_1 gains least on a fall, since its fall passes the same two gates as the kit's, and eg_c2wk_2 most on a rise, since its inverter is twice as strong into the same load. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
+Every two-input element of ours is faster than the kit-gate C-element, at typ by 9 to 46 ps on a rise and by 74 to 137 ps on a fall, and at slow by 13 to 74 ps and 108 to 209 ps. eg_c2rs_1 gains least on a fall, since its fall passes the same two gates as the kit's, and eg_c2wk_2 most on a rise, since its inverter is twice as strong into the same load. The kit's fall passes through an O21AI, whose rising output has two P devices in series. eg_c2sym_1 is the fastest and the smallest, since its chains need no separate feedback network. The weak-feedback element is the slowest on a falling output, because its stacks fight the keeper. B of eg_c2asym_1 loads its driver least, 2.7 fF, and the inputs of eg_c2wk_1 and eg_c2sym_1 and A of eg_c2asym_1 take 4.6 to 5.2 fF, where the feedback devices of eg_c2_1 and eg_c2rst_1 bring theirs to 7.3 to 8.1 fF. The footer of eg_c2rst_1 adds about 11 ps to its rise over eg_c2_1, and a low RESET_B clears Y in 262 ps (typ) through the 0.50 um reset pull-up. In eg_c2asym_1 only A can lower Y, and B has no arc on its fall.
 
 The internal energy of Y at the same point, in reports/liberty_summary.md from the same run, is 4.1 to 13.4 fJ on a rise and 13.7 to 26.5 fJ on a fall at typ, the largest over the `when` conditions of each input. eg_c2rs_1 takes the most on a rise, for its doubled output gate, and eg_c2wk_2 the most on a fall, for its keeper fight and its larger inverter. The kit's inverter and NAND take 1.7 to 4.2 fJ, since a C-element moves YB, its stacks and the output inverter on every edge. At the heaviest grid point (2.51 ns input slew, 300 fF) the energy grows, most in eg_c2wk_1, whose stacks fight the keeper for as long as the slow input edge lasts: 108.6 fJ on a falling Y at typ. Each energy is what VDD gives over the window less the leakage of the state that the edge leaves and, on a rise, less the charge that the load takes. The Liberty before these rules took the supply current at the end of the window as the leakage and C V squared for the load, which at the slow corner put the rise energy of eg_c2sym_1 at 2.9 fJ with an 18.6 ps slew into 300 fF, against 3.8 fJ now. tests/test_char_session.py compares the slowest slew and largest load of eg_c2sym_1 with a window 50 ns longer.
 
@@ -170,7 +205,7 @@ The study's starting keeper (1.2/0.13 um) again does not let Y fall at the slow,
 
 ## Contention and hold
 
-The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. contention_c2wk_2.sp does the same for eg_c2wk_2 into six loads. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, and eg_c2rst_1 with RESET_B high) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml` on this machine at commit e56bc73 with the committed views (the rows of the first five cells read the same as before).
+The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. contention_c2wk_2.sp does the same for eg_c2wk_2 into six loads. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, eg_c2rst_1 with RESET_B high, and eg_c3_1 in each of its six mixed states) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml` on this machine at commit e56bc73 with the committed views, and for eg_c3_1 at 2a1a907 (the rows of the earlier cells read the same in both runs).
 
 | row | worst figure | at | limit |
 |---|---|---|---|
@@ -185,15 +220,16 @@ The specification's benches in benches/ run on the extracted netlists at the loc
 | contention_c2wk_2_fall | 200.0 ps | slow, -40 C | 400 ps |
 | hold_c2wk_2_high, _low | 0.77%, 2.03% | fs, slow, 150 C | 10% |
 | hold_c2rs_1_high, _low | 3.10%, 1.45% | typ, sf, 150 C | 10% |
+| hold_c3_1_high, _low | 2.51%, 1.87% | fs, sf, 150 C | 10% |
 
 The keeper of eg_c2wk_1 loses its fight with 221 ps of margin on a falling Y, and that of eg_c2wk_2 with 200 ps into its six loads. Every cell holds its output within 3.2% of vdd. eg_c2rs_1 droops most, 3.10% with Y held high at typ. Its output NAND has inner nodes y1 and y2 under the S devices, which are cut off while S is low, and when an input falls S turns those devices on and Y shares its charge with y1 and y2. That is our reading of the figure, since the bench does not measure y1 and y2. A hand estimate of leakage alone gives about a fifth of the eg_c2wk_1 figure (a listed miss in tests/test_benches.py), so most of the droop comes at the parting edge itself. With the keeper cut from YB (the fault keeper_cut_design) Y droops by nearly 100% at four corners.
 
-The rows judge contention at -40 C and hold at 150 C. reports/temps.md, written by `make temps`, runs every bench at every corner from -40 to 150 C in 10 C steps. In the run of commit e56bc73 (900 runs), the falling contention delay of eg_c2wk_1, the binding one, is worst at -40 C as the rows assume, while the rising delay grows slightly with temperature, to 140 ps at the slow corner at 150 C. Both contention delays of eg_c2wk_2 are worst at -40 C, 143.7 ps rising and 200.0 ps falling at the slow corner. The hold droops peak at various temperatures, since they come mostly from the parting edge. Among the first five cells the largest is 1.67% of vdd (eg_c2asym_1 holding low, slow corner, 10 C). eg_c2wk_2 droops by at most 2.04% (holding low, slow corner, 130 C), and eg_c2rs_1 by at most 3.13% (holding high, typ, 130 C) and 1.76% holding low (fs, -40 C).
+The rows judge contention at -40 C and hold at 150 C. reports/temps.md, written by `make temps`, runs every bench at every corner from -40 to 150 C in 10 C steps. In the run of commit 2a1a907 (1000 runs), the falling contention delay of eg_c2wk_1, the binding one, is worst at -40 C as the rows assume, while the rising delay grows slightly with temperature, to 140 ps at the slow corner at 150 C. Both contention delays of eg_c2wk_2 are worst at -40 C, 143.7 ps rising and 200.0 ps falling at the slow corner. The hold droops peak at various temperatures, since they come mostly from the parting edge. Among the first five cells the largest is 1.67% of vdd (eg_c2asym_1 holding low, slow corner, 10 C). eg_c2wk_2 droops by at most 2.04% (holding low, slow corner, 130 C), eg_c2rs_1 by at most 3.13% (holding high, typ, 130 C) and 1.76% holding low (fs, -40 C), and eg_c3_1 by at most 2.59% (holding high, fs, 50 C) and 1.87% holding low (sf, 150 C).
 
 
 ## Layout
 
-All seven cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of eg_c2wk_1, eg_c2_1 and eg_c2rst_1 uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
+All eight cells are drawn with klayout.db by egrv/layout/columns.py and the plans in egrv/cells/. N devices lie between y = 0.70 and 1.44 um, P devices between 2.06 and 3.18 um, and gate contacts sit in the channel at y = 1.75 um. The stack of eg_c2wk_1, eg_c2_1 and eg_c2rst_1 uses the gate order B A A B. Its two A gates are joined by a poly bridge in the channel, and its outer B gates meet on a Metal1 line just above the VSS rail. Y leaves the output inverter on that line from the N drain and on a second line from the P drain, and the gate of the keeper (eg_c2wk_1) or of the feedback Y devices (eg_c2_1 and eg_c2rst_1) joins the two across the channel. The YB line can then run along the channel from the stack to the far devices.
 
 In eg_c2_1 the feedback A and B gates lie beyond the output inverter, where every Metal1 path back to the pins crosses a supply strap or the Y and YB lines. Two Metal2 wires carry A and B from the pin pads to contacts above the P devices, and the LEF lists that Metal2 in the pins' ports. Both wires run in the upper half of the cell, so a router can leave Y's pin line on Metal2 upwards as well as downwards.
 
@@ -209,6 +245,8 @@ eg_c2wk_2 keeps eg_c2wk_1's stack and puts both inverter fingers and the keeper 
 
 eg_c2rs_1 is one island with no diffusion break, in the gate order A B | Q S S Q | Y A B, which a search of Euler paths over the set, latch and output gates found. The N strip carries S, s1, VSS, y1, Y, y2, VSS, q1, Q and q1 between the gates, and the P strip VDD, S, VDD, Y, VDD, Y, VDD, Q, q2 and VDD, so the set gate's VSS and VDD are shared with the output gate's first chain and the output gate's second chain with the latch gate. S runs on a Metal1 line over the top of the N strip from its drains to a pad on the first S gate, whose poly bridge reaches the second one. Q meets both Q gates on the line above the VSS rail, climbs between them to the line over the N strip, whose left part carries S, and runs on it to its drains. Y joins its three drains on a line over the foot of the P strip, which is the Y pin and reaches the latch gate's Y input. A runs on a third line across the P strip, and B on Metal2 from its pin pad to the second B gate. Where the A line crosses the P strip, the VDD columns keep their contacts above it and the other columns below it, so many columns have a single contact (four VDD columns, four P drains, both VSS columns and one q1 column). signoff extracts no resistance, so characterisation does not see the difference from the two or three contacts of a kit cell. The cell takes 11 sites.
 
+eg_c3_1 is one island with no diffusion break, in the gate order C B A | A B C | C B A for the chains, Y A B C for the feedback and then the output inverter's gate. The chains' N strip carries VSS, n2, n1, YB, n3, n4, VSS, n6, n5 and YB, so each VSS and YB column serves two chains and the inner nodes need no contact. The strips narrow to the feedback's 0.40 and 0.50 um for n7, VSS, n7 and VSS and widen again for the inverter's Y drain. The narrow feedback strips leave room for five lines between them (n7, YB, Y, B and p7). A poly bar under the first YB column joins the first two A gates, and the line above the VSS rail carries A on to the third and to the feedback's, with a Metal2 hop over the middle VSS strap. The B gates climb from the channel to a line across the P strip, which is the B pin. The first C gate holds the C pin pad, and Metal2 joins it to the bridged second and third C gates and to the feedback's. YB joins its drains on a line over the N strip and runs through the feedback to the inverter gate, and Y comes back above it, as the Y pin, to the feedback's Y gate. Several columns have a single contact, and signoff extracts no resistance. The cell takes 15 sites, with 0.03 um to spare.
+
 | cell | sites | size (um) | area (um2) |
 |---|---|---|---|
 | eg_c2wk_1 | 10 | 4.80 x 3.78 | 18.14 |
@@ -218,6 +256,7 @@ eg_c2rs_1 is one island with no diffusion break, in the gate order A B | Q S S Q
 | eg_c2asym_1 | 10 | 4.80 x 3.78 | 18.14 |
 | eg_c2rs_1 | 11 | 5.28 x 3.78 | 19.96 |
 | eg_c2wk_2 | 10 | 4.80 x 3.78 | 18.14 |
+| eg_c3_1 | 15 | 7.20 x 3.78 | 27.22 |
 | kit gates for one C-element: sg13g2_nand2_1, sg13g2_o21ai_1, sg13g2_nand2_1 | 13 | 6.24 x 3.78 | 23.59 |
 
 The kit-gate C-element is Y = NAND(NAND(A, B), O21AI(A, B, Y)), the gate-level form of the conventional element, with widths from the kit's LEF.

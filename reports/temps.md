@@ -2,7 +2,7 @@
 
 # Benches over temperature
 
-Every bench of signoff/egrv.toml ran at each of the 5 corners of the specification from -40 to 150 C in 10 C steps, on the netlists of `signoff extract`, with the kit's sg13g2_inv_1 as signoff extracts it. That is 900 ngspice runs, which took 4.9 minutes on 8 cores in the `make temps` run that wrote this file. The specification's rows judge only their own corners and temperatures; this table covers every combination. In each column the worst value is in bold.
+Every bench of signoff/egrv.toml ran at each of the 5 corners of the specification from -40 to 150 C in 10 C steps, on the netlists of `signoff extract`, with the kit's sg13g2_inv_1 as signoff extracts it. That is 1000 ngspice runs, which took 6.7 minutes on 8 cores in the `make temps` run that wrote this file. The specification's rows judge only their own corners and temperatures; this table covers every combination. In each column the worst value is in bold.
 
 ## contention_c2wk_1
 
@@ -471,6 +471,58 @@ Every bench of signoff/egrv.toml ran at each of the 5 corners of the specificati
 | 130 | 1.286 | 1.148 | 1.395 | 1.428 | 1.258 |
 | 140 | 1.318 | 1.165 | 1.409 | 1.438 | 1.274 |
 | 150 | **1.337** | **1.183** | **1.421** | 1.446 | 1.291 |
+
+## hold_c3_1
+
+### hold_c3_1_high (high_droop_pct, limit 10 %)
+
+| temp (C) | typ | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| -40 | 2.396 | 2.183 | 2.037 | 1.86 | 2.492 |
+| -30 | 2.41 | 2.207 | **2.038** | 1.879 | 2.517 |
+| -20 | 2.42 | 2.229 | 2.038 | 1.894 | 2.538 |
+| -10 | 2.426 | 2.247 | 2.036 | 1.908 | 2.554 |
+| 0 | 2.43 | 2.262 | 2.032 | 1.919 | 2.567 |
+| 10 | **2.43** | 2.273 | 2.027 | 1.928 | 2.577 |
+| 20 | 2.429 | 2.282 | 2.021 | 1.936 | 2.583 |
+| 30 | 2.425 | 2.289 | 2.015 | 1.942 | 2.587 |
+| 40 | 2.419 | 2.293 | 2.007 | 1.946 | **2.589** |
+| 50 | 2.412 | **2.294** | 1.999 | 1.949 | 2.589 |
+| 60 | 2.404 | 2.294 | 1.991 | 1.951 | 2.586 |
+| 70 | 2.394 | 2.291 | 1.982 | **1.952** | 2.582 |
+| 80 | 2.383 | 2.287 | 1.973 | 1.952 | 2.577 |
+| 90 | 2.372 | 2.281 | 1.964 | 1.952 | 2.571 |
+| 100 | 2.36 | 2.274 | 1.954 | 1.95 | 2.563 |
+| 110 | 2.347 | 2.265 | 1.944 | 1.947 | 2.554 |
+| 120 | 2.334 | 2.256 | 1.934 | 1.944 | 2.544 |
+| 130 | 2.321 | 2.245 | 1.924 | 1.94 | 2.534 |
+| 140 | 2.307 | 2.233 | 1.913 | 1.935 | 2.523 |
+| 150 | 2.293 | 2.221 | 1.903 | 1.93 | 2.511 |
+
+### hold_c3_1_low (low_droop_pct, limit 10 %)
+
+| temp (C) | typ | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| -40 | **1.626** | 1.493 | 1.384 | 1.564 | 1.324 |
+| -30 | 1.615 | **1.526** | 1.388 | 1.566 | 1.325 |
+| -20 | 1.602 | 1.523 | 1.393 | 1.57 | 1.329 |
+| -10 | 1.587 | 1.516 | 1.4 | 1.577 | 1.335 |
+| 0 | 1.569 | 1.507 | 1.407 | 1.586 | 1.343 |
+| 10 | 1.55 | 1.496 | 1.418 | 1.597 | 1.353 |
+| 20 | 1.513 | 1.484 | 1.458 | 1.61 | 1.364 |
+| 30 | 1.49 | 1.472 | 1.471 | 1.625 | 1.377 |
+| 40 | 1.465 | 1.459 | 1.484 | 1.641 | 1.392 |
+| 50 | 1.439 | 1.445 | 1.496 | 1.659 | 1.407 |
+| 60 | 1.454 | 1.429 | 1.509 | 1.677 | 1.424 |
+| 70 | 1.47 | 1.412 | 1.522 | 1.697 | 1.442 |
+| 80 | 1.486 | 1.395 | 1.535 | 1.717 | 1.46 |
+| 90 | 1.503 | 1.406 | 1.548 | 1.738 | 1.479 |
+| 100 | 1.52 | 1.422 | 1.56 | 1.76 | 1.5 |
+| 110 | 1.537 | 1.439 | 1.573 | 1.783 | 1.52 |
+| 120 | 1.554 | 1.457 | 1.585 | 1.806 | 1.541 |
+| 130 | 1.571 | 1.475 | 1.597 | 1.828 | 1.562 |
+| 140 | 1.587 | 1.493 | 1.609 | 1.849 | 1.583 |
+| 150 | 1.604 | 1.512 | **1.62** | **1.871** | **1.604** |
 
 ![contention_c2wk_1 against temperature](temps_contention_c2wk_1.png)
 
