@@ -54,3 +54,32 @@ def gate_widths(layout, top):
     """Width of every drawn gate in nm: the height of GatPoly over Activ, as all gates are vertical."""
     gates = region(layout, top, "GatPoly") & region(layout, top, "Activ")
     return sorted(gate.bbox().height() for gate in gates.each())
+
+
+# Switch-level view of a schematic
+
+def reaches(devices, levels, node, rail, conducting):
+    """Whether node reaches rail through the devices whose gate level turns them on."""
+    found, todo = {node}, [node]
+    while todo:
+        here = todo.pop()
+        if here in ("VDD", "VSS"):
+            continue
+        for device in devices:
+            if here in (device.drain, device.source) and conducting(levels[device.gate]):
+                there = device.source if here == device.drain else device.drain
+                if there not in found:
+                    found.add(there)
+                    todo.append(there)
+    return rail in found
+
+
+def driven(schematic, levels, node):
+    """Level that the networks drive on node, which exactly one of them must pull."""
+    devices = schematic.devices.values()
+    n = [device for device in devices if device.model == "sg13_lv_nmos"]
+    p = [device for device in devices if device.model == "sg13_lv_pmos"]
+    down = reaches(n, levels, node, "VSS", lambda level: level == 1)
+    up = reaches(p, levels, node, "VDD", lambda level: level == 0)
+    assert down != up, (node, levels)
+    return int(up)

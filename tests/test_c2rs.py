@@ -30,33 +30,6 @@ def drawn(folder, schematic_path=None):
 region, gate_widths, with_width = plan_cases.region, plan_cases.gate_widths, plan_cases.with_width
 
 
-def reaches(devices, levels, node, rail, conducting):
-    """Whether node reaches rail through the devices whose gate level turns them on."""
-    found, todo = {node}, [node]
-    while todo:
-        here = todo.pop()
-        if here in ("VDD", "VSS"):
-            continue
-        for device in devices:
-            if here in (device.drain, device.source) and conducting(levels[device.gate]):
-                there = device.source if here == device.drain else device.drain
-                if there not in found:
-                    found.add(there)
-                    todo.append(there)
-    return rail in found
-
-
-def driven(schematic, levels, node):
-    """Level that the networks drive on node, which exactly one of them must pull."""
-    devices = schematic.devices.values()
-    n = [device for device in devices if device.model == "sg13_lv_nmos"]
-    p = [device for device in devices if device.model == "sg13_lv_pmos"]
-    down = reaches(n, levels, node, "VSS", lambda level: level == 1)
-    up = reaches(p, levels, node, "VDD", lambda level: level == 0)
-    assert down != up, (node, levels)
-    return int(up)
-
-
 # Schematic
 
 
@@ -74,12 +47,12 @@ def test_networks_follow_the_function(a, b, y):
     """S = NAND(A, B) and Q = OAI21(A, B, Y) feed NAND(S, Q), which follows A and B when they agree and else holds."""
     schematic = read_schematic(SOURCE)
     levels = {"A": a, "B": b, "Y": y}
-    levels["S"] = driven(schematic, levels, "S")
-    levels["Q"] = driven(schematic, levels, "Q")
+    levels["S"] = plan_cases.driven(schematic, levels, "S")
+    levels["Q"] = plan_cases.driven(schematic, levels, "Q")
 
     assert levels["S"] == 1 - (a & b)
     assert levels["Q"] == 1 - ((a | b) & y)
-    assert driven(schematic, levels, "Y") == (a if a == b else y)
+    assert plan_cases.driven(schematic, levels, "Y") == (a if a == b else y)
 
 
 def test_plan_gates_match_the_schematic():

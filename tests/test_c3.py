@@ -15,33 +15,6 @@ SOURCE = plan_cases.source(CELL)
 TEMPLATE = load_template()
 
 
-def reaches(devices, levels, node, rail, conducting):
-    """Whether node reaches rail through the devices whose gate level turns them on."""
-    found, todo = {node}, [node]
-    while todo:
-        here = todo.pop()
-        if here in ("VDD", "VSS"):
-            continue
-        for device in devices:
-            if here in (device.drain, device.source) and conducting(levels[device.gate]):
-                there = device.source if here == device.drain else device.drain
-                if there not in found:
-                    found.add(there)
-                    todo.append(there)
-    return rail in found
-
-
-def driven(schematic, levels, node):
-    """Level that the networks drive on node, which exactly one of them must pull."""
-    devices = schematic.devices.values()
-    n = [device for device in devices if device.model == "sg13_lv_nmos"]
-    p = [device for device in devices if device.model == "sg13_lv_pmos"]
-    down = reaches(n, levels, node, "VSS", lambda level: level == 1)
-    up = reaches(p, levels, node, "VDD", lambda level: level == 0)
-    assert down != up, (node, levels)
-    return int(up)
-
-
 def udp_next(table, values, state):
     """Next state that a UDP table gives for 0/1 inputs and state; every row that matches must agree."""
     found = set()
@@ -74,10 +47,10 @@ def test_networks_follow_the_function(a, b, c, y):
     """YB = not (ABC + Y(A+B+C)) and the inverter's Y follows the inputs when they agree and else holds."""
     schematic = read_schematic(SOURCE)
     levels = {"A": a, "B": b, "C": c, "Y": y}
-    levels["YB"] = driven(schematic, levels, "YB")
+    levels["YB"] = plan_cases.driven(schematic, levels, "YB")
 
     assert levels["YB"] == 1 - ((a & b & c) | (y & (a | b | c)))
-    assert driven(schematic, levels, "Y") == (a if a == b == c else y)
+    assert plan_cases.driven(schematic, levels, "Y") == (a if a == b == c else y)
 
 
 def test_plan_gates_match_the_schematic():
