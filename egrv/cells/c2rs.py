@@ -1,8 +1,8 @@
 """Layout plan of eg_c2rs_1, the RS-latch C-element Y = NAND(NAND(A, B), OAI21(A, B, Y))."""
 
 from egrv.cells.celement import PINS
-from egrv.cells.common import (Row, gate_contact, gate_length, gate_poly, low_line, metal2_path, new_cell, pad_reach,
-                               pad_size, strap, strip_width, via_pad)
+from egrv.cells.common import (Row, gate_contact, gate_length, gate_poly, holds_contact, low_line, metal2_path,
+                               new_cell, pad_reach, pad_size, poly_pad_half, strap, strip_width, via_pad)
 from egrv.layout.columns import Island
 from egrv.layout.rules import rules
 
@@ -45,13 +45,6 @@ class Tracks:
         self.n_over = (round(row.low_line[1] + r.metal1_space + r.metal1_endcap - r.contact_in_activ, 4), n_strip[1])
 
 
-def fits(cell_name, rows, what):
-    """Fail unless a band of a strip holds a contact."""
-    r = rules()
-    if rows[1] - rows[0] < r.contact + 2 * r.contact_in_activ - 1e-9:
-        raise ValueError(f"{cell_name}: the {what} leaves no room for a contact between the wires that cross it")
-
-
 def draw(schematic, row=None):
     """One island in the gate order A B | Q S S Q | Y A B, with no diffusion break.
 
@@ -72,12 +65,12 @@ def draw(schematic, row=None):
              "p_low": island.with_rows(p=tracks.p_low), "p_high": island.with_rows(p=tracks.p_high)}
     for name, view in views.items():
         side = name[0]
-        fits(schematic.cell, view.rows[side], f"{name.replace('_', ' ')} band of the {side.upper()} strip")
+        holds_contact(schematic.cell, view.rows[side], f"{name.replace('_', ' ')} band of the {side.upper()} strip")
 
     cell = new_cell(schematic.cell, island.right, row)
     island.draw(cell)
     for name in GATES:
-        gate_poly(cell, island, name, low=row.low_track - pad_half() if name in ("g3", "g6") else None)
+        gate_poly(cell, island, name, low=row.low_track - poly_pad_half() if name in ("g3", "g6") else None)
     pads = channel_pads(island)
 
     draw_supplies(cell, island, views, tracks, row)
@@ -88,12 +81,6 @@ def draw(schematic, row=None):
     draw_a(cell, tracks, pads, row)
     draw_b(cell, island, tracks, pads, row)
     return cell
-
-
-def pad_half():
-    """Half the side of a gate contact's poly pad."""
-    r = rules()
-    return r.contact / 2 + r.contact_in_poly
 
 
 def place(island, length):
@@ -110,14 +97,14 @@ def place(island, length):
 
     # g4 clears g3's low pad
     island.q_left = round(island["d2"].x1 + r.metal1_space + pad_reach(), 4)
-    least = round(island.q_left + pad_half() + r.poly_space - island["d3"].x1, 4)
+    least = round(island.q_left + poly_pad_half() + r.poly_space - island["d3"].x1, 4)
     island.gate("g4", length["g4"], "S", before=max(r.contact_to_gate, least))
     island.contact("d4")
     island.gate("g5", length["g5"], "S")
     island.contact("d5")
 
     # g6's low pad, a Metal1 space left of d6, clears g5
-    offset = round(r.contact_to_gate - r.metal1_space - pad_reach() - pad_half(), 4)
+    offset = round(r.contact_to_gate - r.metal1_space - pad_reach() - poly_pad_half(), 4)
     least = round(island["g5"].x1 + r.poly_space - offset - length["g6"] - island["d5"].x1, 4)
     island.gate("g6", length["g6"], "Q", before=max(r.contact_to_gate, least))
     island.contact("d6")
@@ -140,7 +127,7 @@ def channel_pads(island):
     pads = {"g1": d1.x0 - r.metal1_space - wide, "g2": d1.x1 + r.metal1_space + wide,
             "g4": d4.x0 - r.metal1_space - plain, "g7": d7.x0 - r.metal1_space - plain,
             "g8": d7.x1 + r.metal1_space + plain}
-    pads["g9"] = max(island["g9"].centre, pads["g8"] + 2 * pad_half() + r.poly_space,
+    pads["g9"] = max(island["g9"].centre, pads["g8"] + 2 * poly_pad_half() + r.poly_space,
                      pads["g8"] + plain + r.metal1_space + wide)
     return {name: round(x, 4) for name, x in pads.items()}
 
@@ -174,7 +161,8 @@ def draw_s(cell, island, views, tracks, pads, row):
     cell.box("Metal1", x - r.contact / 2, tracks.n_line[0], x + r.contact / 2, tracks.pad[1])
 
     # bridge under d4's Y strap
-    cell.box("GatPoly", x - pad_half(), row.channel - pad_half(), island["g5"].x1, row.channel + pad_half())
+    half = poly_pad_half()
+    cell.box("GatPoly", x - half, row.channel - half, island["g5"].x1, row.channel + half)
 
 
 def draw_q(cell, island, views, tracks, row):

@@ -2,8 +2,8 @@
 
 import math
 
-from egrv.cells.common import (Row, gate_length, gate_poly, metal2_path, new_cell, pad_reach, pad_size, strap,
-                               strip_width, via_pad)
+from egrv.cells.common import (Row, gate_contact, gate_length, gate_poly, holds_contact, metal2_path, new_cell,
+                               pad_reach, pad_size, poly_pad_half, strap, strip_width, via_pad)
 from egrv.layout.columns import Island, snap
 from egrv.layout.rules import rules
 
@@ -25,12 +25,6 @@ P_CHAINS = tuple(p for _, p, _ in CHAIN_GATES.values())
 N_FEEDBACK = tuple(n for n, _, _ in FEEDBACK_GATES.values())
 P_FEEDBACK = tuple(p for _, p, _ in FEEDBACK_GATES.values())
 P_INVERTER = ("XPO",)
-
-
-def pad_half():
-    """Half the side of a gate contact's poly pad."""
-    r = rules()
-    return r.contact / 2 + r.contact_in_poly
 
 
 def line_above(top):
@@ -104,13 +98,6 @@ class Tracks:
         self.inverter_vdd = band(self.p_inverter, low=self.y_line[1])
 
 
-def fits(cell_name, rows, what):
-    """Fail unless a band of a strip holds a contact."""
-    r = rules()
-    if rows[1] - rows[0] < r.contact + 2 * r.contact_in_activ - 1e-9:
-        raise ValueError(f"{cell_name}: the {what} leaves no room for a contact between the wires that cross it")
-
-
 def draw(schematic, row=None):
     """One island with no diffusion break, in the gate order C B A | A B C | C B A | Y A B C | YB.
 
@@ -129,14 +116,14 @@ def draw(schematic, row=None):
     length = {name: gate_length(schematic, n, p) for name, (n, p, _) in GATES.items()}
     tracks = Tracks(row, widths)
     for name in ("vss", "yb_n", "vdd", "first_vdd", "n7", "feedback_vdd", "inverter_vss", "inverter_vdd"):
-        fits(schematic.cell, getattr(tracks, name), f"{name.replace('_', ' ')} band")
+        holds_contact(schematic.cell, getattr(tracks, name), f"{name.replace('_', ' ')} band")
 
     island = Island(row.margin, {"n": tracks.n_wide, "p": tracks.p_chains})
     place(island, length)
 
     cell = new_cell(schematic.cell, island.right, row)
     draw_strips(cell, island, tracks)
-    low = row.low_track - pad_half()
+    low = row.low_track - poly_pad_half()
     for name in CHAIN_GATES:
         gate_poly(cell, island, name, low=low if name in ("g3", "g4", "g9") else None)
     feedback = island.with_rows(n=tracks.n_feedback, p=tracks.p_feedback)
@@ -164,7 +151,7 @@ def place(island, length):
     step = round(r.contact_in_activ + r.poly_to_activ, 4)
     island.contact("d0")
     for gates, contact in ((("g1", "g2", "g3"), "d1"), (("g4", "g5", "g6"), "d2"), (("g7", "g8", "g9"), "d3")):
-        spread = round(r.poly_space + pad_half() - length[gates[1]] / 2, 4)
+        spread = round(r.poly_space + poly_pad_half() - length[gates[1]] / 2, 4)
         for index, gate in enumerate(gates):
             if index:
                 island.bare(f"b{gate[1:]}", spread)
@@ -231,7 +218,7 @@ def draw_yb(cell, island, tracks):
 
     x, y = round(island["d5"].x0 - r.metal1_space - pad_reach(), 4), tracks.inverter_contact
     cell.poly_contact(x, y)
-    cell.box("GatPoly", x, y - pad_half(), island["gi"].x1, y + pad_half())
+    cell.box("GatPoly", x, y - poly_pad_half(), island["gi"].x1, y + poly_pad_half())
     cell.box("Metal1", x - pad_reach(), y - r.contact / 2, x + pad_reach(), y + r.contact / 2)
     cell.box("Metal1", d3.x0, tracks.yb_feedback[0], x + pad_reach(), tracks.yb_feedback[1])
 
@@ -251,7 +238,7 @@ def draw_y(cell, island, tracks):
     x = round(d3.x1 + r.metal1_space + pad_reach(), 4)
     y = round((tracks.y_line[0] + tracks.y_line[1]) / 2, 4)
     cell.poly_contact(x, y)
-    cell.box("GatPoly", island["fy"].x0, y - pad_half(), x, y + pad_half())
+    cell.box("GatPoly", island["fy"].x0, y - poly_pad_half(), x, y + poly_pad_half())
     cell.pin("Y", x - pad_reach(), tracks.y_line[0], d5.x1, tracks.y_line[1])
 
 
@@ -265,13 +252,6 @@ def draw_feedback_nodes(cell, island, tracks):
     cell.box("Metal1", f1.x0, tracks.p7_line[0], f3.x1, tracks.p7_line[1])
 
 
-def low_contact(cell, x, row):
-    """A gate contact on the low track under a short Metal1 pad, its end caps along x."""
-    r = rules()
-    cell.poly_contact(x, row.low_track)
-    cell.box("Metal1", x - pad_reach(), row.low_track - r.contact / 2, x + pad_reach(), row.low_track + r.contact / 2)
-
-
 def draw_a(cell, island, tracks, row):
     """A: a poly bar under d1 joins A1 and A2, and the low line runs from its pad past A3 to the feedback's A gate.
 
@@ -281,12 +261,12 @@ def draw_a(cell, island, tracks, row):
     """
     r = rules()
     g3, g4, g9, d1, d2 = (island[name] for name in ("g3", "g4", "g9", "d1", "d2"))
-    cell.box("GatPoly", g3.x0, row.low_track - pad_half(), g4.x1, row.low_track + pad_half())
-    low_contact(cell, d1.centre, row)
-    low_contact(cell, g9.centre, row)
+    cell.box("GatPoly", g3.x0, row.low_track - poly_pad_half(), g4.x1, row.low_track + poly_pad_half())
+    gate_contact(cell, d1.centre, row.low_track)
+    gate_contact(cell, g9.centre, row.low_track)
     x_fa = round(island["f2"].x0 - r.metal1_space - pad_reach(), 4)
-    cell.box("GatPoly", x_fa, row.low_track - pad_half(), island["fa"].x1, row.low_track + pad_half())
-    low_contact(cell, x_fa, row)
+    cell.box("GatPoly", x_fa, row.low_track - poly_pad_half(), island["fa"].x1, row.low_track + poly_pad_half())
+    gate_contact(cell, x_fa, row.low_track)
 
     # hop over d2
     half = round(r.via1 / 2 + r.via1_end, 4)
@@ -337,13 +317,13 @@ def draw_c(cell, island, tracks, row):
     y = round((tracks.c_pad[0] + tracks.c_pad[1]) / 2, 4)
 
     # C1's pad keeps a poly space from B1's, so it leans over d0
-    x_c1 = min(g1.centre, round(island["g2"].centre - 2 * pad_half() - r.poly_space, 4))
+    x_c1 = min(g1.centre, round(island["g2"].centre - 2 * poly_pad_half() - r.poly_space, 4))
     cell.poly_contact(x_c1, row.channel)
-    cell.box("GatPoly", x_c1, row.channel - pad_half(), g1.x1, row.channel + pad_half())
+    cell.box("GatPoly", x_c1, row.channel - poly_pad_half(), g1.x1, row.channel + poly_pad_half())
     cell.pin("C", x_c1 - half_width, tracks.c_pad[0], x_c1 + half_width, tracks.c_pad[1])
 
     # bridge
-    cell.box("GatPoly", g6.x0, row.channel - pad_half(), g7.x1, row.channel + pad_half())
+    cell.box("GatPoly", g6.x0, row.channel - poly_pad_half(), g7.x1, row.channel + poly_pad_half())
     cell.poly_contact(d2.centre, row.channel)
     cell.box("Metal1", d2.centre - half_width, tracks.c_pad[0], d2.centre + half_width, tracks.c_pad[1])
     for x in (x_c1, d2.centre):
@@ -352,7 +332,7 @@ def draw_c(cell, island, tracks, row):
     # feedback gate, its pad wide enough for the Metal1 area rule
     x_fc = round(island["f4"].x0 - r.metal1_space - pad_reach(), 4)
     cell.poly_contact(x_fc, row.low_track)
-    cell.box("GatPoly", x_fc, row.low_track - pad_half(), island["fc"].x1, row.low_track + pad_half())
+    cell.box("GatPoly", x_fc, row.low_track - poly_pad_half(), island["fc"].x1, row.low_track + poly_pad_half())
     pad_right = round(x_fc + pad_reach(), 4)
     pad_left = round(pad_right - math.ceil(r.metal1_area / tracks.pin / r.grid - 1e-9) * r.grid, 4)
     cell.box("Metal1", pad_left, tracks.low_pad[0], pad_right, tracks.low_pad[1])

@@ -122,6 +122,19 @@ def pad_reach():
     return r.contact / 2 + r.metal1_endcap
 
 
+def poly_pad_half():
+    """Half the side of a gate contact's poly pad."""
+    r = rules()
+    return r.contact / 2 + r.contact_in_poly
+
+
+def holds_contact(cell_name, rows, what):
+    """Fail unless a band of a strip holds a contact."""
+    r = rules()
+    if rows[1] - rows[0] < r.contact + 2 * r.contact_in_activ - 1e-9:
+        raise ValueError(f"{cell_name}: the {what} leaves no room for a contact between the wires that cross it")
+
+
 def clear_of_pad(length):
     """Space from a strap to a gate whose contact Metal1 must stay clear of that strap."""
     return round(rules().metal1_space + pad_reach() - length / 2, 4)

@@ -58,9 +58,19 @@ def kit_timing(library, cell, related, output, kind):
     raise SpecifyError(f"{cell} has no {kind} table from {related} to {output}")
 
 
+def cell_group(library, name):
+    found = [group for group in library.get_groups("cell") if name_of(group) == name]
+    if not found:
+        raise SpecifyError(f"the library has no cell {name}")
+    return found[0]
+
+
+def pin_capacitance(cell, pin):
+    return float(next(entry for entry in cell.get_groups("pin") if name_of(entry) == pin)["capacitance"])
+
+
 def kit_pin_capacitance(library, cell, pin):
-    group = next(group for group in library.get_groups("cell") if name_of(group) == cell)
-    return float(next(entry for entry in group.get_groups("pin") if name_of(entry) == pin)["capacitance"])
+    return pin_capacitance(cell_group(library, cell), pin)
 
 
 def kit_gate_c_element(library):
@@ -84,17 +94,6 @@ def kit_gate_c_element(library):
             slew = interpolate(kit_timing(library, cell, related, "Y", transition), slew, stage_load)
         found[edge] = delay
     return found["rise"], found["fall"]
-
-
-def cell_group(library, name):
-    found = [group for group in library.get_groups("cell") if name_of(group) == name]
-    if not found:
-        raise SpecifyError(f"the library has no cell {name}")
-    return found[0]
-
-
-def pin_capacitance(cell, pin):
-    return float(next(entry for entry in cell.get_groups("pin") if name_of(entry) == pin)["capacitance"])
 
 
 def slowest_arc(cell, related, edge, slew, load):
@@ -132,9 +131,10 @@ def two_in_series(library):
 
 def three_input_lines(library):
     """The comparison of eg_c3_1 with two eg_c2_1 in series, or nothing while the library lacks eg_c3_1."""
-    if not any(name_of(group) == THREE_INPUT for group in library.get_groups("cell")):
+    three = next((group for group in library.get_groups("cell") if name_of(group) == THREE_INPUT), None)
+    if three is None:
         return []
-    three, two = cell_group(library, THREE_INPUT), cell_group(library, TWO_INPUT)
+    two = cell_group(library, TWO_INPUT)
     ours = slowest_edges(cell_rows(three))
     pair = two_in_series(library)
     caps = lambda values: ", ".join(f"{pin} {value * 1000:.2f}" for pin, value in values)
