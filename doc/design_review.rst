@@ -267,3 +267,23 @@ on our Liberty and found the fault in row f6, which is mended.
      - Only a pin that the cell names as asynchronous (RESET_B) carries clear or preset arcs. A forced arc from any other pin is combinational with no condition.
      - tests/test_char_arcs.py asks OpenSTA, as it comes, for a path through every data arc of both committed Liberty files, and a copy with the forced arc of eg_c2asym_1 typed ``clear`` loses that path. The fault data_arc_clear plants the old rule, and the plan test of the same file catches it.
      - Built.
+
+Faults found in the built library
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 25 27 20 15
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - state
+   * - r1
+     - serious
+     - RESET_B's recovery and min_pulse_width were taken with 1 fF on Y, so heavier loads lost the reset.
+     - Each entry is the largest over Y's loads up to max_capacitance.
+     - tests/test_c2rst_constraints.py
+     - Built.

@@ -287,18 +287,8 @@ def table(results):
                      for name, outcome in results.items())
 
 
-# Listed as miss:liberty:eg_c2rst_1_reset_constraints in signoff/pending
-MISS = ("egrv char takes the recovery and min_pulse_width of RESET_B with 1 fF on Y, and a heavier Y "
-        "needs a longer pulse and an earlier release")
-FAILING = {("typ", INVERTERS), ("typ", "1 fF"), ("typ", "23.4 fF"), ("typ", "300 fF"), ("slow", INVERTERS),
-           ("slow", "23.4 fF"), ("slow", "300 fF")}
-POINTS = [pytest.param(corner, load, id=f"{corner}-{load}",
-                       marks=[pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)]
-                       if (corner, load) in FAILING else [])
-          for corner in LIBERTIES for load in LOADS]
-
-
-@pytest.mark.parametrize("corner, load", POINTS)
+@pytest.mark.parametrize("load", LOADS)
+@pytest.mark.parametrize("corner", LIBERTIES)
 def test_reset_works_at_its_liberty_constraints(outcomes, corner, load):
     """A pulse of the min_pulse_width clears Y, and a release at the recovery before A or B falls
     leaves Y high, each with its delay pushed out by at most 10%."""

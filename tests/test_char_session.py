@@ -10,8 +10,8 @@ from egrv.char.characterise import (CharError, delay_runs, netlist_ports, power_
                                     simulate, switching_energy)
 from egrv.char.plan import LOADS_PF, SLEWS_NS, plan_cell
 from egrv.char.run import load_corner
-from egrv.char.session import settle_time
-from egrv.ngspice import NgspiceError
+from egrv.char.session import Measure, Run, settle_time
+from egrv.ngspice import NgspiceError, read_echoed, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "char"
@@ -212,3 +212,44 @@ def test_three_input_held_states_keep_their_output(tmp_path):
     for run in runs:
         level = values[run.key]["y"] / corner.vdd
         assert level == pytest.approx(run.start_level, abs=0.01), run.key
+
+
+# Last crossing of a constraint run
+
+VDD = 1.2
+
+
+def crossing_value(tmp_path, points, step):
+    """The crossing measure of a run whose output follows the PWL `points` (ns, V), sampled with
+    time steps of at most `step` (ns)."""
+    run = Run(key=("crossing",), path=(), events=(), load=0.0)
+    run.start, run.stop = 0.5e-9, 10e-9
+    lines = ["* crossing measure", f"vy y 0 pwl({' '.join(f'{time}n {volts}' for time, volts in points)})",
+             "r1 y 0 1k", ".control", f"tran 1p {run.stop:.9g} 0 {step}n"]
+    lines += Measure("cross", "crossing", "Y").transient(run, VDD, "r0_cross")
+    lines += ['echo "egrv 0 cross $&r0_cross"', "quit", ".endc", ".end", ""]
+    text = run_deck(tmp_path, "\n".join(lines), "crossing.sp")
+    return read_echoed(text, [(0, "cross")])[(0, "cross")]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossing_is_interpolated_between_coarse_steps(tmp_path, rising):
+    """A ramp through 50% at 2.25 ns, sampled every 1 ns, where an integral of the time above
+    50% would be off by up to half a step."""
+    low, high = (0.0, VDD) if rising else (VDD, 0.0)
+    value = crossing_value(tmp_path, [(0, low), (2, low), (2.5, high), (10, high)], 1)
+
+    assert value == pytest.approx(2.25e-9, abs=1e-12)
+
+
+def test_crossing_takes_the_last_of_several(tmp_path):
+    value = crossing_value(tmp_path, [(0, 0), (2, 0), (2.5, VDD), (4, VDD), (4.5, 0), (6, 0), (6.5, VDD), (10, VDD)], 1)
+
+    assert value == pytest.approx(6.25e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("level", [0.49, 0.51], ids=["just below", "just above"])
+def test_output_on_one_side_gives_no_crossing(tmp_path, level):
+    value = crossing_value(tmp_path, [(0, level * VDD), (10, level * VDD)], 1)
+
+    assert value == -1

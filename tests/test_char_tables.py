@@ -260,10 +260,8 @@ def judged_run():
 
 def crossing_values(run, expect, delay, end=None):
     """Values of a run whose output crosses 50% towards `expect` at `delay` after the origin."""
-    beyond = run.stop - run.origin - delay
-    above = beyond if expect else (run.stop - run.start) - beyond
     level = expect * VDD if end is None else end
-    return {"end": level, "above": above, "high": level, "low": level}
+    return {"end": level, "cross": run.origin + delay, "high": level, "low": level}
 
 
 REFERENCE = 100e-12
@@ -311,15 +309,17 @@ def test_end_level_limit(kind, expect, off, passes):
     assert (found is not None and found <= 0) == passes
 
 
-# Largest value over the races of a constraint entry
+# Largest value over the races and loads of a constraint entry
 
 SHORT_PATH = ((1, 1, 0),)
 LONG_PATH = ((1, 1, 1), (1, 1, 0))
 # Each limit lies inside every bracket; a pulse bracket starts at a quarter of the slowest ramp (1.04 ns).
 LIMITS = {SHORT_PATH: 0.3e-9, LONG_PATH: 0.6e-9,
           ((1, 1, 1), (0, 1, 1)): 1.2e-9, ((1, 1, 1), (1, 0, 1)): 1.4e-9}
-# ten halvings of the widest bracket (slowest slews) leave about 18 ps
-RESOLUTION = 20e-12
+# added to every limit at the load that is made the slower one
+SLOWER_LOAD = 0.1e-9
+# ten halvings of the widest bracket (slowest slews, 0.3 pF) leave about 24 ps
+RESOLUTION = 25e-12
 
 
 def race_gap(kind, entry, run):
@@ -329,8 +329,9 @@ def race_gap(kind, entry, run):
     return next(event.time for event in run.events if event.pin == pin)
 
 
-def limit_simulator(plan):
-    """A stand-in for simulate(): a race passes from its path's limit on, and fails by its end level below it."""
+def limit_simulator(plan, slower_load):
+    """A stand-in for simulate(): a race passes from its path's limit on, and fails by its end level
+    below it. The limit is SLOWER_LOAD later at the load `slower_load` (pF)."""
     searches = constraint_searches(plan)
 
     def simulate(cell, ports, netlist, corner, runs, folder):
@@ -339,16 +340,20 @@ def limit_simulator(plan):
         for run in runs:
             place(run, slots)
             number, tag = run.key
-            kind, _, entry, _, _, _, path, expect, _, _ = searches[number]
-            passes = tag == "reference" or race_gap(kind, entry, run) >= LIMITS[path]
+            kind, _, entry, _, _, _, path, expect, _, _, load = searches[number]
+            assert run.load == load
+            limit = LIMITS[path] + (SLOWER_LOAD if math.isclose(load, slower_load * 1e-12) else 0.0)
+            passes = tag == "reference" or race_gap(kind, entry, run) >= limit
             values[run.key] = crossing_values(run, expect if passes else 1 - expect, REFERENCE)
         return values
 
     return simulate
 
 
+@pytest.mark.parametrize("slower_load", [LOADS_PF[0], LOADS_PF[3], LOADS_PF[-1]],
+                         ids=["lightest slower", "middle slower", "heaviest slower"])
 @pytest.mark.parametrize("reverse", [False, True], ids=["given order", "reversed"])
-def test_constraint_keeps_largest_race(monkeypatch, tmp_path, reverse):
+def test_constraint_keeps_largest_race_and_load(monkeypatch, tmp_path, reverse, slower_load):
     plan = reset_plan()
     for entry in plan.constraints:
         assert entry.races == [(SHORT_PATH, entry.races[0][1])]
@@ -360,14 +365,36 @@ def test_constraint_keeps_largest_race(monkeypatch, tmp_path, reverse):
             entry.races.reverse()
         for entry in plan.pulses:
             entry.starts.reverse()
-    monkeypatch.setattr(characterise, "simulate", limit_simulator(plan))
+    monkeypatch.setattr(characterise, "simulate", limit_simulator(plan, slower_load))
 
     states = search_constraints("eg_c2rst_1", PORTS, plan, tmp_path / "unused.spice", CORNER, tmp_path)
     result = constraint_tables(CellResult("eg_c2rst_1", plan, PORTS), states)
 
+    # recovery and removal are searched at the ends of the load axis only
+    release_slower = SLOWER_LOAD if slower_load in (LOADS_PF[0], LOADS_PF[-1]) else 0.0
     for entry, table in zip(plan.constraints, result.constraints.values()):
-        largest = max(LIMITS[path] for path, _ in entry.races)
+        largest = max(LIMITS[path] for path, _ in entry.races) + release_slower
         assert np.all(table >= largest) and np.all(table < largest + RESOLUTION), (entry.kind, entry.related, table)
     for entry, table in zip(plan.pulses, result.pulses.values()):
-        largest = max(LIMITS[path] for path, _ in entry.starts)
+        largest = max(LIMITS[path] for path, _ in entry.starts) + SLOWER_LOAD
         assert np.all(table >= largest) and np.all(table < largest + RESOLUTION), table
+
+
+def test_constraint_search_loads():
+    """Recovery and removal at both ends of the load axis, pulses at every load."""
+    plan = reset_plan()
+    searches = constraint_searches(plan)
+    releases = {search[-1] for search in searches if search[0] != "pulse"}
+    pulses = {search[-1] for search in searches if search[0] == "pulse"}
+
+    assert releases == {LOADS_PF[0] * 1e-12, LOADS_PF[-1] * 1e-12}
+    assert pulses == {load * 1e-12 for load in LOADS_PF}
+
+
+def test_output_that_does_not_cross_fails():
+    run = judged_run()
+    values = crossing_values(run, 1, REFERENCE)
+    values["cross"] = -1
+
+    with pytest.raises(CharError, match="does not cross 50%"):
+        shortfall("recovery", values, run, 1, REFERENCE, VDD)

@@ -9,8 +9,8 @@ import numpy as np
 from egrv.char.cells import LOGIC
 from egrv.char.energy import TraceError, internal_energy, read_trace
 from egrv.char.function import State
-from egrv.char.plan import (CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF, QUICK_SLEW_NS, SLEWS_NS,
-                            plan_cell)
+from egrv.char.plan import (CONSTRAINT_LOADS_PF, CONSTRAINT_SLEWS_NS, INPUT_POWER_SLEWS_NS, LOADS_PF,
+                            PULSE_LOADS_PF, QUICK_SLEW_NS, SLEWS_NS, plan_cell)
 from egrv.char.session import Event, Measure, Run, deck_text, node, place, trace_name
 from egrv.ngspice import NgspiceError, map_jobs, read_echoed, run_deck
 
@@ -28,6 +28,11 @@ OPTIONS = "noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 itl1=500"
 PUSH_OUT = 0.10
 GLITCH = 0.10
 SEARCH_ROUNDS = 10
+
+# The passing end of a search bracket lies this far past both ramps, and further for a heavier
+# load, since Y must swing before the new state latches.
+SEARCH_MARGIN = 1.5e-9
+SEARCH_OHMS = 20e3
 
 # No job of the pool may hold more than this share of a corner's runs, so that a corner spreads
 # over eight cores and no cell's session is left to run alone at the end.
@@ -344,21 +349,22 @@ def constraint_events(kind, entry, pin_slew, related_slew, gap):
     return (release, related) if gap is not None else (release,)
 
 
-def constraint_run(key, kind, entry, path, pin_slew, related_slew, gap, output, reference=False):
+def constraint_run(key, kind, entry, path, pin_slew, related_slew, load, gap, output, reference=False):
     if reference:
         # the output's own delay with the race left out, for push-out
         events = (Event(entry.pin, 0.0, pin_slew, entry.level if kind == "pulse" else 1),)
     else:
         events = constraint_events(kind, entry, pin_slew, related_slew, gap)
-    return Run(key=key, path=path, events=events, load=LOADS_PF[0] * PF,
-               measures=[Measure("end", "level", output), Measure("above", "above", output),
+    return Run(key=key, path=path, events=events, load=load,
+               measures=[Measure("end", "level", output), Measure("cross", "crossing", output),
                          Measure("high", "max", output), Measure("low", "min", output)])
 
 
-def crossing(values, run, expect):
-    """Time of the output's 50% crossing towards `expect`, from the run's origin (s)."""
-    beyond = values["above"] if expect else (run.stop - run.start) - values["above"]
-    return run.stop - beyond - run.origin
+def crossing(values, run):
+    """Time of the output's last 50% crossing, from the run's origin (s)."""
+    if values["cross"] < 0:
+        raise CharError(f"run {run.key}: the output does not cross 50% in its window")
+    return values["cross"] - run.origin
 
 
 def shortfall(kind, values, run, expect, reference, vdd):
@@ -372,7 +378,7 @@ def shortfall(kind, values, run, expect, reference, vdd):
     if kind == "removal":
         away = (values["high"] / vdd) if expect == 0 else (1 - values["low"] / vdd)
         return away - GLITCH
-    return crossing(values, run, expect) / reference - 1 - PUSH_OUT
+    return crossing(values, run) / reference - 1 - PUSH_OUT
 
 
 def next_gap(state):
@@ -401,17 +407,21 @@ def narrow(state, gap, found):
 
 
 def constraint_searches(plan):
-    """(kind, entry index, entry, i, j, race, path, expect) of every search."""
+    """(kind, entry index, entry, i, j, race, path, expect, pin slew, related slew, load) of every search."""
     searches = []
-    for number, entry in enumerate(plan.constraints):
-        for i, pin_slew in enumerate(CONSTRAINT_SLEWS_NS):
-            for j, related_slew in enumerate(CONSTRAINT_SLEWS_NS):
-                for race, (path, expect) in enumerate(entry.races):
-                    searches.append((entry.kind, number, entry, i, j, race, path, expect, pin_slew * NS, related_slew * NS))
-    for number, entry in enumerate(plan.pulses):
-        for i, pin_slew in enumerate(CONSTRAINT_SLEWS_NS):
-            for race, (path, expect) in enumerate(entry.starts):
-                searches.append(("pulse", number, entry, i, 0, race, path, expect, pin_slew * NS, pin_slew * NS))
+    for load in CONSTRAINT_LOADS_PF:
+        for number, entry in enumerate(plan.constraints):
+            for i, pin_slew in enumerate(CONSTRAINT_SLEWS_NS):
+                for j, related_slew in enumerate(CONSTRAINT_SLEWS_NS):
+                    for race, (path, expect) in enumerate(entry.races):
+                        searches.append((entry.kind, number, entry, i, j, race, path, expect, pin_slew * NS,
+                                         related_slew * NS, load * PF))
+    for load in PULSE_LOADS_PF:
+        for number, entry in enumerate(plan.pulses):
+            for i, pin_slew in enumerate(CONSTRAINT_SLEWS_NS):
+                for race, (path, expect) in enumerate(entry.starts):
+                    searches.append(("pulse", number, entry, i, 0, race, path, expect, pin_slew * NS, pin_slew * NS,
+                                     load * PF))
     return searches
 
 
@@ -426,14 +436,15 @@ def search_constraints(name, ports, plan, netlist, corner, folder, chosen=None):
     states = {}
     runs = []
     for number in chosen:
-        kind, index, entry, i, j, race, path, expect, pin_slew, related_slew = searches[number]
+        kind, index, entry, i, j, race, path, expect, pin_slew, related_slew, load = searches[number]
         ramps = (pin_slew + related_slew) * 1.0 / 0.6
         low = -ramps - 0.2e-9 if kind != "pulse" else pin_slew / 0.6 * 0.25
-        high = ramps + 1.5e-9
-        states[number] = Search((kind, index, i, j, race), path, expect, low, high)
-        runs.append(constraint_run((number, "reference"), kind, entry, path, pin_slew, related_slew, None, output, True))
-        runs.append(constraint_run((number, "low"), kind, entry, path, pin_slew, related_slew, low, output))
-        runs.append(constraint_run((number, "high"), kind, entry, path, pin_slew, related_slew, high, output))
+        high = ramps + SEARCH_MARGIN + SEARCH_OHMS * load
+        states[number] = Search((kind, index, i, j, race, load), path, expect, low, high)
+        common = (kind, entry, path, pin_slew, related_slew, load)
+        runs.append(constraint_run((number, "reference"), *common, None, output, True))
+        runs.append(constraint_run((number, "low"), *common, low, output))
+        runs.append(constraint_run((number, "high"), *common, high, output))
     if not runs:
         return states
     values = simulate(name, ports, netlist, corner, runs, Path(folder) / "round0")
@@ -441,7 +452,7 @@ def search_constraints(name, ports, plan, netlist, corner, folder, chosen=None):
     for number, state in states.items():
         kind, expect = searches[number][0], state.expect
         reference_run = by_key[(number, "reference")]
-        state.reference = crossing(values[(number, "reference")], reference_run, expect)
+        state.reference = crossing(values[(number, "reference")], reference_run)
         for end in ("low", "high"):
             found = shortfall(kind, values[(number, end)], by_key[(number, end)], expect, state.reference, vdd)
             ok = found is not None and found <= 0
@@ -454,8 +465,9 @@ def search_constraints(name, ports, plan, netlist, corner, folder, chosen=None):
         runs = []
         gaps = {number: next_gap(state) for number, state in states.items()}
         for number in states:
-            kind, index, entry, i, j, race, path, expect, pin_slew, related_slew = searches[number]
-            runs.append(constraint_run((number, "middle"), kind, entry, path, pin_slew, related_slew, gaps[number], output))
+            kind, index, entry, i, j, race, path, expect, pin_slew, related_slew, load = searches[number]
+            runs.append(constraint_run((number, "middle"), kind, entry, path, pin_slew, related_slew, load, gaps[number],
+                                       output))
         values = simulate(name, ports, netlist, corner, runs, Path(folder) / f"round{round_number}")
         for run in runs:
             number = run.key[0]
@@ -465,7 +477,7 @@ def search_constraints(name, ports, plan, netlist, corner, folder, chosen=None):
 
 
 def constraint_tables(result, states):
-    """Fill the constraint and pulse tables; the slowest race sets each entry."""
+    """Fill the constraint and pulse tables; the slowest race at any of its loads sets each entry."""
     plan = result.plan
     size = len(CONSTRAINT_SLEWS_NS)
     for number, entry in enumerate(plan.constraints):
@@ -473,7 +485,7 @@ def constraint_tables(result, states):
     for number, entry in enumerate(plan.pulses):
         result.pulses[number] = np.full(size, np.nan)
     for state in states.values():
-        kind, index, i, j, _ = state.key
+        kind, index, i, j, _, _ = state.key
         table = result.pulses[index] if kind == "pulse" else result.constraints[index]
         spot = (i,) if kind == "pulse" else (i, j)
         if np.isnan(table[spot]) or state.high > table[spot]:

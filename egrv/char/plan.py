@@ -15,6 +15,11 @@ INPUT_POWER_SLEWS_NS = (0.0186, 0.174, 0.6408, 2.5074)
 # Constraints are bisected, so each entry costs a dozen runs.
 CONSTRAINT_SLEWS_NS = (0.0186, 0.6408, 2.5074)
 
+# A constraint table has no load axis, so each entry is the largest over these loads on Y.
+# Recovery and removal peak at one end of the axis, the pulse width at the slowest slew inside it.
+CONSTRAINT_LOADS_PF = (LOADS_PF[0], LOADS_PF[-1])
+PULSE_LOADS_PF = LOADS_PF
+
 # pin capacitance and leakage run at one quick edge and the lightest load
 QUICK_SLEW_NS = 0.05
 

@@ -248,8 +248,7 @@ def deck_text(cell, ports, inputs, outputs, netlist, corner, slots, runs, option
             if run.analysis == "op":
                 lines.append(f"let {name} = {measure.operating_point()}")
             else:
-                lines += measure.setup(name, corner.vdd)
-                lines.append(f"meas tran {name} {measure.text(run, corner.vdd, name)}")
+                lines += measure.transient(run, corner.vdd, name)
             lines.append(f'echo "egrv {number} {measure.name} $&{name}"')
             names.append((number, measure.name))
         lines.append("destroy all")
@@ -275,19 +274,30 @@ class Measure:
             return f"v({node(self.pin)})"
         raise SessionError(f"a {self.kind} measure needs a transient run")
 
-    def setup(self, name, vdd):
-        """Lines before the measure. The time beyond a level is an integral that never fails."""
-        if self.kind in ("above", "below"):
-            sign = "gt" if self.kind == "above" else "lt"
-            return [f"let {name}_on = v({node(self.pin)}) {sign} {THRESHOLD * vdd:.6g}"]
-        return []
+    def transient(self, run, vdd, name):
+        """The lines that set the measure's vector in a transient run."""
+        if self.kind != "crossing":
+            return [f"meas tran {name} {self.text(run, vdd)}"]
 
-    def text(self, run, vdd, name=""):
+        # The last 50% crossing of the window, or -1 where the output stays on one side. A `when`
+        # that finds no crossing would fail the session, so it runs only where the samples lie on
+        # both sides of the level, and then ngspice interpolates between them. The time spent
+        # above the level, an integral of a sampled step, would be off by up to half a step,
+        # which at 0.3 pF is tens of ps.
+        start, stop, middle = f"{run.start:.9g}", f"{run.stop:.9g}", f"{THRESHOLD * vdd:.6g}"
+        output = f"v({node(self.pin)})"
+        return [f"meas tran {name}_high max {output} from={start} to={stop}",
+                f"meas tran {name}_low min {output} from={start} to={stop}",
+                f"if {name}_high gt {middle} and {name}_low lt {middle}",
+                f"meas tran {name} when {output}={middle} cross=last td={start}",
+                "else",
+                f"let {name} = -1",
+                "end"]
+
+    def text(self, run, vdd):
         start, stop = f"{run.start:.9g}", f"{run.stop:.9g}"
         # a find at the very last point can fall outside the interval by rounding
         last = f"{run.stop - 1e-12:.9g}"
-        if self.kind in ("above", "below"):
-            return f"integ {name}_on from={start} to={stop}"
         way = {1: "rise", 0: "fall"}
         if self.kind == "delay":
             middle = f"{THRESHOLD * vdd:.6g}"

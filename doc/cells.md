@@ -163,11 +163,13 @@ The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each a
 | input energy (internal_power of an input) | energy drawn from VDD when the input moves and Y stands, less the settled leakage as above, one table for each state of the other pins |
 | pin capacitance | charge that the input source delivers over its swing, at a 50 ps slew, over the edges of the pin that do and do not move Y. The figure is the geometric mean of the largest and the smallest |
 | leakage | DC operating point in three states (all inputs low, all high, and a held 1 with the inputs parted), from VDD and the input sources |
-| recovery, removal and pulse width of RESET_B | the shortest time at which Y still ends right with its delay pushed out by at most 10%, or at which a Y that must stand moves by at most 10% of vdd |
+| recovery, removal and pulse width of RESET_B | the shortest time at which Y still ends right with its delay pushed out by at most 10%, or at which a Y that must stand moves by at most 10% of vdd. Each entry is the largest over loads on Y of 1 fF and 300 fF (Y's max_capacitance) for recovery and removal, and over all seven loads of the delay tables for the pulse width |
 
 The characterisation plan of eg_c2asym_1 (egrv/char/plan.py) has three output arcs. Y rises from A when B is high and from B when A is high, and A falling lowers Y from every state, so its arc has no condition. It is a combinational arc, not a `clear`, because A is a data pin and OpenSTA leaves clear arcs out of timing by default. B falling moves Y in no state, so it has no arc. The statetable has three rows: A low sets IQ low, A and B high set it high, and A high with B low holds it.
 
 A C-element stores when its inputs part, so the recovery and removal of RESET_B are taken against the falling edge of A and of B. Releasing RESET_B while A and B are high raises Y, and the later falling input then holds it high. If that input falls first, Y stays low.
+
+In eg_c2rst_1 Y is the stored state, because the feedback devices are gated by Y. A heavier Y must swing further before the new state latches, so it needs a longer reset pulse and an earlier release. A constraint table has no load axis and OpenSTA applies it at every load, so each entry is taken over the whole load range. At the quickest slews 300 fF sets the recovery and the pulse width, and 1 fF sets the removal, where Y glitches furthest. The pulse width at the slowest slew peaks inside the load range, so it is searched at every load. tests/test_c2rst_constraints.py runs each figure again with three sg13g2_inv_1, 1 fF, 23.4 fF and 300 fF on Y.
 
 The table gives the delay from the later input to Y at the point that the Verilog models use (96.6 ps input slew, 23.4 fF load), the slowest of A and B for each edge. The figures of our cells come from lib/, through reports/liberty_summary.md (written by `python -m egrv.char.summary` from the Liberty that `make lib` wrote for commit 2a1a907). The kit-gate C-element is composed by hand in that report from the kit's own tables, stage by stage, and tests/test_summary.py finds OpenSTA within 5% of it.
 
@@ -189,7 +191,7 @@ The internal energy of Y at the same point, in reports/liberty_summary.md from t
 
 Our output energy is split between the edges by where the charge from VDD goes. A rise carries what VDD gives over the window, so it holds the charge of the inner nodes and of Y's own capacitance, less the leakage of the settled final state and less what the load takes (the load's C V squared is left to the net). A fall carries only what VDD gives during the fall, less the same leakage, and at a fast input edge it can come out negative, because the input lifts Y above VDD through the gate-drain capacitance and the P device returns that charge to VDD. The kit's tables give the two edges about equal shares, so per edge ours differ from the kit's by a factor of two or more and only the sum of rise and fall compares. For sg13g2_inv_1 at typ and 25 C (the kit's corner), 18.6 ps and 1 fF, tests/test_char_kit.py measures 3.76 fJ on a rise and -0.54 fJ on a fall against the kit's 1.52 and 1.55 fJ, and a sum of 3.22 fJ against 3.07 fJ (ratio 1.05, checked within a factor of 1.2), and it keeps the negative fall as a listed miss.
 
-signoff's arcs item simulates every table again at drawn grid points and compares delays and slews within 5% or 2 ps, capacitance, leakage and energy within a factor of 1.35, and checks that the cell works at each recovery, removal and pulse width and is disturbed 30% short of it. Our own tests in tests/test_char_*.py compare OpenSTA's interpolation between grid points with fresh runs, pin capacitance and internal energy with hand estimates from the extracted netlists, and the growth of the energy tables with load.
+signoff's arcs item simulates every table again at drawn grid points and compares delays and slews within 5% or 2 ps, capacitance, leakage and energy within a factor of 1.35, and checks that the cell works at each recovery, removal and pulse width and is disturbed 30% short of it. It runs these with 1 fF on Y, where the recovery and pulse width of eg_c2rst_1 that heavier loads set are longer than needed, so those items fail and stay open in signoff/pending with tests/test_c2rst_constraints.py in their place. Our own tests in tests/test_char_*.py compare OpenSTA's interpolation between grid points with fresh runs, pin capacitance and internal energy with hand estimates from the extracted netlists, and the growth of the energy tables with load.
 
 ## Keeper of eg_c2wk_1
 

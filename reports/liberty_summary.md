@@ -122,11 +122,11 @@ Constraints at the quickest slews of both pins:
 
 | cell | constraint | value (ps) |
 |---|---|---|
-| eg_c2rst_1 | recovery_falling of RESET_B to A | 51.4 |
-| eg_c2rst_1 | removal_falling of RESET_B to A | -41.5 |
-| eg_c2rst_1 | recovery_falling of RESET_B to B | 53.5 |
-| eg_c2rst_1 | removal_falling of RESET_B to B | -40.9 |
-| eg_c2rst_1 | min_pulse_width of RESET_B | 129.9 |
+| eg_c2rst_1 | recovery_falling of RESET_B to A | 640.3 |
+| eg_c2rst_1 | removal_falling of RESET_B to A | -39.9 |
+| eg_c2rst_1 | recovery_falling of RESET_B to B | 597.4 |
+| eg_c2rst_1 | removal_falling of RESET_B to B | -40.5 |
+| eg_c2rst_1 | min_pulse_width of RESET_B | 655.7 |
 
 ## slow
 
@@ -246,8 +246,8 @@ Constraints at the quickest slews of both pins:
 
 | cell | constraint | value (ps) |
 |---|---|---|
-| eg_c2rst_1 | recovery_falling of RESET_B to A | 76.4 |
-| eg_c2rst_1 | removal_falling of RESET_B to A | -61.2 |
-| eg_c2rst_1 | recovery_falling of RESET_B to B | 79.7 |
-| eg_c2rst_1 | removal_falling of RESET_B to B | -60.0 |
-| eg_c2rst_1 | min_pulse_width of RESET_B | 199.2 |
+| eg_c2rst_1 | recovery_falling of RESET_B to A | 958.4 |
+| eg_c2rst_1 | removal_falling of RESET_B to A | -61.0 |
+| eg_c2rst_1 | recovery_falling of RESET_B to B | 925.7 |
+| eg_c2rst_1 | removal_falling of RESET_B to B | -60.1 |
+| eg_c2rst_1 | min_pulse_width of RESET_B | 1068.4 |
