@@ -1,20 +1,15 @@
 """eg_c2rst_1: the recovery and minimum pulse width of RESET_B in our Liberty, at the loads that Y drives."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import pytest
 
-from egrv.char.characterise import OPTIONS, CharError, netlist_ports
-from egrv.char.run import extract, load_corner
+from egrv.char.characterise import OPTIONS
+from egrv.char.run import load_corner
 from egrv.ngspice import NgspiceError, map_jobs, read_measures, run_deck
-from egrv.views.specify import SpecifyError, read_library
 
-ROOT = Path(__file__).resolve().parents[1]
-EXTRACTED = ROOT / "build" / "extracted"
-CELL = "eg_c2rst_1"
-LOAD_CELL = "sg13g2_inv_1"
-LIBERTIES = {"typ": ROOT / "lib" / "egrv_typ_1p20V_27C.lib", "slow": ROOT / "lib" / "egrv_slow_1p08V_125C.lib"}
+from reset_bench import (CELL, HISTORY_RAMP, LIBERTIES, RAMP_PER_SLEW, extracted_ports, header, instance,
+                         pin_group, ramp, settle_time, source)
 
 # Loads on Y: three kit inverters, the lightest grid load, a light net and max_capacitance (pF).
 # The inverters are spaced as about 15 fF.
@@ -32,9 +27,6 @@ DECK_AGREEMENT = 0.005
 
 # signoff's arcs item finds the cell disturbed 30% short of a constraint
 SHORT = 0.7
-
-RAMP_PER_SLEW = 1 / 0.6
-HISTORY_RAMP = 30e-12
 
 
 @dataclass(frozen=True)
@@ -57,19 +49,8 @@ class Case:
 
 def constraint_tables(path):
     """{(kind, pin): values} of RESET_B in `path`, the pulse width a row and recovery a 3 x 3 table (s)."""
-    try:
-        library = read_library(path)
-    except SpecifyError as error:
-        pytest.fail(str(error))
-    cells = [cell for cell in library.get_groups("cell") if str(cell.args[0]).strip('"') == CELL]
-    if len(cells) != 1:
-        pytest.fail(f"{path} holds {len(cells)} cells {CELL}")
-    pins = [pin for pin in cells[0].get_groups("pin") if str(pin.args[0]).strip('"') == "RESET_B"]
-    if len(pins) != 1:
-        pytest.fail(f"{path}: {CELL} has {len(pins)} pins RESET_B")
-
     tables = {}
-    for timing in pins[0].get_groups("timing"):
+    for timing in pin_group(path, "RESET_B").get_groups("timing"):
         kind = str(timing.get("timing_type")).strip('"')
         related = str(timing.get("related_pin")).strip('"')
         if kind == "recovery_falling":
@@ -108,10 +89,6 @@ def liberty_cases(path):
 
 # Bench
 
-def ramp(start, level_from, level_to, length):
-    return [(start, level_from), (start + length, level_to)]
-
-
 def pulse_points(fall, rise, length, vdd):
     """A low pulse as the sum of two ramps of equal length, from 50% at `fall` to 50% at `rise`,
     so that a pulse shorter than its edges stops short of the low rail."""
@@ -125,16 +102,6 @@ def pulse_points(fall, rise, length, vdd):
 
     corners = sorted({a0, a1, b0, b1})
     return [(time, level(time)) for time in corners]
-
-
-def source(name, node, points):
-    flat = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
-    return f"v{name} {node} 0 pwl(0 {points[0][1]:.6g} {flat})"
-
-
-def settle_time(load):
-    """Time for Y to settle on its new rail: 2 ns plus 80 kohm times the load."""
-    return 2e-9 + 80e3 * load * 1e-12
 
 
 def instance_lines(tag, case, gap, load_name, corner, slot, ports):
@@ -167,12 +134,10 @@ def instance_lines(tag, case, gap, load_name, corner, slot, ports):
         lines += [source(f"a_{tag}", a, falling if case.pin == "A" else steady),
                   source(f"b_{tag}", b, falling if case.pin == "B" else steady)]
         expect, last = 1, edge + max(gap or 0.0, 0.0) + related_ramp
-    nets = {"A": a, "B": b, "RESET_B": reset, "Y": y, "VDD": "vdd", "VSS": "0"}
-    lines.append(f"xdut_{tag} {' '.join(nets[port.upper()] for port in ports[CELL])} {CELL}")
+    lines.append(instance(f"dut_{tag}", {"A": a, "B": b, "RESET_B": reset, "Y": y, "VDD": "vdd", "VSS": "0"}, ports))
     if load_name == INVERTERS:
-        for number in range(3):
-            nets = {"A": y, "Y": f"load{number}_{tag}", "VDD": "vdd", "VSS": "0"}
-            lines.append(f"xload{number}_{tag} {' '.join(nets[port.upper()] for port in ports[LOAD_CELL])} {LOAD_CELL}")
+        lines += [instance(f"load{number}_{tag}", {"A": y, "Y": f"load{number}_{tag}", "VDD": "vdd", "VSS": "0"}, ports)
+                  for number in range(3)]
     else:
         lines.append(f"cload_{tag} {y} 0 {LOADS[load_name]:g}p")
     return lines, edge, last + slot, expect
@@ -182,12 +147,8 @@ def bench(cases, load_name, corner, factor, ports):
     """The deck of every case at one load, the reference and the race at `factor` times the
     figure, and its measures as {tag: (case, crossing measure, end measure, expected level)}."""
     slot = settle_time(LOADS[load_name])
-    lines = [f"* eg_c2rst_1 constraints of RESET_B with {load_name} on Y at {corner.name}",
-             f".lib cornerMOSlv.lib mos_{corner.process}", f".temp {corner.temp:g}",
-             f'.include "{EXTRACTED / f"{CELL}.spice"}"']
-    if load_name == INVERTERS:
-        lines.append(f'.include "{EXTRACTED / f"{LOAD_CELL}.spice"}"')
-    lines.append(f"vvdd vdd 0 {corner.vdd:g}")
+    lines = header(f"eg_c2rst_1 constraints of RESET_B with {load_name} on Y at {corner.name}", corner,
+                   load_name == INVERTERS)
 
     measures, stop = {}, 0.0
     half = corner.vdd / 2
@@ -256,14 +217,7 @@ def simulate(job):
 
 @pytest.fixture(scope="module")
 def ports():
-    """{cell: port order} of the extracted cell and kit inverter, as signoff extracts them."""
-    missing = [cell for cell in (CELL, LOAD_CELL) if not (EXTRACTED / f"{cell}.spice").is_file()]
-    try:
-        if missing:
-            extract(ROOT, missing)
-        return {cell: netlist_ports(EXTRACTED / f"{cell}.spice", cell) for cell in (CELL, LOAD_CELL)}
-    except CharError as error:
-        pytest.fail(f"no extracted netlist: {error}")
+    return extracted_ports()
 
 
 @pytest.fixture(scope="module")
