@@ -287,3 +287,9 @@ Faults found in the built library
      - Each entry is the largest over Y's loads up to max_capacitance.
      - tests/test_c2rst_constraints.py
      - Built.
+   * - r2
+     - minor
+     - The clear arc's slew came from its slowest-delay state, and histories into A=B=1 crowded out the slower edge from A low.
+     - Every start state gets a way, and each slew entry is the largest.
+     - tests/test_c2rst_clear.py
+     - Built.

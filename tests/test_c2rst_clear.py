@@ -81,12 +81,6 @@ def ports():
     return extracted_ports()
 
 
-# Listed as miss:liberty:eg_c2rst_1_clear_slew in signoff/pending
-MISS = ("egrv char takes the slew of each table entry from the history with the slowest delay, and the "
-        "clear from A low and B high is quicker but ends in a slower edge")
-
-
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISS)
 @pytest.mark.parametrize("corner", LIBERTIES)
 def test_clear_slew_covers_every_state(ports, tmp_path, corner):
     """The fall_transition of the clear arc at 18.6 ps and 1 fF is within 5% or 2 ps of the

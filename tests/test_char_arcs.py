@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from egrv.char.cells import LOGIC
-from egrv.char.plan import plan_cell
+from egrv.char.plan import MOST_WAYS, chosen_ways, plan_cell
 from egrv.views.specify import SpecifyError, read_library
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,6 +152,48 @@ def test_forced_data_arc_is_unconditional_and_combinational():
     groups = [group for group in plan_cell(cell, logic.function, logic.asynchronous).timing
               if group.related == pin and edge in group.ways]
     assert [(group.kind, group.when) for group in groups] == [("combinational", "1")]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_unconditional_arc_has_a_way_from_every_state_it_moves(cell):
+    """An arc without `when` covers each state that its edge moves, so that a quick history
+    which ends in a slow edge is not crowded out by the many histories of another state."""
+    logic = LOGIC[cell]
+    plan = plan_cell(cell, logic.function, logic.asynchronous)
+    for group in plan.timing:
+        if group.when != "1":
+            continue
+        for out_edge, ways in group.ways.items():
+            moved = {start.vector for start, end in plan.machine.edges(group.related)
+                     if start.stored != end.stored and end.stored == out_edge}
+            assert moved == {path[-1] for path, _ in ways}, (group.name, out_edge)
+
+
+def test_clear_arc_starts_from_every_state_with_y_high():
+    logic = LOGIC["eg_c2rst_1"]
+    clear = next(group for group in plan_cell("eg_c2rst_1", logic.function, logic.asynchronous).timing
+                 if group.kind == "clear")
+
+    assert {path[-1] for path, _ in clear.ways[0]} == {(1, 1, 1), (0, 1, 1), (1, 0, 1)}
+
+
+def histories(state, count):
+    """`count` distinct paths that end in `state`."""
+    return [((((1, 1, 0),) * number) + (state,), 0) for number in range(count)]
+
+
+def test_first_way_into_each_state_comes_before_a_crowded_state():
+    crowded, second, third = histories((1, 1, 1), MOST_WAYS + 3), histories((0, 1, 1), 1), histories((1, 0, 1), 1)
+
+    ways = chosen_ways([crowded, second, third])
+
+    assert ways == [crowded[0], second[0], third[0]] + crowded[1:MOST_WAYS - 2]
+
+
+def test_every_state_keeps_a_way_when_states_outnumber_the_ways():
+    per_start = [histories((number, 0, 1), 2) for number in range(MOST_WAYS + 2)]
+
+    assert chosen_ways(per_start) == [paths[0] for paths in per_start]
 
 
 # The committed Liberty

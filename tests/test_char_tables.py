@@ -110,14 +110,14 @@ def test_run_without_values_fails(cell):
         assembled(plan, runs, values)
 
 
-# Slowest history of a table entry
+# Slowest history and largest slew of a table entry
 
 SLOW = {"d": 300e-12, "s": 60e-12, "charge": 0.10e-12}
 QUICK = {"d": 200e-12, "s": 90e-12, "charge": 0.12e-12}
 
 
 @pytest.mark.parametrize("order", [(SLOW, QUICK), (QUICK, SLOW)], ids=["slow first", "slow second"])
-def test_slowest_history_sets_the_entry(cell, order):
+def test_slowest_history_sets_the_delay_and_largest_slew_the_slew(cell, order):
     plan, runs, values = cell
     number = next(at for at, group in enumerate(plan.timing) if group.related == "A" and group.when == "B&RESET_B")
     assert len(plan.timing[number].ways[1]) == 2
@@ -129,9 +129,9 @@ def test_slowest_history_sets_the_entry(cell, order):
 
     tables = assembled(plan, runs, values).timing[(number, 1)]
 
-    # the quick history has the larger slew and energy, and neither may be taken
+    # the quick history has the larger slew, which is taken, and the larger energy, which is not
     assert tables["delay"][i, j] == SLOW["d"]
-    assert tables["transition"][i, j] == SLOW["s"]
+    assert tables["transition"][i, j] == QUICK["s"]
     assert tables["energy"][i, j] == pytest.approx(VDD * SLOW["charge"], rel=1e-9, abs=0)
 
 

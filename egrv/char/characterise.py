@@ -286,11 +286,13 @@ def assemble(result, runs, values, corner):
             if delay <= 0:
                 raise CharError(f"{result.name}: run {run.key} gives a delay of {delay:.4g} s")
             energy = switching_energy(result.name, run, found, settled, vdd)
-            # the slowest history sets the delay; its slew and energy go with it
+            # The slowest history sets the delay and its energy goes with it. The slew is the
+            # largest on its own, since a quicker history can end in a slower edge.
             if math.isnan(tables["delay"][i, j]) or delay > tables["delay"][i, j]:
                 tables["delay"][i, j] = delay
-                tables["transition"][i, j] = found["s"]
                 tables["energy"][i, j] = energy
+            if math.isnan(tables["transition"][i, j]) or found["s"] > tables["transition"][i, j]:
+                tables["transition"][i, j] = found["s"]
         elif kind == "power":
             _, number, edge, i = run.key
             stored = end_state(plan.function, run).stored

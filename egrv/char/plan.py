@@ -23,7 +23,7 @@ PULSE_LOADS_PF = LOADS_PF
 # pin capacitance and leakage run at one quick edge and the lightest load
 QUICK_SLEW_NS = 0.05
 
-# at most this many histories per table entry
+# histories of a table entry: the first into each start state, then others up to this many in all
 MOST_WAYS = 6
 
 
@@ -113,9 +113,10 @@ def timing_groups(machine, asynchronous=()):
     An input edge that moves the output from every state that could move has no condition. It is
     a clear or preset only from an asynchronous pin, and combinational from any other, because
     OpenSTA leaves clear and preset arcs untimed by default. Any other arc gets one group per
-    level of the other inputs, and its table is the slowest history into that state.
+    level of the other inputs, and its table is the slowest history into that state. A group
+    with several start states takes the first history into each of them before any other.
     """
-    function, groups = machine.function, {}
+    function, groups, histories = machine.function, {}, {}
     for pin in function.inputs:
         others = [name for name in function.inputs if name != pin]
         switching = [(start, end) for start, end in machine.edges(pin) if start.stored != end.stored]
@@ -136,12 +137,20 @@ def timing_groups(machine, asynchronous=()):
             else:
                 kind, when = "combinational", "1"
 
-            group = groups.setdefault((pin, kind, sense, when), TimingGroup(pin, kind, sense, when))
-            ways = group.ways.setdefault(out_edge, [])
-            for path in machine.ways(start):
-                if (path, pin_edge) not in ways and len(ways) < MOST_WAYS:
-                    ways.append((path, pin_edge))
+            key = (pin, kind, sense, when)
+            groups.setdefault(key, TimingGroup(pin, kind, sense, when))
+            histories.setdefault((key, out_edge), []).append([(path, pin_edge) for path in machine.ways(start)])
+
+    for (key, out_edge), per_start in histories.items():
+        groups[key].ways[out_edge] = chosen_ways(per_start)
     return list(groups.values())
+
+
+def chosen_ways(per_start):
+    """The first history into each start state, then the others in order up to MOST_WAYS."""
+    firsts = list(dict.fromkeys(paths[0] for paths in per_start))
+    others = [way for way in dict.fromkeys(way for paths in per_start for way in paths[1:]) if way not in firsts]
+    return firsts + others[:max(0, MOST_WAYS - len(firsts))]
 
 
 def power_groups(machine):

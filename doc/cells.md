@@ -154,7 +154,7 @@ eg_c3_1 is 70 ps faster on a rise and 66 ps on a fall at typ, and takes 15 sites
 
 `egrv char` characterises each cell at the typical corner (tt, 1.20 V, 27 C) and the slow corner (ss, 1.08 V, 125 C) on the netlist that `signoff extract` writes, with the kit's device models. The Liberty header follows sg13g2_stdcell: times in ns, capacitance in pF, energy in pJ and leakage in pW, delays from 50% of the input to 50% of the output, and slews from 20% to 80%. The delay tables use the kit's own index of seven input slews (18.6 ps to 2.51 ns) and seven loads (1 fF to 300 fF), so our tables and the kit's line up in OpenSTA.
 
-The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each arc from A or B carries a `when` condition on the other input, because a C-element's input moves Y only when the other input already agrees. RESET_B falling is a `clear` arc with no condition, and RESET_B rising raises Y when A and B are both high. Only a pin that the cell names as asynchronous (RESET_B) carries clear or preset arcs, with its recovery and removal. Every other arc is combinational, so OpenSTA times it with its default settings (tests/test_char_arcs.py asks it for a path through every data arc of both Liberty files). Where a state can be reached in several ways, the inner nodes hold different charges, so each table entry is the slowest of up to six ways into its start state. The clear arc of eg_c2rst_1 spreads by about 3% over its ways.
+The state is a statetable on A and B (and RESET_B), with Y's function IQ. Each arc from A or B carries a `when` condition on the other input, because a C-element's input moves Y only when the other input already agrees. RESET_B falling is a `clear` arc with no condition, and RESET_B rising raises Y when A and B are both high. Only a pin that the cell names as asynchronous (RESET_B) carries clear or preset arcs, with its recovery and removal. Every other arc is combinational, so OpenSTA times it with its default settings (tests/test_char_arcs.py asks it for a path through every data arc of both Liberty files). Where a state can be reached in several ways, the inner nodes hold different charges, so each delay and slew entry is the largest over up to six ways into its start state, and the energy entry is that of the way with the slowest delay. An arc with no condition starts from every state that it moves, and it takes the first way into each of them before any second way. The clear of eg_c2rst_1 from A low and B high is quicker than from A and B high but ends in a slower edge, so its delay and slew come from different states (tests/test_c2rst_clear.py prints both).
 
 | figure | how egrv char measures it |
 |---|---|

@@ -13,7 +13,7 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2_1 | B to Y | fall | 146.5 | 83.7 |
 | eg_c2_1 | B to Y | rise | 148.1 | 109.0 |
 | eg_c2asym_1 | A to Y | fall | 160.9 | 87.6 |
-| eg_c2asym_1 | A to Y | rise | 155.3 | 111.3 |
+| eg_c2asym_1 | A to Y | rise | 155.3 | 111.4 |
 | eg_c2asym_1 | B to Y | rise | 145.3 | 111.4 |
 | eg_c2rs_1 | A to Y | fall | 201.0 | 91.2 |
 | eg_c2rs_1 | A to Y | rise | 143.1 | 68.4 |
@@ -23,8 +23,8 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c2rst_1 | A to Y | rise | 163.2 | 109.8 |
 | eg_c2rst_1 | B to Y | fall | 151.0 | 83.9 |
 | eg_c2rst_1 | B to Y | rise | 161.3 | 109.9 |
-| eg_c2rst_1 | RESET_B to Y | fall | 261.7 | 98.4 |
-| eg_c2rst_1 | RESET_B to Y | rise | 161.1 | 109.7 |
+| eg_c2rst_1 | RESET_B to Y | fall | 261.7 | 99.8 |
+| eg_c2rst_1 | RESET_B to Y | rise | 161.1 | 109.9 |
 | eg_c2sym_1 | A to Y | fall | 138.5 | 82.1 |
 | eg_c2sym_1 | A to Y | rise | 141.9 | 107.1 |
 | eg_c2sym_1 | B to Y | fall | 139.2 | 82.0 |
@@ -40,7 +40,7 @@ Delays and output slews are read at an input slew of 96.6 ps and a load of 23.4 
 | eg_c3_1 | A to Y | fall | 169.0 | 87.5 |
 | eg_c3_1 | A to Y | rise | 165.0 | 111.4 |
 | eg_c3_1 | B to Y | fall | 175.5 | 88.3 |
-| eg_c3_1 | B to Y | rise | 167.8 | 111.9 |
+| eg_c3_1 | B to Y | rise | 167.8 | 112.2 |
 | eg_c3_1 | C to Y | fall | 171.0 | 87.5 |
 | eg_c3_1 | C to Y | rise | 164.0 | 111.4 |
 | sg13g2_inv_1 | A to Y | fall | 117.8 | 88.9 |
@@ -82,7 +82,7 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2rst_1 | A | rise | 6.44 | 10.67 |
 | eg_c2rst_1 | B | fall | 17.89 | 22.68 |
 | eg_c2rst_1 | B | rise | 4.49 | 8.11 |
-| eg_c2rst_1 | RESET_B | fall | 20.48 | 28.72 |
+| eg_c2rst_1 | RESET_B | fall | 20.48 | 26.60 |
 | eg_c2rst_1 | RESET_B | rise | 7.82 | 12.73 |
 | eg_c2sym_1 | A | fall | 13.99 | 19.53 |
 | eg_c2sym_1 | A | rise | 4.07 | 8.62 |
@@ -136,8 +136,8 @@ Constraints at the quickest slews of both pins:
 | eg_c2_1 | A to Y | rise | 222.9 | 168.6 |
 | eg_c2_1 | B to Y | fall | 222.6 | 137.9 |
 | eg_c2_1 | B to Y | rise | 219.9 | 168.6 |
-| eg_c2asym_1 | A to Y | fall | 236.6 | 143.3 |
-| eg_c2asym_1 | A to Y | rise | 230.7 | 171.8 |
+| eg_c2asym_1 | A to Y | fall | 236.6 | 144.3 |
+| eg_c2asym_1 | A to Y | rise | 230.7 | 172.2 |
 | eg_c2asym_1 | B to Y | rise | 215.0 | 172.1 |
 | eg_c2rs_1 | A to Y | fall | 304.2 | 148.1 |
 | eg_c2rs_1 | A to Y | rise | 208.4 | 105.6 |
@@ -146,9 +146,9 @@ Constraints at the quickest slews of both pins:
 | eg_c2rst_1 | A to Y | fall | 232.0 | 138.4 |
 | eg_c2rst_1 | A to Y | rise | 240.5 | 170.0 |
 | eg_c2rst_1 | B to Y | fall | 229.5 | 138.3 |
-| eg_c2rst_1 | B to Y | rise | 240.3 | 169.9 |
-| eg_c2rst_1 | RESET_B to Y | fall | 394.5 | 160.4 |
-| eg_c2rst_1 | RESET_B to Y | rise | 244.9 | 169.8 |
+| eg_c2rst_1 | B to Y | rise | 240.3 | 170.0 |
+| eg_c2rst_1 | RESET_B to Y | fall | 394.5 | 162.4 |
+| eg_c2rst_1 | RESET_B to Y | rise | 244.9 | 169.9 |
 | eg_c2sym_1 | A to Y | fall | 208.4 | 135.0 |
 | eg_c2sym_1 | A to Y | rise | 209.4 | 165.7 |
 | eg_c2sym_1 | B to Y | fall | 209.0 | 134.9 |
@@ -166,7 +166,7 @@ Constraints at the quickest slews of both pins:
 | eg_c3_1 | B to Y | fall | 266.9 | 144.8 |
 | eg_c3_1 | B to Y | rise | 250.8 | 173.4 |
 | eg_c3_1 | C to Y | fall | 262.9 | 143.7 |
-| eg_c3_1 | C to Y | rise | 247.4 | 172.4 |
+| eg_c3_1 | C to Y | rise | 247.4 | 172.5 |
 | sg13g2_inv_1 | A to Y | fall | 162.2 | 131.6 |
 | sg13g2_inv_1 | A to Y | rise | 172.2 | 159.3 |
 | sg13g2_nand2_1 | A to Y | fall | 240.9 | 232.1 |
@@ -206,7 +206,7 @@ Internal energy of the output for each input and edge, the largest over the `whe
 | eg_c2rst_1 | A | rise | 5.44 | 6.49 |
 | eg_c2rst_1 | B | fall | 14.24 | 15.51 |
 | eg_c2rst_1 | B | rise | 3.87 | 4.77 |
-| eg_c2rst_1 | RESET_B | fall | 16.38 | 19.57 |
+| eg_c2rst_1 | RESET_B | fall | 16.38 | 17.95 |
 | eg_c2rst_1 | RESET_B | rise | 6.43 | 7.69 |
 | eg_c2sym_1 | A | fall | 11.17 | 12.71 |
 | eg_c2sym_1 | A | rise | 3.47 | 4.76 |
