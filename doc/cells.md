@@ -207,7 +207,7 @@ The study's starting keeper (1.2/0.13 um) again does not let Y fall at the slow,
 
 ## Contention and hold
 
-The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. contention_c2wk_2.sp does the same for eg_c2wk_2 into six loads. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, eg_c2rst_1 with RESET_B high, and eg_c3_1 in each of its six mixed states) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml` on this machine at commit e56bc73 with the committed views, and for eg_c3_1 at 2a1a907 (the rows of the earlier cells read the same in both runs).
+The specification's benches in benches/ run on the extracted netlists at the locked corners. contention_c2wk_1.sp drives A and B through sg13g2_inv_1 drivers, fed ideal 50 ps ramps, into three sg13g2_inv_1 loads and times the later input at 50% to Y at 50%, in both orders, at -40 C. contention_c2wk_2.sp does the same for eg_c2wk_2 into six loads. With 2.5 ns edges into the drivers, the falling delay of both cells at the slow corner at -40 C reaches or passes the 400 ps limit, so the rows hold only for drivers fed fast edges. Each hold bench sets Y high and low through the inputs, parts the inputs in both orders (eg_c2asym_1 only with A=1 and B=0, eg_c2rst_1 with RESET_B high, and eg_c3_1 in each of its six mixed states) and takes the largest excursion of Y from its rail over the 10 us that follow, at 150 C. The figures below are the worst over the rows' corners, from `signoff run signoff/egrv.toml` on this machine at commit e56bc73 with the committed views, and for eg_c3_1 at 2a1a907 (the rows of the earlier cells read the same in both runs).
 
 | row | worst figure | at | limit |
 |---|---|---|---|
