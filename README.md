@@ -73,23 +73,23 @@ ngspice needs PDK=ihp-sg13g2, because the kit's .spiceinit reads it and the mach
 
 ## Step times
 
-Each step prints its wall time. The table holds the times that `.ci/run` printed on clean clones of main with an empty HOME, on this 8-core machine, on an otherwise idle machine. The five-cell runs are at 1f45f8a, with all cores and under `taskset -c 0,1`, and the eight-cell run (eg_c2rs_1, eg_c2wk_2 and eg_c3_1 added) is at 5fd2a9a under `taskset -c 0,1`. Before the shorter runs of 1f45f8a, .ci/run took 1397 s with all cores and 1886 s on two (at 10acc71).
+Each step prints its wall time. The table holds the times that `.ci/run` printed on clean clones of main with an empty HOME, on this 8-core machine, on an otherwise idle machine. The five-cell runs are at 1f45f8a, with all cores and under `taskset -c 0,1`, and the eight-cell run (eg_c2rs_1, eg_c2wk_2 and eg_c3_1 added) is at 5fd2a9a under `taskset -c 0,1`. The last column is at 8c56077, also under `taskset -c 0,1`, after eg_c2rst_1's constraints came to be searched over the load range. Before the shorter runs of 1f45f8a, .ci/run took 1397 s with all cores and 1886 s on two (at 10acc71).
 
-| step | five cells, all cores | five cells, taskset -c 0,1 | eight cells, taskset -c 0,1 |
-|---|---|---|---|
-| install (venv and pinned packages) | 71 s | 85 s | 75 s |
-| build | 4 s | 4 s | 5 s |
-| char typ | 95 s | 360 s | 454 s |
-| char slow | 89 s | 338 s | 482 s |
-| views | 2 s | 3 s | 3 s |
-| block (testbench and flow) | 88 s | 94 s | 81 s |
-| sweep at two dims (38 ngspice runs with five cells, 42 with eight) | 30 s | 95 s | 64 s |
-| pytest | 84 s | 87 s | 72 s |
-| signoff run, with the contention and hold benches and seven faults | 114 s | 198 s | 302 s |
-| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 42 s | 152 s | 209 s |
-| total of .ci/run | 577 s | 1265 s | 1538 s |
+| step | five cells, all cores | five cells, taskset -c 0,1 | eight cells, taskset -c 0,1 | eight cells at 8c56077, taskset -c 0,1 |
+|---|---|---|---|---|
+| install (venv and pinned packages) | 71 s | 85 s | 75 s | 53 s |
+| build | 4 s | 4 s | 5 s | 2 s |
+| char typ | 95 s | 360 s | 454 s | 353 s |
+| char slow | 89 s | 338 s | 482 s | 333 s |
+| views | 2 s | 3 s | 3 s | 1 s |
+| block (testbench and flow) | 88 s | 94 s | 81 s | 54 s |
+| sweep at two dims (38 ngspice runs with five cells, 42 with eight) | 30 s | 95 s | 64 s | 59 s |
+| pytest | 84 s | 87 s | 72 s | 90 s |
+| signoff run, with the contention and hold benches and seven faults (eleven at 8c56077) | 114 s | 198 s | 302 s | 172 s |
+| within it, signoff's spec item, which runs the benches (as signoff prints it, alongside its other items) | 42 s | 152 s | 209 s | 123 s |
+| total of .ci/run | 577 s | 1265 s | 1538 s | 1117 s |
 
-eg_c3_1 has 761 main runs a corner, three times a two-input element's 245. It has six timing groups against four, each start state of them is reached along two paths instead of one, and it has 18 input energy tables against four. The eight cells come to about 3,900 runs a corner with eg_c2rst_1's constraint searches, so characterisation took 0.24 CPU seconds a run on two cores. A run of .ci/run with all cores at 0f57012 (seven cells) took 600 s.
+eg_c3_1 has 761 main runs a corner, three times a two-input element's 245. It has six timing groups against four, each start state of them is reached along two paths instead of one, and it has 18 input energy tables against four. At 5fd2a9a the eight cells came to about 3,900 runs a corner with eg_c2rst_1's constraint searches, so characterisation took 0.24 CPU seconds a run on two cores. eg_c2rst_1 now searches its recovery and removal with 1 fF and 300 fF on Y and its pulse width at all seven loads, 114 searches a corner instead of 42, so it has about 2,380 runs a corner instead of 1,440 and the eight cells about 4,850. In the run at 8c56077 that took 0.14 CPU seconds a run, but the steps that did not change ran faster too (the block 54 s against 81 s), so the machine was quicker than at 5fd2a9a and the two rates do not compare. A run of .ci/run with all cores at 0f57012 (seven cells) took 600 s.
 
 A hold run used to step at most 1 ns through its 10 us hold and took 26 to 30 s. Once the parting edge has settled nothing moves faster than the droop, so it now steps up to 50 ns and takes about 1 s, with every hold figure unchanged to the printed digit. The contention runs step up to 10 ps instead of 1 ps (31 s to 4 s a run), and their figures moved by at most 0.35 ps.
 
@@ -102,7 +102,7 @@ A characterisation run spends its time in the steps that ngspice takes around ea
 
 The rest of a run's cost is set by the charge tolerance. chgtol=1e-15 instead of 1e-16 took a quarter off the runs of eg_c2_1 and eg_c2rst_1 at typ, but moved delays by up to 1.2% and slews by 3%, so it stays. A corner is dealt to jobs of at most an eighth of its runs, the main runs of a cell in turn and its constraint searches in groups, so no session holds more than about 11% of a corner. With all cores a corner now takes about as long as the three parts of eg_c2rst_1's main runs (86 to 90 s each at typ).
 
-On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before the shorter runs and 0.24 to 0.26 after, session loads included. For eleven cells we count about 5,850 runs a corner (five two-input elements of 245 runs, eg_c2asym_1 480, eg_c3_1 761, eg_c2rst_1 and eg_drchk_1 about 1,440 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.24 s a run that is about 47 CPU minutes for both corners, so about 24 minutes on two cores. The other steps took about 10 minutes on two cores in the eight-cell run, and the benches of the security cells and signoff's items on three more cells will add to them, so eleven cells should take about 35 to 40 minutes on two cores. A third corner of the same size would add about 12 minutes. For the release (14 cells at three corners, the hv set at two, both blocks, both signoff runs and the PUF study at four dies) the plan's release budget comes to about 150 CPU minutes at these rates, about 75 minutes on two cores, so the release still does not fit in 60 minutes on two cores.
+On two cores characterisation is bound by the runs themselves, 0.32 CPU seconds a run before the shorter runs and 0.24 to 0.26 after, session loads included. For eleven cells we count about 7,700 runs a corner (five two-input elements of 245 runs, eg_c2asym_1 480, eg_c3_1 761, eg_c2rst_1 and eg_drchk_1 about 2,380 each with their constraints, eg_arb_1 about 500, and eg_rbit_1 none, since its bench judges it). At 0.24 s a run that is about 62 CPU minutes for both corners, so about 31 minutes on two cores. The other steps took about 10 minutes on two cores in the eight-cell run at 5fd2a9a, and the benches of the security cells and signoff's items on three more cells will add to them, so eleven cells should take about 40 to 45 minutes on two cores. A third corner of the same size would add about 15 minutes. For the release (14 cells at three corners, the hv set at two, both blocks, both signoff runs and the PUF study at four dies) the plan's release budget came to about 150 CPU minutes at these rates, and the wider constraint searches of the two reset cells add about 23 CPU minutes at three corners, so about 175 CPU minutes or 88 minutes on two cores. The release still does not fit in 60 minutes on two cores.
 
 `make temps` is not part of `.ci/run`. It ran its 1000 ngspice runs in 6.7 minutes with all eight cores, partly beside a signoff run, at 2a1a907 (the run that wrote reports/temps.md). The hold runs take about 1 s each since their larger step.
 
