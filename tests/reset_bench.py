@@ -16,7 +16,6 @@ LIBERTIES = {"typ": ROOT / "lib" / "egrv_typ_1p20V_27C.lib", "slow": ROOT / "lib
 
 # inputs ramp linearly over their 20% to 80% slew divided by 0.6
 RAMP_PER_SLEW = 1 / 0.6
-HISTORY_RAMP = 30e-12
 
 
 def extracted_ports():
@@ -30,7 +29,7 @@ def extracted_ports():
         pytest.fail(f"no extracted netlist: {error}")
 
 
-def cell_groups(path):
+def cell_group(path):
     """The cell group of eg_c2rst_1 in a Liberty file."""
     try:
         library = read_library(path)
@@ -43,7 +42,7 @@ def cell_groups(path):
 
 
 def pin_group(path, name):
-    pins = [pin for pin in cell_groups(path).get_groups("pin") if str(pin.args[0]).strip('"') == name]
+    pins = [pin for pin in cell_group(path).get_groups("pin") if str(pin.args[0]).strip('"') == name]
     if len(pins) != 1:
         pytest.fail(f"{path}: {CELL} has {len(pins)} pins {name}")
     return pins[0]
@@ -56,11 +55,6 @@ def ramp(start, level_from, level_to, length):
 def source(name, node, points):
     flat = " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
     return f"v{name} {node} 0 pwl(0 {points[0][1]:.6g} {flat})"
-
-
-def settle_time(load):
-    """Time for Y to settle on its new rail: 2 ns plus 80 kohm times the load (pF)."""
-    return 2e-9 + 80e3 * load * 1e-12
 
 
 def instance(tag, nets, ports):

@@ -4,10 +4,10 @@ import pytest
 
 from egrv.char.characterise import OPTIONS
 from egrv.char.run import load_corner
+from egrv.char.session import HISTORY_RAMP, settle_time
 from egrv.ngspice import NgspiceError, read_measures, run_deck
 
-from reset_bench import (CELL, HISTORY_RAMP, LIBERTIES, RAMP_PER_SLEW, extracted_ports, header, instance, pin_group,
-                         ramp, settle_time, source)
+from reset_bench import CELL, LIBERTIES, RAMP_PER_SLEW, extracted_ports, header, instance, pin_group, ramp, source
 
 # the first point of the tables
 SLEW = 18.6e-12
@@ -44,7 +44,7 @@ def clear_tables(path):
 
 def clear_runs(corner, ports, folder):
     """{state: (delay, slew)} of Y's fall when RESET_B falls, one copy of the cell a state (s)."""
-    vdd, slot = corner.vdd, settle_time(LOAD_PF)
+    vdd, slot = corner.vdd, settle_time(LOAD_PF * 1e-12)
     edge = 3 * slot
     lines = header(f"eg_c2rst_1 clear arc at {corner.name}", corner)
     names = []

@@ -6,10 +6,10 @@ import pytest
 
 from egrv.char.characterise import OPTIONS
 from egrv.char.run import load_corner
+from egrv.char.session import HISTORY_RAMP, settle_time
 from egrv.ngspice import NgspiceError, map_jobs, read_measures, run_deck
 
-from reset_bench import (CELL, HISTORY_RAMP, LIBERTIES, RAMP_PER_SLEW, extracted_ports, header, instance,
-                         pin_group, ramp, settle_time, source)
+from reset_bench import CELL, LIBERTIES, RAMP_PER_SLEW, extracted_ports, header, instance, pin_group, ramp, source
 
 # Loads on Y: three kit inverters, the lightest grid load, a light net and max_capacitance (pF).
 # The inverters are spaced as about 15 fF.
@@ -107,8 +107,7 @@ def pulse_points(fall, rise, length, vdd):
 def instance_lines(tag, case, gap, load_name, corner, slot, ports):
     """One copy of the cell in its own race. `gap` None gives the reference, RESET_B alone.
 
-    Returns the lines, the time of RESET_B's moving edge at 50%, the end time and the level
-    that Y must reach."""
+    Returns the lines, the end time and the level that Y must reach."""
     vdd, a, b, reset, y = corner.vdd, f"a_{tag}", f"b_{tag}", f"r_{tag}", f"y_{tag}"
     pin_ramp, related_ramp = case.pin_slew * RAMP_PER_SLEW, case.related_slew * RAMP_PER_SLEW
     lines = []
@@ -140,13 +139,13 @@ def instance_lines(tag, case, gap, load_name, corner, slot, ports):
                   for number in range(3)]
     else:
         lines.append(f"cload_{tag} {y} 0 {LOADS[load_name]:g}p")
-    return lines, edge, last + slot, expect
+    return lines, last + slot, expect
 
 
 def bench(cases, load_name, corner, factor, ports):
     """The deck of every case at one load, the reference and the race at `factor` times the
-    figure, and its measures as {tag: (case, crossing measure, end measure, expected level)}."""
-    slot = settle_time(LOADS[load_name])
+    figure, its measure names, and {tag: (case, level that Y must reach)}."""
+    slot = settle_time(LOADS[load_name] * 1e-12)
     lines = header(f"eg_c2rst_1 constraints of RESET_B with {load_name} on Y at {corner.name}", corner,
                    load_name == INVERTERS)
 
@@ -155,15 +154,15 @@ def bench(cases, load_name, corner, factor, ports):
     for case in cases:
         for role, gap in (("reference", None), ("race", case.value * factor)):
             tag = f"{case.name}_{role}"
-            body, edge, end, expect = instance_lines(tag, case, gap, load_name, corner, slot, ports)
+            body, end, expect = instance_lines(tag, case, gap, load_name, corner, slot, ports)
             lines += body
-            measures[tag] = (case, edge, expect)
+            measures[tag] = (case, expect)
             stop = max(stop, end)
 
     names = []
-    for tag, (case, edge, expect) in measures.items():
-        way, moving = ("fall", "fall") if case.kind == "pulse" else ("rise", "rise")
-        lines.append(f".meas tran {tag}_cross trig v(r_{tag}) val={half:.6g} {moving}=1 "
+    for tag, (case, expect) in measures.items():
+        way = "fall" if case.kind == "pulse" else "rise"
+        lines.append(f".meas tran {tag}_cross trig v(r_{tag}) val={half:.6g} {way}=1 "
                      f"targ v(y_{tag}) val={half:.6g} {way}=last")
         lines.append(f".meas tran {tag}_end find v(y_{tag}) at={stop - 1e-12:.9g}")
         names += [f"{tag}_cross", f"{tag}_end"]
@@ -186,7 +185,7 @@ class Outcome:
 def judge(values, measures, corner):
     """{case name: Outcome} of the races against their references."""
     outcomes = {}
-    for tag, (case, edge, expect) in measures.items():
+    for tag, (case, expect) in measures.items():
         if not tag.endswith("_race"):
             continue
         reference = values[f"{case.name}_reference_cross"]
